@@ -1,0 +1,74 @@
+* rebrin ac: low- and high-range response of the whole filter
+.include cells/rebrin.spice
+
+* supply ramps up, then holds; both filters share it
+vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
+rsup sup VDD 1
+
+* low range
+iref_lo VDD iref_lo 1u
+riref_lo iref_lo 0 100meg
+ciref_lo iref_lo 0 0.2p
+vrng_lo rng_lo 0 0
+rrng_lo rng_lo range_lo 1k
+iin_lo inn_lo inp_lo dc 0 ac 1
+rmix_lo inp_lo inn_lo 200k
+cmixp_lo inp_lo 0 1p
+cmixn_lo inn_lo 0 1p
+xrp_lo VDD op_lo 0 rppd w=1u l=38.65u
+xrn_lo VDD on_lo 0 rppd w=1u l=38.65u
+vop_lo op_lo outp_lo 0
+von_lo on_lo outn_lo 0
+xlo VDD 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
+
+* high range
+iref_hi VDD iref_hi 1u
+riref_hi iref_hi 0 100meg
+ciref_hi iref_hi 0 0.2p
+vrng_hi rng_hi 0 dc {vdd} pwl(0 0 10u {vdd})
+rrng_hi rng_hi range_hi 1k
+iin_hi inn_hi inp_hi dc 0 ac 1
+rmix_hi inp_hi inn_hi 200k
+cmixp_hi inp_hi 0 1p
+cmixn_hi inn_hi 0 1p
+xrp_hi VDD op_hi 0 rppd w=1u l=38.65u
+xrn_hi VDD on_hi 0 rppd w=1u l=38.65u
+vop_hi op_hi outp_hi 0
+von_hi on_hi outn_hi 0
+xhi VDD 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
+
+.save v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n)
+.save v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
+.save i(vop_lo) i(von_lo) i(vop_hi) i(von_hi) v(VDD) v(xlo.vc) v(xhi.vc)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+
+* power-up state, for the operating point check
+tran 0.5u 120u
+wrdata ac_tran.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
+
+* the operating point by a transient from rest at full supply: plain newton iteration
+* does not find this circuit's state reliably from zero
+let supply = @vsup[dc]
+alter @vsup[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vrng_hi[pwl] = [ 0 $&supply 1 $&supply ]
+optran 0 0 0 0.2u 60u 0
+op
+show all : vgs > ac_vgs.txt
+let delta_lo = v(VDD) - v(xlo.vc)
+let delta_hi = v(VDD) - v(xhi.vc)
+wrdata ac_bias.txt delta_lo delta_hi
+wrdata ac_op.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
+
+* the mixer's norton source is 1 a across the pins
+ac dec 100 10k 30meg
+let lo_db = db(i(vop_lo) - i(von_lo))
+let hi_db = db(i(vop_hi) - i(von_hi))
+let lo_deg = 180 / pi * cph(i(vop_lo) - i(von_lo))
+wrdata ac_mag.txt lo_db hi_db lo_deg
+.endc
+.end

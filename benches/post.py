@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Figures of Rebrin's benches, from the tables that each deck writes with wrdata.
+
+    python3 benches/post.py BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR, else the current folder. Each figure is printed as
+"name = number". A missing, short or garbled table, or a check that fails, ends the script
+with a message on stderr and exit status 1, and then no figure of that bench is printed.
+"""
+import cmath
+import math
+import os
+import sys
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_table(folder, name):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise BenchError(f"{name}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{name}: no data rows")
+    names = lines[0]
+    columns = {key: [] for key in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise BenchError(f"{name}: line {number} has {len(row)} fields, the header {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise BenchError(f"{name}: line {number} is not numeric")
+        if any(math.isnan(v) or math.isinf(v) for v in values):
+            raise BenchError(f"{name}: line {number} holds nan or inf")
+        for key, value in zip(names, values):
+            columns[key].append(value)
+    return columns
+
+
+def column(table, key, name):
+    if key not in table:
+        raise BenchError(f"{name}: no column {key}")
+    return table[key]
+
+
+def interpolate(xs, ys, x):
+    for i in range(1, len(xs)):
+        if xs[i - 1] <= x <= xs[i]:
+            t = (x - xs[i - 1]) / (xs[i] - xs[i - 1])
+            return ys[i - 1] + t * (ys[i] - ys[i - 1])
+    raise BenchError(f"{x:g} lies outside the swept range {xs[0]:g} to {xs[-1]:g}")
+
+
+def crossing(xs, ys, level, log_x=False):
+    """First x at which ys falls through level, interpolated (in log x if asked)."""
+    for i in range(1, len(xs)):
+        if ys[i - 1] > level >= ys[i]:
+            t = (ys[i - 1] - level) / (ys[i - 1] - ys[i])
+            if log_x:
+                return math.exp(math.log(xs[i - 1]) + t * (math.log(xs[i]) - math.log(xs[i - 1])))
+            return xs[i - 1] + t * (xs[i] - xs[i - 1])
+    raise BenchError(f"the response never falls through {level:.3f}")
+
+
+def lowpass(freq, mag_db):
+    """-3 dB cutoff and the attenuation at three times it, against the first point of the sweep."""
+    if len(freq) < 10 or any(b <= a for a, b in zip(freq, freq[1:])):
+        raise BenchError("the frequency sweep is short or not increasing")
+    reference = mag_db[0]
+    relative = [m - reference for m in mag_db]
+    fc = crossing(freq, relative, -10 * math.log10(2), log_x=True)
+    logs = [math.log(f) for f in freq]
+    attenuation = -interpolate(logs, relative, math.log(3 * fc))
+    return fc, attenuation
+
+
+def largest_gate_source(folder, name):
+    """Largest |vgs| of every mos in an ngspice 'show all : vgs' listing."""
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise BenchError(f"{name}: missing")
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] != ["vgs"]:
+                continue
+            for field in fields[1:]:
+                if set(field) == {"?"}:
+                    continue
+                try:
+                    values.append(abs(float(field)))
+                except ValueError:
+                    raise BenchError(f"{name}: unreadable vgs value {field}")
+    if not values:
+        raise BenchError(f"{name}: no device gate-source voltages")
+    return max(values)
+
+
+def ac(folder):
+    tran = read_table(folder, "ac_tran.txt")
+    op = read_table(folder, "ac_op.txt")
+    nodes = [key for key in list(tran)[1:]]
+    worst = 0.0
+    for key in nodes:
+        settled = column(tran, key, "ac_tran.txt")[-1]
+        static = column(op, key, "ac_op.txt")[0]
+        worst = max(worst, abs(settled - static))
+    # the ac analysis is only as good as its operating point: it must be the state that power-up reaches
+    if worst > 2e-3:
+        raise BenchError(f"the operating point differs from the powered-up state by {worst * 1e3:.1f} mV")
+    mag = read_table(folder, "ac_mag.txt")
+    bias = read_table(folder, "ac_bias.txt")
+    freq = column(mag, "frequency", "ac_mag.txt")
+    fc_lo, att_lo = lowpass(freq, column(mag, "lo_db", "ac_mag.txt"))
+    fc_hi, att_hi = lowpass(freq, column(mag, "hi_db", "ac_mag.txt"))
+    return [
+        ("fc_lo_khz", fc_lo / 1e3),
+        ("fc_hi_khz", fc_hi / 1e3),
+        ("fc_ratio", fc_hi / fc_lo),
+        ("att3_lo_db", att_lo),
+        ("att3_hi_db", att_hi),
+        ("passband_lo_db", column(mag, "lo_db", "ac_mag.txt")[0]),
+        ("op_check_mv", worst * 1e3),
+        ("vgs_max_v", largest_gate_source(folder, "ac_vgs.txt")),
+        ("delta_lo_v", column(bias, "delta_lo", "ac_bias.txt")[0]),
+        ("delta_hi_v", column(bias, "delta_hi", "ac_bias.txt")[0]),
+    ]
+
+
+def window_mean(time, values, start, stop):
+    picked = [v for t, v in zip(time, values) if start <= t < stop]
+    if not picked:
+        raise BenchError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
+    return sum(picked) / len(picked)
+
+
+def settling(time, values, start, stop, final, band):
+    """Time after start until values last lie outside final +- band (the window's end if never inside)."""
+    inside = [t for t in time if start <= t < stop]
+    if not inside:
+        raise BenchError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
+    last_out = start
+    for t, v in zip(time, values):
+        if start <= t < stop and abs(v - final) > band:
+            last_out = t
+    return last_out - start
+
+
+# step bench timing (benches/step.sp) and limits of a healthy filter
+STEP_UP, STEP_DOWN, STEP_END = 150e-6, 180e-6, 210e-6
+SETTLED = 5e-6          # the last 5 us of each step are its final value
+IDLE_STATE_V = 0.05     # an integrator off balance by more than this at idle has latched
+IDLE_OUT_A = 5e-6       # a quarter of the 20 uA output bias; mismatch offsets reach 1.1 uA (3 sigma)
+STEP_OUT_A = (1.6e-6, 2.1e-6)   # 1 uA norton step: 2 uA into the pins, about 0.93 of it out
+
+
+def step(folder):
+    table = read_table(folder, "step_tran.txt")
+    time = column(table, "time", "step_tran.txt")
+    if time[-1] < STEP_END - 1e-6:
+        raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us, before {STEP_END * 1e6:g} us")
+    latched = 0
+    worst_settle = 0.0
+    steps = []
+    offsets = []
+    for unit in ("a", "b"):
+        out = column(table, f"out_{unit}", "step_tran.txt")
+        states = [column(table, f"v{k}_{unit}", "step_tran.txt") for k in (1, 2, 3)]
+        idle = window_mean(time, out, STEP_UP - 10e-6, STEP_UP)
+        offsets.append(idle)
+        for state in states:
+            if abs(window_mean(time, state, STEP_UP - 10e-6, STEP_UP)) > IDLE_STATE_V:
+                latched = 1
+        if abs(idle) > IDLE_OUT_A:
+            latched = 1
+        high = window_mean(time, out, STEP_DOWN - SETTLED, STEP_DOWN)
+        back = window_mean(time, out, STEP_END - SETTLED, STEP_END)
+        size = high - idle
+        steps.append(size)
+        if not STEP_OUT_A[0] <= size <= STEP_OUT_A[1]:
+            latched = 1
+        if abs(back - idle) > 0.01 * abs(size):
+            latched = 1
+        band = 0.01 * abs(size)
+        worst_settle = max(worst_settle,
+                           settling(time, out, STEP_UP, STEP_DOWN, high, band),
+                           settling(time, out, STEP_DOWN, STEP_END, back, band))
+    idd = window_mean(time, column(table, "idd_a", "step_tran.txt"), STEP_UP - 10e-6, STEP_UP)
+    return [
+        ("settle_us", worst_settle * 1e6),
+        ("latched", latched),
+        ("idd_ua", idd * 1e6),
+        ("step_out_ua", min(steps) * 1e6),
+        ("idle_out_ua", max(offsets, key=abs) * 1e6),
+    ]
+
+
+def harmonics(time, values, f0, count=10):
+    """Amplitudes of harmonics 1..count over the whole periods that the uniform record holds."""
+    if len(time) < 64:
+        raise BenchError("the record is too short for a spectrum")
+    step_size = (time[-1] - time[0]) / (len(time) - 1)
+    if any(abs((b - a) - step_size) > 1e-3 * step_size for a, b in zip(time, time[1:])):
+        raise BenchError("the record is not uniformly sampled")
+    per_period = 1 / (f0 * step_size)
+    periods = int((len(time) - 1) / per_period + 1e-6)
+    samples = int(round(periods * per_period))
+    if periods < 1 or abs(samples - periods * per_period) > 1e-3 * per_period:
+        raise BenchError("the sampling step does not divide the period")
+    amplitudes = []
+    for n in range(1, count + 1):
+        total = sum(v * cmath.exp(-2j * math.pi * n * f0 * (t - time[0]))
+                    for t, v in zip(time[:samples], values[:samples]))
+        amplitudes.append(2 * abs(total) / samples)
+    return amplitudes
+
+
+def thd_db(amplitudes):
+    if amplitudes[0] <= 0:
+        raise BenchError("no fundamental")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    return 20 * math.log10(max(distortion, 1e-30) / amplitudes[0])
+
+
+THD_FREQ = 200e3
+
+
+def thd(folder):
+    table = read_table(folder, "thd_tran.txt")
+    amplitudes = harmonics(column(table, "time", "thd_tran.txt"), column(table, "out", "thd_tran.txt"), THD_FREQ)
+    # the 1 uA-peak norton input must come out as a passband filter would pass it at 200 kHz
+    if not STEP_OUT_A[0] <= amplitudes[0] <= STEP_OUT_A[1]:
+        raise BenchError(f"the fundamental is {amplitudes[0] * 1e6:.3f} uA peak, not that of a working filter")
+    return [
+        ("thd_db", thd_db(amplitudes)),
+        ("out_peak_ua", amplitudes[0] * 1e6),
+        ("hd2_db", 20 * math.log10(max(amplitudes[1], 1e-30) / amplitudes[0])),
+        ("hd3_db", 20 * math.log10(max(amplitudes[2], 1e-30) / amplitudes[0])),
+    ]
+
+
+# intgain bench timing (benches/intgain.sp): idle, up, back, down, back; the last 5 us of each
+INTGAIN_EDGES = (10e-6, 45e-6, 80e-6, 115e-6, 150e-6)
+GAIN_AGREE_DB = 1.0      # transient and ac gains of a healthy integrator agree within this
+RETURN_SHARE = 0.05      # back at idle within this share of the step's output
+NODE_OFFSET_V = 5e-3     # about 4% of diode current: the integrator is biased as in the filter
+
+
+def integrator_gain(time, current_in, current_out, ac_gain):
+    """DC gain in dB from the ac ratio and from steps of both signs, or a reason it is not one.
+
+    The gain counts only if the output returns to idle after each step and both transient gains
+    agree with the ac gain in sign and, within GAIN_AGREE_DB, in size: an integrator that latches
+    can show a large settled transient gain of the right sign, and a tall ac gain, but not both
+    returns. The lowest of the three magnitudes is the figure."""
+    levels_in = []
+    levels_out = []
+    for edge in INTGAIN_EDGES:
+        levels_in.append(window_mean(time, current_in, edge - SETTLED, edge))
+        levels_out.append(window_mean(time, current_out, edge - SETTLED, edge))
+    idle_in, idle_out = levels_in[0], levels_out[0]
+    up = (levels_out[1] - idle_out) / (levels_in[1] - idle_in)
+    down = (levels_out[3] - idle_out) / (levels_in[3] - idle_in)
+    swing = max(abs(levels_out[1] - idle_out), abs(levels_out[3] - idle_out))
+    if abs(ac_gain) == 0:
+        return None, "no ac gain"
+    for back in (levels_out[2], levels_out[4]):
+        if abs(back - idle_out) > RETURN_SHARE * swing:
+            return None, "the output does not return to idle after a step"
+    reference = ac_gain.real
+    for name, value in (("up", up), ("down", down)):
+        if value * reference <= 0:
+            return None, f"the {name} step's gain has the other sign than the ac gain"
+        if abs(20 * math.log10(abs(value) / abs(ac_gain))) > GAIN_AGREE_DB:
+            return None, f"the {name} step's gain differs from the ac gain by more than {GAIN_AGREE_DB} dB"
+    lowest = min(abs(ac_gain), abs(up), abs(down))
+    return 20 * math.log10(lowest), ""
+
+
+def intgain(folder):
+    tran = read_table(folder, "intgain_tran.txt")
+    ac_table = read_table(folder, "intgain_ac.txt")
+    time = column(tran, "time", "intgain_tran.txt")
+    if time[-1] < INTGAIN_EDGES[-1] - 1e-6:
+        raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us")
+    figures = []
+    for nrl in ("on", "off"):
+        for band in ("lo", "hi"):
+            key = f"{nrl}_{band}"
+            ac_gain = complex(column(ac_table, f"re_{key}", "intgain_ac.txt")[0],
+                              column(ac_table, f"im_{key}", "intgain_ac.txt")[0])
+            gain, reason = integrator_gain(time, column(tran, f"in_{key}", "intgain_tran.txt"),
+                                           column(tran, f"out_{key}", "intgain_tran.txt"), ac_gain)
+            if gain is None:
+                sys.stderr.write(f"post.py intgain: {key}: {reason}\n")
+                gain = 0.0
+            name = f"gain_{band}_db" if nrl == "on" else f"gain_off_{band}_db"
+            figures.append((name, gain))
+            figures.append((f"gain_{key}_ac_db", 20 * math.log10(max(abs(ac_gain), 1e-30))))
+    for band in ("lo", "hi"):
+        # the transient starts at the operating point
+        offset = column(tran, f"offset_{band}", "intgain_tran.txt")[0]
+        if abs(offset) > NODE_OFFSET_V:
+            raise BenchError(f"{band}: the integrator sits {offset * 1e3:.1f} mV off the filter's node level")
+        figures.append((f"node_offset_{band}_mv", offset * 1e3))
+    return figures
+
+
+DR_PEAKS_UA = (3, 6, 9)     # norton peak currents of benches/dr.sp
+DR_THD_DB = -40.0
+
+
+def largest_input(peaks, distortion):
+    """Largest peak meeting DR_THD_DB, interpolated in log amplitude, and whether it is only a bound."""
+    if distortion[0] > DR_THD_DB:
+        raise BenchError(f"already {distortion[0]:.1f} dB of thd at the smallest input")
+    for i in range(1, len(peaks)):
+        if distortion[i] > DR_THD_DB:
+            t = (DR_THD_DB - distortion[i - 1]) / (distortion[i] - distortion[i - 1])
+            return math.exp(math.log(peaks[i - 1]) + t * (math.log(peaks[i]) - math.log(peaks[i - 1]))), False
+    return peaks[-1], True
+
+
+def dr(folder):
+    noise = column(read_table(folder, "dr_noise.txt"), "noise_a2", "dr_noise.txt")[0]
+    if noise <= 0:
+        raise BenchError("no output noise")
+    passband_db = column(read_table(folder, "dr_ac.txt"), "mag_db", "dr_ac.txt")[0]
+    distortion = []
+    for peak in DR_PEAKS_UA:
+        name = f"dr_tran_{peak}.txt"
+        table = read_table(folder, name)
+        distortion.append(thd_db(harmonics(column(table, "time", name), column(table, "out", name), THD_FREQ)))
+    peak, bound = largest_input([p * 1e-6 for p in DR_PEAKS_UA], distortion)
+    signal = peak / math.sqrt(2) * 10 ** (passband_db / 20)
+    figures = [
+        ("dr_db", 20 * math.log10(signal / math.sqrt(noise))),
+        ("noise_na", math.sqrt(noise) * 1e9),
+        ("max_input_ua", peak * 1e6),
+        ("max_input_is_bound", 1 if bound else 0),
+    ]
+    figures += [(f"thd_{p}ua_db", d) for p, d in zip(DR_PEAKS_UA, distortion)]
+    return figures
+
+
+BENCHES = {"ac": ac, "step": step, "thd": thd, "intgain": intgain, "dr": dr}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        sys.stderr.write(f"usage: post.py {{{','.join(sorted(BENCHES))}}} [FOLDER]\n")
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except BenchError as error:
+        sys.stderr.write(f"post.py {argv[1]}: {error}\n")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

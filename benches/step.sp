@@ -1,0 +1,62 @@
+* rebrin step: power-up in both orders, idle current, a 1 uA step and its settling
+.include cells/rebrin.spice
+
+* filter a: iref present from the start
+vsup_a sup_a 0 dc {vdd} pwl(0 0 10u {vdd})
+rsup_a sup_a vdd_a 1
+iref_a vdd_a iref_a 1u
+riref_a iref_a 0 100meg
+ciref_a iref_a 0 0.2p
+vrng_a rng_a 0 0
+rrng_a rng_a range_a 1k
+* the 1 uA step is the norton current: +1 uA into inp, -1 uA out of inn
+iin_a inn_a inp_a pwl(0 0 150u 0 150.01u 1u 180u 1u 180.01u 0)
+rmix_a inp_a inn_a 200k
+cmixp_a inp_a 0 1p
+cmixn_a inn_a 0 1p
+xrp_a vdd_a op_a 0 rppd w=1u l=38.65u
+xrn_a vdd_a on_a 0 rppd w=1u l=38.65u
+vop_a op_a outp_a 0
+von_a on_a outn_a 0
+xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a rebrin
+
+* filter b: iref 20 us after the supply
+vsup_b sup_b 0 dc {vdd} pwl(0 0 10u {vdd})
+rsup_b sup_b vdd_b 1
+iref_b vdd_b iref_b pwl(0 0 30u 0 30.1u 1u)
+riref_b iref_b 0 100meg
+ciref_b iref_b 0 0.2p
+vrng_b rng_b 0 0
+rrng_b rng_b range_b 1k
+iin_b inn_b inp_b pwl(0 0 150u 0 150.01u 1u 180u 1u 180.01u 0)
+rmix_b inp_b inn_b 200k
+cmixp_b inp_b 0 1p
+cmixn_b inn_b 0 1p
+xrp_b vdd_b op_b 0 rppd w=1u l=38.65u
+xrn_b vdd_b on_b 0 rppd w=1u l=38.65u
+vop_b op_b outp_b 0
+von_b on_b outn_b 0
+xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b rebrin
+
+.save i(vsup_a) i(vop_a) i(von_a) i(vop_b) i(von_b)
+.save v(inp_a) v(inn_a) v(xa.x2p) v(xa.x2n) v(xa.x3p) v(xa.x3n)
+.save v(inp_b) v(inn_b) v(xb.x2p) v(xb.x2n) v(xb.x3p) v(xb.x3n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+tran 20n 210u 0 50n
+let idd_a = -i(vsup_a)
+let out_a = i(vop_a) - i(von_a)
+let out_b = i(vop_b) - i(von_b)
+let v1_a = v(inp_a) - v(inn_a)
+let v2_a = v(xa.x2p) - v(xa.x2n)
+let v3_a = v(xa.x3p) - v(xa.x3n)
+let v1_b = v(inp_b) - v(inn_b)
+let v2_b = v(xb.x2p) - v(xb.x2n)
+let v3_b = v(xb.x3p) - v(xb.x3n)
+wrdata step_tran.txt idd_a out_a out_b v1_a v2_a v3_a v1_b v2_b v3_b
+.endc
+.end

@@ -1,0 +1,38 @@
+* rebrin thd: 1 uA-peak norton input at 200 kHz, low range, steady state
+.include cells/rebrin.spice
+
+vsup sup 0 {vdd}
+rsup sup VDD 1
+iref VDD iref 1u
+riref iref 0 100meg
+ciref iref 0 0.2p
+vrng rng 0 0
+rrng rng RANGE 1k
+* 1 uA peak of norton current: +-1 uA into each pin
+iin INN INP sin(0 1u 200k)
+rmix INP INN 200k
+cmixp INP 0 1p
+cmixn INN 0 1p
+xrp VDD op 0 rppd w=1u l=38.65u
+xrn VDD on 0 rppd w=1u l=38.65u
+vop op OUTP 0
+von on OUTN 0
+xdut VDD 0 iref RANGE INP INN OUTP OUTN rebrin
+
+.save i(vop) i(von)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+* operating point by a transient from rest at full supply: plain newton iteration
+* does not find this circuit's state reliably from zero
+optran 0 0 0 0.2u 60u 0
+* ten periods to settle, five to analyse
+tran 5n 75u 50u 5n
+linearize
+let out = i(vop) - i(von)
+wrdata thd_tran.txt out
+.endc
+.end

@@ -1,0 +1,333 @@
+"""Known answers, orders and bad inputs for benches/post.py."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import post  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write_table(folder, name, columns):
+    keys = list(columns)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(keys) + "\n")
+        for row in zip(*(columns[k] for k in keys)):
+            handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def butterworth_db(freq, fc, gain_db=5.0):
+    return [gain_db - 10 * math.log10(1 + (f / fc) ** 6) for f in freq]
+
+
+def log_sweep(start, stop, per_decade):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_cli(self, bench):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), bench, self.folder],
+                              capture_output=True, text=True)
+
+    def figures(self, output):
+        found = {}
+        for line in output.splitlines():
+            name, _, value = line.partition(" = ")
+            found[name] = float(value)
+        return found
+
+
+class Lowpass(unittest.TestCase):
+    def test_butterworth_known_answer(self):
+        freq = log_sweep(10e3, 30e6, 100)
+        fc, attenuation = post.lowpass(freq, butterworth_db(freq, 670e3))
+        self.assertAlmostEqual(fc / 670e3, 1.0, delta=0.003)
+        self.assertAlmostEqual(attenuation, 10 * math.log10(1 + 3 ** 6), delta=0.05)
+
+    def test_no_cutoff_fails(self):
+        freq = log_sweep(10e3, 100e3, 100)
+        with self.assertRaises(post.BenchError):
+            post.lowpass(freq, [0.0] * len(freq))
+
+
+class Ac(Folder):
+    def make(self, fc_lo, fc_hi, drift=0.0):
+        freq = log_sweep(10e3, 30e6, 100)
+        write_table(self.folder, "ac_mag.txt", {"frequency": freq, "lo_db": butterworth_db(freq, fc_lo),
+                                               "hi_db": butterworth_db(freq, fc_hi), "lo_deg": [0.0] * len(freq)})
+        nodes = {"v(inp_lo)": [0.85], "v(inn_lo)": [0.85]}
+        write_table(self.folder, "ac_op.txt", dict({"inp_lo": [0.85]}, **nodes))
+        write_table(self.folder, "ac_tran.txt", {"time": [0.0, 1e-4], "v(inp_lo)": [0.0, 0.85 + drift],
+                                                "v(inn_lo)": [0.0, 0.85]})
+        shutil.copy(os.path.join(CASES, "show_vgs.txt"), os.path.join(self.folder, "ac_vgs.txt"))
+        write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54]})
+
+    def test_ratio_known_answer(self):
+        self.make(670e3, 1340e3)
+        result = self.run_cli("ac")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertAlmostEqual(figures["fc_lo_khz"], 670, delta=2)
+        self.assertAlmostEqual(figures["fc_ratio"], 2.0, delta=0.01)
+
+    def test_largest_gate_source_of_either_sign(self):
+        self.make(670e3, 1340e3)
+        figures = self.figures(self.run_cli("ac").stdout)
+        self.assertAlmostEqual(figures["vgs_max_v"], 2.75, delta=1e-9)
+
+    def test_ranges_not_swapped(self):
+        self.make(700e3, 1300e3)
+        figures = self.figures(self.run_cli("ac").stdout)
+        self.assertAlmostEqual(figures["fc_hi_khz"], 1300, delta=4)
+        self.assertLess(figures["fc_lo_khz"], figures["fc_hi_khz"])
+
+    def test_operating_point_off_the_powered_state_fails(self):
+        self.make(670e3, 1340e3, drift=5e-3)
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_vgs_listing_fails(self):
+        self.make(670e3, 1340e3)
+        os.remove(os.path.join(self.folder, "ac_vgs.txt"))
+        self.assertNotEqual(self.run_cli("ac").returncode, 0)
+
+    def test_missing_table_fails(self):
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("missing", result.stderr)
+
+    def test_garbled_table_fails(self):
+        self.make(670e3, 1340e3)
+        shutil.copy(os.path.join(CASES, "garbled_ac_mag.txt"), os.path.join(self.folder, "ac_mag.txt"))
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=False, offset=0.0):
+    time = [k * 20e-9 for k in range(int(post.STEP_END / 20e-9) + 1)]
+
+    def response(t, tau):
+        if t < post.STEP_UP:
+            return 0.0
+        if t < post.STEP_DOWN:
+            return size * (1 - math.exp(-(t - post.STEP_UP) / tau))
+        if stuck:
+            return size
+        return size * math.exp(-(t - post.STEP_DOWN) / tau)
+
+    columns = {"time": time, "idd_a": [300e-6] * len(time)}
+    for unit, tau in (("a", tau_a), ("b", tau_b)):
+        out = [offset + response(t, tau) for t in time]
+        columns[f"out_{unit}"] = out
+        columns[f"v1_{unit}"] = [idle_state + o / 140e-6 for o in out]
+        columns[f"v2_{unit}"] = [o / 140e-6 for o in out]
+        columns[f"v3_{unit}"] = [o / 140e-6 for o in out]
+    return columns
+
+
+class Step(Folder):
+    def run_step(self, **kwargs):
+        write_table(self.folder, "step_tran.txt", step_record(**kwargs))
+        result = self.run_cli("step")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return self.figures(result.stdout)
+
+    def test_first_order_settling_known_answer(self):
+        figures = self.run_step(tau_a=0.5e-6, tau_b=0.5e-6)
+        self.assertAlmostEqual(figures["settle_us"], 0.5 * math.log(100), delta=0.05)
+        self.assertEqual(figures["latched"], 0)
+        self.assertAlmostEqual(figures["idd_ua"], 300, delta=0.1)
+
+    def test_worst_of_both_orders(self):
+        slow = 0.8e-6 * math.log(100) * 1e6
+        self.assertAlmostEqual(self.run_step(tau_a=0.5e-6, tau_b=0.8e-6)["settle_us"], slow, delta=0.05)
+        self.assertAlmostEqual(self.run_step(tau_a=0.8e-6, tau_b=0.5e-6)["settle_us"], slow, delta=0.05)
+
+    def test_idle_imbalance_is_a_latch(self):
+        self.assertEqual(self.run_step(idle_state=0.3)["latched"], 1)
+
+    def test_mismatch_offset_is_no_latch(self):
+        figures = self.run_step(offset=1.2e-6)
+        self.assertEqual(figures["latched"], 0)
+        self.assertAlmostEqual(figures["idle_out_ua"], 1.2, delta=1e-3)
+
+    def test_saturated_output_is_a_latch(self):
+        self.assertEqual(self.run_step(offset=8e-6)["latched"], 1)
+
+    def test_no_return_is_a_latch(self):
+        self.assertEqual(self.run_step(stuck=True)["latched"], 1)
+
+    def test_wrong_sign_is_a_latch(self):
+        self.assertEqual(self.run_step(size=-1.85e-6)["latched"], 1)
+
+    def test_half_size_step_is_a_latch(self):
+        self.assertEqual(self.run_step(size=0.93e-6)["latched"], 1)
+
+    def test_short_record_fails(self):
+        record = step_record()
+        cut = len(record["time"]) // 2
+        write_table(self.folder, "step_tran.txt", {k: v[:cut] for k, v in record.items()})
+        self.assertNotEqual(self.run_cli("step").returncode, 0)
+
+
+def sine_record(h2=0.0, h3=0.0, step_size=5e-9, periods=5, peak=1.8e-6):
+    count = int(round(periods / (post.THD_FREQ * step_size)))
+    time = [50e-6 + k * step_size for k in range(count + 1)]
+    w = 2 * math.pi * post.THD_FREQ
+    out = [peak * (math.sin(w * t) + h2 * math.cos(2 * w * t) + h3 * math.sin(3 * w * t + 0.3)) for t in time]
+    return {"time": time, "out": out}
+
+
+class Thd(Folder):
+    def run_thd(self, **kwargs):
+        write_table(self.folder, "thd_tran.txt", sine_record(**kwargs))
+        result = self.run_cli("thd")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return self.figures(result.stdout)
+
+    def test_one_percent_third_is_minus_40(self):
+        figures = self.run_thd(h3=0.01)
+        self.assertAlmostEqual(figures["thd_db"], -40.0, delta=0.05)
+        self.assertAlmostEqual(figures["out_peak_ua"], 1.8, delta=0.005)
+
+    def test_two_percent_is_six_db_worse(self):
+        self.assertAlmostEqual(self.run_thd(h2=0.02)["thd_db"], -33.98, delta=0.05)
+
+    def test_harmonics_add_in_power(self):
+        self.assertAlmostEqual(self.run_thd(h2=0.01, h3=0.01)["thd_db"], -36.99, delta=0.05)
+
+    def test_dead_filter_fails(self):
+        write_table(self.folder, "thd_tran.txt", sine_record(h3=0.01, peak=0.2e-6))
+        self.assertNotEqual(self.run_cli("thd").returncode, 0)
+
+    def test_uneven_sampling_fails(self):
+        record = sine_record(h3=0.01)
+        record["time"][10] += 2e-9
+        write_table(self.folder, "thd_tran.txt", record)
+        self.assertNotEqual(self.run_cli("thd").returncode, 0)
+
+
+def intgain_record(gains, ac=None, stuck=(), flipped=()):
+    """gains: {key: (up gain, down gain)}; an input step of 2 nA and its output."""
+    time = [k * 0.2e-6 for k in range(int(post.INTGAIN_EDGES[-1] / 0.2e-6) + 1)]
+    edges = post.INTGAIN_EDGES
+    columns = {"time": time, "offset_lo": [1e-3] * len(time), "offset_hi": [-2e-3] * len(time)}
+    acs = {}
+    for key, (up, down) in gains.items():
+        level_in = []
+        level_out = []
+        for t in time:
+            if t < edges[0]:
+                i, o = 0.0, 0.0
+            elif t < edges[1]:
+                i, o = 2e-9, 2e-9 * up
+            elif t < edges[2]:
+                i, o = 0.0, (2e-9 * up if key in stuck else 0.0)
+            elif t < edges[3]:
+                i, o = -2e-9, -2e-9 * down
+            else:
+                i, o = 0.0, (-2e-9 * down if key in stuck else 0.0)
+            level_in.append(i)
+            level_out.append(o)
+        columns[f"in_{key}"] = level_in
+        columns[f"out_{key}"] = level_out
+        value = (ac or {}).get(key, up)
+        acs[f"re_{key}"] = [-value if key in flipped else value]
+        acs[f"im_{key}"] = [0.0]
+    return columns, dict({"frequency": [1.0]}, **acs)
+
+
+KEYS = ("on_lo", "on_hi", "off_lo", "off_hi")
+
+
+class Intgain(Folder):
+    def run_intgain(self, gains, **kwargs):
+        tran, ac_table = intgain_record(gains, **kwargs)
+        write_table(self.folder, "intgain_tran.txt", tran)
+        write_table(self.folder, "intgain_ac.txt", ac_table)
+        result = self.run_cli("intgain")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return self.figures(result.stdout), result.stderr
+
+    def test_known_gain(self):
+        figures, _ = self.run_intgain({k: (-200.0, -200.0) for k in KEYS})
+        self.assertAlmostEqual(figures["gain_lo_db"], 20 * math.log10(200), delta=0.01)
+        self.assertAlmostEqual(figures["gain_off_hi_db"], 20 * math.log10(200), delta=0.01)
+        self.assertAlmostEqual(figures["node_offset_hi_mv"], -2.0, delta=1e-6)
+
+    def test_lowest_of_up_and_down_in_both_orders(self):
+        figures, _ = self.run_intgain({k: (-200.0, -180.0) for k in KEYS}, ac={k: -190.0 for k in KEYS})
+        self.assertAlmostEqual(figures["gain_lo_db"], 20 * math.log10(180), delta=0.01)
+        figures, _ = self.run_intgain({k: (-180.0, -200.0) for k in KEYS}, ac={k: -190.0 for k in KEYS})
+        self.assertAlmostEqual(figures["gain_lo_db"], 20 * math.log10(180), delta=0.01)
+
+    def test_latched_integrator_reads_zero(self):
+        # settled transient gains of the right sign, tall ac gain, but the output stays where the step left it
+        figures, reasons = self.run_intgain({k: (-1000.0, -1000.0) for k in KEYS},
+                                            ac={k: -316.0 for k in KEYS}, stuck=("on_lo",))
+        self.assertEqual(figures["gain_lo_db"], 0.0)
+        self.assertIn("return", reasons)
+
+    def test_sign_disagreement_reads_zero(self):
+        figures, _ = self.run_intgain({k: (-200.0, -200.0) for k in KEYS}, flipped=("on_hi",))
+        self.assertEqual(figures["gain_hi_db"], 0.0)
+        self.assertGreater(figures["gain_lo_db"], 40)
+
+    def test_size_disagreement_reads_zero(self):
+        figures, _ = self.run_intgain({k: (-200.0, -200.0) for k in KEYS}, ac={"off_lo": -400.0})
+        self.assertEqual(figures["gain_off_lo_db"], 0.0)
+
+    def test_integrator_off_the_filter_level_fails(self):
+        tran, ac_table = intgain_record({k: (-200.0, -200.0) for k in KEYS})
+        tran["offset_lo"] = [0.04] * len(tran["time"])
+        write_table(self.folder, "intgain_tran.txt", tran)
+        write_table(self.folder, "intgain_ac.txt", ac_table)
+        result = self.run_cli("intgain")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("node level", result.stderr)
+
+    def test_missing_ac_table_fails(self):
+        tran, _ = intgain_record({k: (-200.0, -200.0) for k in KEYS})
+        write_table(self.folder, "intgain_tran.txt", tran)
+        self.assertNotEqual(self.run_cli("intgain").returncode, 0)
+
+
+class Dr(unittest.TestCase):
+    def test_interpolated_largest_input(self):
+        peak, bound = post.largest_input([3e-6, 6e-6, 9e-6], [-50.0, -45.0, -35.0])
+        self.assertFalse(bound)
+        self.assertAlmostEqual(peak, math.exp(math.log(6e-6) + 0.5 * math.log(1.5)), delta=1e-9)
+
+    def test_all_passing_is_a_bound(self):
+        peak, bound = post.largest_input([3e-6, 6e-6, 9e-6], [-60.0, -55.0, -50.0])
+        self.assertTrue(bound)
+        self.assertEqual(peak, 9e-6)
+
+    def test_failing_smallest_input_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.largest_input([3e-6, 6e-6], [-30.0, -20.0])
+
+
+class Usage(Folder):
+    def test_unknown_bench_fails(self):
+        self.assertNotEqual(self.run_cli("nosuchbench").returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,113 @@
+# Rebrin
+
+Rebrin is the channel-select filter of a low-power 2.4 GHz zero-IF receiver on IHP SG13G2. It is a
+fully differential, third-order Butterworth current-mode low-pass that takes the passive mixer's
+baseband current at its input pins and sinks the filtered current from the ADC's input. The cutoff is
+700 kHz (RANGE = 0, 1 Mb/s) or 1.4 MHz (RANGE = 1, 2 Mb/s), from one 3.0 to 3.6 V supply over -20 to
+85 C, at about 1 mW in the low range. There is no trim.
+
+The filter is a leapfrog of the doubly terminated ladder built from three negative-resistance-load
+(NRL) current integrators, after Hyun and Yoon, "A 3V-50MHz Analog CMOS Continuous time Current-Mode
+Filter with a Negative Resistance Load" (sections II to IV). Each integrator is a mirror integrator
+whose nodes carry an NMOS diode and the other half's cross device at the same VDS, so that only their
+gds is left on the node. A weak cross-coupled PMOS pair from VDD and its diode-connected twin from V_C
+cancel about 40% of that gds; V_C comes from a diode-connected replica of the load with a follower, so
+that VDD - V_C is a small overdrive difference that follows process, supply and temperature. RANGE = 1
+turns on a twin of every device at the same overdrive, which doubles gm against the fixed cap_cmim
+ladder capacitors.
+
+```
+ IREF ──► bias_tree ── VBP VBPC VBNC IVC RNG RNGB ───────────┬──────────┐
+ RANGE ─┘                                                    │          ▼
+ INP ──►┌────────┐ +v1 ┌────────┐ +v2 ┌────────┐             │       vc_gen ──► VC (every nrl_int)
+ INN ──►│ int1   │────►│ int2   │────►│ int3   │── gates ──► out_stage ──► OUTP, OUTN ──► ADC
+        │ C1     │◄────│ C2     │◄────│ C3     │             (x2 mirror)
+        └────────┘ -v2 └────────┘ -v3 └────────┘
+```
+
+| block | file | what it is |
+|---|---|---|
+| bias_tree | cells/bias_tree.spice | 1 uA IREF to 10 uA units, cascode gates, the reduced logic rail and the RANGE buffers |
+| nrl_int | cells/nrl_int.spice | the NRL integrator with two output pairs and the range twins, used three times |
+| vc_gen | cells/vc_gen.spice | V_C from five diode-connected load replicas and a PMOS follower |
+| out_stage | cells/out_stage.spice | cascoded x2 mirror of the last integrator into the ADC loads |
+| rebrin | cells/rebrin.spice | the top: the blocks, the leapfrog wiring and C1..C3 (sized by tools/ladder.py) |
+
+## Pins
+
+`.subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN`
+
+| pin | level | function |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | supply |
+| IREF | about 0.8 V | 1 uA reference current into the pin |
+| RANGE | VDD-domain CMOS, static | 0: 700 kHz, 1: 1.4 MHz |
+| INP, INN | about 0.85 V, no DC current | mixer current in; they are int1's integrating nodes |
+| OUTP, OUTN | within 0.45 V of VDD | 20 uA per side (40 uA high range) sunk from the ADC's 10 kohm loads, plus the signal |
+
+The input current is the mixer's Norton source current across INP and INN: a source of 1 uA puts
++1 uA into INP and -1 uA out of INN. The passband gain from that source current to I(OUTP) - I(OUTN)
+is 2 x 2g/(2g + g_m), where g is the unit transconductance (70 uS at typical) and g_m = 2/200 kohm is
+the mixer's conductance, so a 1 uA step gives about 1.87 uA; the output stage's 2% mirror error takes
+it to 1.81 uA at typical.
+
+## Results
+
+All figures are on the schematic (no block is drawn yet), from `signoff run signoff/rebrin.toml` on
+this version, whose table and values are left in build/signoff/rebrin/spec/. Where a row has several
+corners, the range over the five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C; ff 3.6 V -20/85 C)
+is given; mismatch rows are over 40 fixed-seed samples at typical.
+
+| row | limit | result (schematic) | bench |
+|---|---|---|---|
+| low-range cutoff, typical | 490 to 910 kHz | 669.9 kHz | ac |
+| low-range cutoff, every corner | 490 to 910 kHz | 531.4 (ss_hot) to 832.0 kHz (ff_cold) | ac |
+| high-range cutoff | | 1074.6 to 1681.2 kHz | ac |
+| cutoff ratio, every corner | 1.90 to 2.10 | 2.019 to 2.022 | ac |
+| cutoff ratio, 40 samples | 1.90 to 2.10 | 1.992 to 2.048 | ac |
+| attenuation at 3 fc, low / high range | >= 24 dB | 28.41 / 29.09 dB worst (ss_hot) | ac |
+| integrator DC gain, low / high range | >= 40 dB | 46.11 / 46.06 dB worst (ff_hot), 48.55 best (ss_cold) | intgain |
+| integrator DC gain with the NRL off, low range | (printed) | 42.32 (ff_hot) to 43.72 dB (ss_cold) | intgain |
+| 1% settling of a 1 uA step | <= 5 us | 1.86 to 2.84 us (ss_hot) | step |
+| 1% settling, 40 samples | <= 5 us | 2.24 to 2.30 us | step |
+| latch at power-up (both orders) or after the step | 0 | 0 at every corner and in every sample | step |
+| THD, 1 uA peak at 200 kHz | <= -40 dB | -76.9 to -73.9 dB (ss_hot) | thd |
+| supply current, 3.3 V, 27 C, low range | <= 700 uA | 316.8 uA, with the 40 uA output bias | step |
+| dynamic range, typical (stretch) | >= 50 dB | 63.1 dB: 6.4 nA rms noise to fc, 7.2 uA-peak largest input | dr |
+| model cutoff against the transistors | <= 5% | not built | model |
+| largest gate-source voltage | 3.3 V (kit) | 2.83 V (ss_cold, ff_hot) | ac |
+
+The verdict of that run is SIGNOFF OPEN: every failing item is listed in signoff/pending, which also
+lists the parts of the specification not built yet (the drawn integrator, the model, the datasheet and
+the planted faults). Design failures met so far are in doc/failures.md and the review findings in
+doc/design_review.rst.
+
+## Use
+
+Two commands do all the set-up and work on a fresh machine from a clone:
+
+    make          # the whole filter at the typical corner, no mismatch: every bench prints its figures
+    make test     # the unit tests of the measurements, then signoff run on every configuration
+
+`make test` is what `.ci/run` calls. Other targets: `make ladder` resizes C1..C3 at typical with
+tools/ladder.py.
+
+The project needs `signoff`, the installed sign-off command (`signoff help`), as well as ngspice 45 and
+the IHP SG13G2 kit under $PDK_ROOT. signoff judges what the project builds; only its last line
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/, whose waveforms and tables benches/post.py turns into
+figures (tests in tests/test_post.py). Signals enter only through the bench interfaces: the supply
+through 1 ohm with a 10 us ramp, an ideal 1 uA IREF with 100 Mohm and 0.2 pF to VSS, RANGE through
+1 kohm, the mixer as a Norton source with 200 kohm across the pins and 1 pF to VSS on each, and rppd
+10 kohm loads from OUTP and OUTN to VDD.
+
+| bench | what it does |
+|---|---|
+| ac | both ranges; the operating point, taken by a transient from rest, is checked against the supply-ramp power-up state |
+| intgain | one nrl_int with its bias, fed by two unit pairs a node from a terminated driver integrator and loaded by next-stage replicas; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges |
+| step | two filters, IREF present at once and 20 us after the supply; idle current, a 1 uA Norton step with 10 ns edges and its return |
+| thd | 1 uA peak at 200 kHz, ten periods to settle, five analysed |
+| dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak |

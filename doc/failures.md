@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met while the circuit and its benches were built, with its cause and the fix
+now in the project.
+
+## Cascoded cross device left a residual conductance of 1 uS
+
+The first nrl_int had the cross-coupled NMOS output cascoded, as the plan drew it. The integrator's DC
+gain came out at 34 dB with the NRL off, not the expected 49 dB. The cross device then sat at
+VDS = 0.41 V while the diode sat at VDS = VGS = 0.85 V, so channel-length modulation gave the cross
+device 1.4% less current and gm than the diode. That gm difference (0.97 uS) acts as a conductance on
+the node, four times the diode's gds. The cross device now has its drain on the node, at the diode's
+VDS, so the two gm match and the residual is the two devices' gds (0.47 uS). The plain gain is 43 dB
+at typical.
+
+## Off twins loaded the node more than on ones
+
+In low range the twins' drains fall to 0 V, so the twins sit in triode with more gate capacitance than
+in saturation. Each integrator node carried 68 fF more in low range, which raised the cutoff ratio by
+0.4%. A MOS capacitor on each node (nrl_int) and on each gate of the output stage, its source and drain
+on RNGB, now inverts only in high range and matches the two ranges within 1 fF.
+
+## The RANGE keeper made the operating point hard to find
+
+bias_tree first restored the RANGE level with a PMOS keeper around the first inverter. With the
+filter in high range, Newton iteration, gmin stepping and source stepping all failed, and a deck with
+two filters also stopped with 'timestep too small' during the supply ramp. The first stage is now an
+NMOS against a weak, long PMOS pull-up, with no loop; it draws under 1 uA only while RANGE is high.
+
+## A failed operating point came back as an unsettled state
+
+Even without the keeper, ngspice's Newton, gmin and source stepping do not always converge on the
+whole filter. Its last fallback, a 10 us transient, then returned a state with every integrator node
+near 9 mV, and the AC analysis ran on it without an error. Every bench that needs an operating point
+now takes it from a transient from rest at full supply (`optran 0 0 0 0.2u 60u 0`, 40 us in
+intgain), and the ac bench checks that point against the state its own supply-ramp power-up reaches
+(within 2 mV; 0.1 uV at typical).
+
+## Mismatch offset read as a latch
+
+The step bench first called a filter latched when its idle output exceeded 1 uA. Mismatch sample 25
+at typical has an idle output offset of 1.13 uA with every integrator within 9 mV of balance, which
+is a healthy filter: over 40 samples the offset has a standard deviation of 0.37 uA. A latched
+integrator drives its nodes hundreds of millivolts apart and saturates the 20 uA output, so the
+criterion is now 50 mV on any integrator's state or 5 uA on the output, and the largest idle offset
+is printed as idle_out_ua.
+
+## The integrator gain bench sat off the filter's bias
+
+The first intgain bench fed the integrator from unit pairs gated by plain diodes at 10 uA. Its node
+then sat 6 mV above the filter's, because in the filter the incoming pairs' gates are integrator nodes
+that also carry the NRL loads' current. The driving pairs are now gated by a driver integrator
+terminated by its own two output pairs, whose nodes are loaded exactly as a filter node is, and the
+bench prints each integrator's offset from the whole filter's node (2.1 mV low range, 1.1 mV high
+range at typical) and fails beyond 5 mV.

@@ -20,6 +20,7 @@ xc2c X2P X2N cap_cmim w=49.35u l=49.35u
 xc2d X2N X2P cap_cmim w=49.35u l=49.35u
 xc3a X3P X3N cap_cmim w=49.10u l=49.10u
 xc3b X3N X3P cap_cmim w=49.10u l=49.10u
+
 * wiring between blocks
 xwi1p INP VSS cparasitic c=60f
 xwi1n INN VSS cparasitic c=60f

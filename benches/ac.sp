@@ -47,8 +47,11 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 
-* power-up state, for the operating point check
+* power-up state, for the operating point check; the 1 pS shunts only speed up the matrix
+* while the supply is low, and are taken off again before the operating point
+option rshunt=1e12
 tran 0.5u 120u
+option rshunt=1e30
 wrdata ac_tran.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
 
 * the operating point by a transient from rest at full supply: plain newton iteration

@@ -246,7 +246,7 @@ def thd(folder):
 
 
 # intgain bench timing (benches/intgain.sp): idle, up, back, down, back; the last 5 us of each
-INTGAIN_EDGES = (10e-6, 45e-6, 80e-6, 115e-6, 150e-6)
+INTGAIN_EDGES = (10e-6, 40e-6, 70e-6, 100e-6, 130e-6)
 GAIN_AGREE_DB = 1.0      # transient and ac gains of a healthy integrator agree within this
 RETURN_SHARE = 0.05      # back at idle within this share of the step's output
 NODE_OFFSET_V = 5e-3     # about 4% of diode current: the integrator is biased as in the filter

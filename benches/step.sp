@@ -47,6 +47,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
+* 1 pS from every node to ground: while the supply is low, nodes with no current path
+* make the matrix nearly singular and its factoring ten times slower
+option rshunt=1e12
 tran 20n 210u 0 50n
 let idd_a = -i(vsup_a)
 let out_a = i(vop_a) - i(von_a)

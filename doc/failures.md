@@ -50,6 +50,18 @@ is printed as idle_out_ua.
 The first intgain bench fed the integrator from unit pairs gated by plain diodes at 10 uA. Its node
 then sat 6 mV above the filter's, because in the filter the incoming pairs' gates are integrator nodes
 that also carry the NRL loads' current. The driving pairs are now gated by a driver integrator
-terminated by its own two output pairs, whose nodes are loaded exactly as a filter node is, and the
-bench prints each integrator's offset from the whole filter's node (2.1 mV low range, 1.1 mV high
-range at typical) and fails beyond 5 mV.
+terminated by its own two output pairs, whose nodes are loaded exactly as a filter node is. The bench
+prints the integrator's offset from the driver's node and fails beyond 5 mV. With the whole filter in
+the same deck, the driver's node and the filter's int2 node agreed within 25 uV at ss_cold; the
+filter was then taken out of the bench, which it slowed from 26 s to 60 s.
+
+## Slow matrix factoring at the cold corner
+
+At ss_cold the power-up transients of ac and step took 89 s and 118 s, against 20 s and 34 s at
+typical, with the same number of time points: SPARSE spent ten times longer factoring the matrix.
+While the supply is low, and at -20 C with almost no leakage, the inner nodes of switched-off twins
+and of unbiased blocks have no conductance to anything. A 1 pS shunt from every node to ground
+(`option rshunt=1e12`, 3 ppm of an integrator node's conductance) brings both under 35 s with the
+same figures. It is set for the whole step bench and only for the power-up transient of ac: with it,
+the operating-point transient of ac stopped with 'timestep too small' at ss_cold, and with KLU in
+place of SPARSE the step bench did too.

@@ -21,27 +21,28 @@ in the design or the reason for none, and the bench, row or run that covers it. 
        row, at the hot corners.
      - high
      - Only the diode and the cross device (both at VDS = VGS) leave gds on the node; sources and
-       incoming pairs are cascoded, L = 4 um. Plain gain 43.1 dB at typical, NRL on 46.1 to 48.6 dB
-       over the corners.
+       incoming pairs are cascoded, L = 4 um. NRL off 42.3 (ff_hot) to 43.7 dB (ss_cold), NRL on
+       46.1 to 48.6 dB over the corners.
      - intgain at every corner (rows int_gain_lo, int_gain_hi); NRL off printed as gain_off_lo_db,
        gain_off_hi_db.
    * - R2
      - With VDD - VC one diode drop, the VC-fed load is off at ss_cold, 3.0 V and the pair
        over-cancels and latches.
      - high
-     - VDD - VC is an overdrive difference from five diode-connected load replicas and a follower
-       (0.45 to 0.67 V over the corners); the VC-fed load keeps at least 0.6 V of overdrive at
-       ss_cold, 3.0 V, in its own n-well.
-     - step and intgain at ss_cold (rows no_latch, int_gain_lo, int_gain_hi). Load overdrives at the
-       crossings: not run yet (pending, crossings).
+     - VDD - VC is an overdrive difference from five diode-connected load replicas and a follower:
+       0.45 V at ss_cold to 0.66 V at ff_hot in the filter. The VC-fed load sits in its own n-well; in
+       vc_gen's design runs it kept at least 0.6 V of overdrive at ss_cold, 3.0 V.
+     - step and intgain at ss_cold (rows no_latch, int_gain_lo, int_gain_hi); ac prints delta_lo_v
+       and delta_hi_v. Load overdrives at the crossings: not run yet (pending, crossings).
    * - R3
      - The typical cutoff window that centres the corners is narrow; a 10 Mohm IREF shunt from VDD
        moved the cutoff with supply.
      - high
-     - At fixed current the kit's unit device gives gm of 0.875 (ss_hot) to 1.11 (ff_cold) of
-       typical, with MIM +-10% a window of 616 to 737 kHz at typical; target 670 kHz, sized by
-       tools/ladder.py with all parasitics and the mixer. The IREF bench shunt is 100 Mohm to VSS.
-     - ac at every corner (rows function_typ, cutoff_lo): 530 kHz at ss_hot to 830 kHz at ff_cold.
+     - In an ngspice operating point of the unit device (12/4 um at 10 uA) gm is 0.875 (ss_hot) to
+       1.11 (ff_cold) of typical; with MIM +-10% that leaves 616 to 737 kHz at typical. Target
+       670 kHz, sized by tools/ladder.py with all parasitics and the mixer. The IREF bench shunt is
+       100 Mohm to VSS.
+     - ac at every corner (rows function_typ, cutoff_lo): 531 kHz at ss_hot to 832 kHz at ff_cold.
    * - R4
      - Range twins switched onto the nodes add 2.6 to 3.8% of capacitance in high range and move the
        cutoff ratio to 1.96.
@@ -60,9 +61,9 @@ in the design or the reason for none, and the bench, row or run that covers it. 
      - A VDD-fed load's current changes about 4x between the slow and fast corners and moves gm and the
        cutoff with supply.
      - medium
-     - Loads are two 0.3/10 um devices in series. They still draw 1.1 uA a node at typical and 2.1 uA
-       (5% of the node current) at ff_cold, above the plan's 3%; the cutoff window absorbs it
-       (830 kHz at ff_cold against 910).
+     - Loads are two 0.3/10 um devices in series. In vc_gen's design runs they still drew 1.1 uA a
+       node at typical and 2.1 uA (5% of the node current) at ff_cold, above the plan's 3%; no project
+       bench prints it yet. The cutoff window absorbs it (832 kHz at ff_cold against 910).
      - ac at the fast and slow corners (row cutoff_lo). fc at 3.0 and 3.6 V at the crossings: not
        run yet (pending, crossings).
    * - R7
@@ -94,9 +95,10 @@ in the design or the reason for none, and the bench, row or run that covers it. 
      - The gain bench fed each node from one incoming pair, so the diode and cross device ran at
        1.5 times their filter current and the bench hid an over-cancelling NRL.
      - high
-     - Each node of the integrator under test gets two unit pairs gated by a terminated driver
-       integrator; its nodes are compared with the whole filter's in the same deck, and the bench
-       fails beyond 5 mV (2.1 mV low range, 1.1 mV high range at typical).
+     - Each node of the integrator under test gets two unit pairs gated by a driver integrator
+       terminated by its own two pairs, whose nodes carry a filter node's load; the bench prints the
+       integrator's offset from the driver's node and fails beyond 5 mV (2.0 mV low range, 1.0 mV
+       high range at typical).
      - intgain (node_offset_lo_mv, node_offset_hi_mv).
    * - S2
      - A latching integrator shows settled transient gains of the right sign from both steps, and a

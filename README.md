@@ -66,8 +66,9 @@ is given; mismatch rows are over 40 fixed-seed samples at typical.
 | cutoff ratio, every corner | 1.90 to 2.10 | 2.019 to 2.022 | ac |
 | cutoff ratio, 40 samples | 1.90 to 2.10 | 1.992 to 2.048 | ac |
 | attenuation at 3 fc, low / high range | >= 24 dB | 28.41 / 29.09 dB worst (ss_hot) | ac |
-| integrator DC gain, low / high range | >= 40 dB | 46.11 / 46.06 dB worst (ff_hot), 48.55 best (ss_cold) | intgain |
-| integrator DC gain with the NRL off, low range | (printed) | 42.32 (ff_hot) to 43.72 dB (ss_cold) | intgain |
+| integrator DC gain, low / high range | >= 40 dB | 46.08 / 46.06 dB worst (ff_hot), 48.51 / 48.55 best (ss_cold) | intgain |
+| integrator DC gain with the NRL off, low range | (printed) | 42.32 (ff_hot) to 43.71 dB (ss_cold) | intgain |
+| VDD - V_C, both ranges | (printed) | 0.45 (ss_cold) to 0.66 V (ff_hot) | ac |
 | 1% settling of a 1 uA step | <= 5 us | 1.86 to 2.84 us (ss_hot) | step |
 | 1% settling, 40 samples | <= 5 us | 2.24 to 2.30 us | step |
 | latch at power-up (both orders) or after the step | 0 | 0 at every corner and in every sample | step |
@@ -107,7 +108,7 @@ through 1 ohm with a 10 us ramp, an ideal 1 uA IREF with 100 Mohm and 0.2 pF to 
 | bench | what it does |
 |---|---|
 | ac | both ranges; the operating point, taken by a transient from rest, is checked against the supply-ramp power-up state |
-| intgain | one nrl_int with its bias, fed by two unit pairs a node from a terminated driver integrator and loaded by next-stage replicas; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges |
+| intgain | one nrl_int with its bias, fed by two unit pairs a node from a terminated driver integrator at the filter's node level and loaded by next-stage replicas; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges |
 | step | two filters, IREF present at once and 20 us after the supply; idle current, a 1 uA Norton step with 10 ns edges and its return |
 | thd | 1 uA peak at 200 kHz, ten periods to settle, five analysed |
 | dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak |

@@ -109,6 +109,6 @@ through 1 ohm with a 10 us ramp, an ideal 1 uA IREF with 100 Mohm and 0.2 pF to 
 |---|---|
 | ac | both ranges; the operating point, taken by a transient from rest, is checked against the supply-ramp power-up state |
 | intgain | one nrl_int with its bias, fed by two unit pairs a node from a terminated driver integrator at the filter's node level and loaded by next-stage replicas; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges |
-| step | two filters, IREF present at once and 20 us after the supply; idle current, a 1 uA Norton step with 10 ns edges and its return |
+| step | two filters, IREF present at once and 20 us after the supply is up; idle current, a 1 uA Norton step with 10 ns edges and its return |
 | thd | 1 uA peak at 200 kHz, ten periods to settle, five analysed |
 | dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak |

@@ -165,6 +165,13 @@ def step(folder):
     time = column(table, "time", "step_tran.txt")
     if time[-1] < STEP_END - 1e-6:
         raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us, before {STEP_END * 1e6:g} us")
+    # the step's timing lives in the deck too: the input must be 0, 1 uA and 0 in the windows used here
+    current_in = column(table, "in_a", "step_tran.txt")
+    for start, stop, level in ((STEP_UP - 10e-6, STEP_UP, 0.0), (STEP_UP + 0.1e-6, STEP_UP + 1e-6, 1e-6),
+                               (STEP_DOWN - SETTLED, STEP_DOWN, 1e-6), (STEP_DOWN + 0.1e-6, STEP_DOWN + 1e-6, 0.0),
+                               (STEP_END - SETTLED, STEP_END, 0.0)):
+        if abs(window_mean(time, current_in, start, stop) - level) > 0.01e-6:
+            raise BenchError("the input step does not follow the timing that step.sp and post.py share")
     latched = 0
     worst_settle = 0.0
     steps = []
@@ -265,6 +272,12 @@ def integrator_gain(time, current_in, current_out, ac_gain):
         levels_in.append(window_mean(time, current_in, edge - SETTLED, edge))
         levels_out.append(window_mean(time, current_out, edge - SETTLED, edge))
     idle_in, idle_out = levels_in[0], levels_out[0]
+    # the timing lives in the deck too: the input must be idle, up, idle, down, idle in these windows
+    step_in = max(abs(levels_in[1] - idle_in), abs(levels_in[3] - idle_in))
+    pattern = (levels_in[1] - idle_in, levels_in[2] - idle_in, levels_in[3] - idle_in, levels_in[4] - idle_in)
+    if not (pattern[0] > 0.9 * step_in and pattern[2] < -0.9 * step_in
+            and abs(pattern[1]) < 0.05 * step_in and abs(pattern[3]) < 0.05 * step_in):
+        raise BenchError("the input steps do not follow the timing that intgain.sp and post.py share")
     up = (levels_out[1] - idle_out) / (levels_in[1] - idle_in)
     down = (levels_out[3] - idle_out) / (levels_in[3] - idle_in)
     swing = max(abs(levels_out[1] - idle_out), abs(levels_out[3] - idle_out))

@@ -10,7 +10,8 @@ ciref_a iref_a 0 0.2p
 vrng_a rng_a 0 0
 rrng_a rng_a range_a 1k
 * the 1 uA step is the norton current: +1 uA into inp, -1 uA out of inn
-iin_a inn_a inp_a pwl(0 0 150u 0 150.01u 1u 180u 1u 180.01u 0)
+iin_a inn_a sin_a pwl(0 0 150u 0 150.01u 1u 180u 1u 180.01u 0)
+vin_a sin_a inp_a 0
 rmix_a inp_a inn_a 200k
 cmixp_a inp_a 0 1p
 cmixn_a inn_a 0 1p
@@ -38,7 +39,7 @@ vop_b op_b outp_b 0
 von_b on_b outn_b 0
 xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b rebrin
 
-.save i(vsup_a) i(vop_a) i(von_a) i(vop_b) i(von_b)
+.save i(vsup_a) i(vin_a) i(vop_a) i(von_a) i(vop_b) i(von_b)
 .save v(inp_a) v(inn_a) v(xa.x2p) v(xa.x2n) v(xa.x3p) v(xa.x3n)
 .save v(inp_b) v(inn_b) v(xb.x2p) v(xb.x2n) v(xb.x3p) v(xb.x3n)
 
@@ -52,6 +53,7 @@ option method=gear reltol=1e-4
 option rshunt=1e12
 tran 20n 210u 0 50n
 let idd_a = -i(vsup_a)
+let in_a = i(vin_a)
 let out_a = i(vop_a) - i(von_a)
 let out_b = i(vop_b) - i(von_b)
 let v1_a = v(inp_a) - v(inn_a)
@@ -60,6 +62,6 @@ let v3_a = v(xa.x3p) - v(xa.x3n)
 let v1_b = v(inp_b) - v(inn_b)
 let v2_b = v(xb.x2p) - v(xb.x2n)
 let v3_b = v(xb.x3p) - v(xb.x3n)
-wrdata step_tran.txt idd_a out_a out_b v1_a v2_a v3_a v1_b v2_b v3_b
+wrdata step_tran.txt idd_a in_a out_a out_b v1_a v2_a v3_a v1_b v2_b v3_b
 .endc
 .end

@@ -131,7 +131,8 @@ def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=
             return size
         return size * math.exp(-(t - post.STEP_DOWN) / tau)
 
-    columns = {"time": time, "idd_a": [300e-6] * len(time)}
+    columns = {"time": time, "idd_a": [300e-6] * len(time),
+               "in_a": [1e-6 if post.STEP_UP <= t < post.STEP_DOWN else 0.0 for t in time]}
     for unit, tau in (("a", tau_a), ("b", tau_b)):
         out = [offset + response(t, tau) for t in time]
         columns[f"out_{unit}"] = out
@@ -179,6 +180,15 @@ class Step(Folder):
     def test_half_size_step_is_a_latch(self):
         self.assertEqual(self.run_step(size=0.93e-6)["latched"], 1)
 
+    def test_input_off_the_shared_timing_fails(self):
+        record = step_record()
+        record["in_a"] = [1e-6 if post.STEP_UP + 20e-6 <= t < post.STEP_DOWN + 20e-6 else 0.0
+                          for t in record["time"]]
+        write_table(self.folder, "step_tran.txt", record)
+        result = self.run_cli("step")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("timing", result.stderr)
+
     def test_short_record_fails(self):
         record = step_record()
         cut = len(record["time"]) // 2
@@ -223,10 +233,10 @@ class Thd(Folder):
         self.assertNotEqual(self.run_cli("thd").returncode, 0)
 
 
-def intgain_record(gains, ac=None, stuck=(), flipped=()):
+def intgain_record(gains, ac=None, stuck=(), flipped=(), shift=0.0):
     """gains: {key: (up gain, down gain)}; an input step of 2 nA and its output."""
     time = [k * 0.2e-6 for k in range(int(post.INTGAIN_EDGES[-1] / 0.2e-6) + 1)]
-    edges = post.INTGAIN_EDGES
+    edges = [edge + shift for edge in post.INTGAIN_EDGES]
     columns = {"time": time, "offset_lo": [1e-3] * len(time), "offset_hi": [-2e-3] * len(time)}
     acs = {}
     for key, (up, down) in gains.items():
@@ -301,6 +311,14 @@ class Intgain(Folder):
         result = self.run_cli("intgain")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("node level", result.stderr)
+
+    def test_steps_off_the_shared_timing_fail(self):
+        tran, ac_table = intgain_record({k: (-200.0, -200.0) for k in KEYS}, shift=-20e-6)
+        write_table(self.folder, "intgain_tran.txt", tran)
+        write_table(self.folder, "intgain_ac.txt", ac_table)
+        result = self.run_cli("intgain")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("timing", result.stderr)
 
     def test_missing_ac_table_fails(self):
         tran, _ = intgain_record({k: (-200.0, -200.0) for k in KEYS})

@@ -61,7 +61,7 @@ alter @vsup[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vrng_hi[pwl] = [ 0 $&supply 1 $&supply ]
 optran 0 0 0 0.2u 60u 0
 op
-show all : vgs > ac_vgs.txt
+show all : vgs vds > ac_vgs.txt
 let delta_lo = v(VDD) - v(xlo.vc)
 let delta_hi = v(VDD) - v(xhi.vc)
 wrdata ac_bias.txt delta_lo delta_hi

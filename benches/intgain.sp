@@ -24,12 +24,12 @@ xdts n RNG dt 0 sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * one integrator under test with its own bias tree, vc generator, driver and loads.
 * each node gets two incoming unit pairs as in the filter, gated by a driver integrator that sits at
 * the filter's node level: its own two output pairs terminate it, so its nodes carry filter currents.
-.subckt rig VDD VC VBP VBPC VBNC RNG RNGB
+.subckt rig VDD VC VBP VBPC VBNC RNG RNGB VH
 xntp NT RNG VBNC 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xntn NT RNGB 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * driver: norton current into the terminated driver integrator, +-1 nA on each node
-xdrv VDD 0 DP DN DP DN DP DN VC VBP VBPC VBNC RNG RNGB nrl_int
+xdrv VDD 0 DP DN DP DN DP DN VC VBP VBPC VBNC RNG RNGB VH nrl_int
 iin DN DP dc 0 pwl(0 0 10u 0 10.1u 1n 40u 1n 40.1u 0 70u 0 70.1u -1n 100u -1n 100.1u 0) ac 1
 xap DP ip VBNC NT upair
 xan DN in VBNC NT upair
@@ -38,7 +38,7 @@ xbn DN in VBNC NT upair
 vinp XP ip 0
 vinn XN in 0
 
-xdut VDD 0 XP XN O1P O1N VDD VDD VC VBP VBPC VBNC RNG RNGB nrl_int
+xdut VDD 0 XP XN O1P O1N VDD VDD VC VBP VBPC VBNC RNG RNGB VH nrl_int
 
 * loads: the measured pair into next-stage replicas, the other pair straight to vdd
 xl1p r1p VDD VBP VBPC RNG nextnode
@@ -58,19 +58,19 @@ rrange_lo src_lo range_lo 1k
 iref_lo VDD iref_lo 1u
 riref_lo iref_lo 0 100meg
 ciref_lo iref_lo 0 0.2p
-xbias_lo VDD 0 iref_lo range_lo vbp_lo vbpc_lo vbnc_lo ivc_lo rng_lo rngb_lo bias_tree
+xbias_lo VDD 0 iref_lo range_lo vbp_lo vbpc_lo vbnc_lo ivc_lo rng_lo rngb_lo vh_lo bias_tree
 xvc_lo VDD 0 ivc_lo rng_lo rngb_lo vc_lo vc_gen
 iref_hi VDD iref_hi 1u
 riref_hi iref_hi 0 100meg
 ciref_hi iref_hi 0 0.2p
-xbias_hi VDD 0 iref_hi range_hi vbp_hi vbpc_hi vbnc_hi ivc_hi rng_hi rngb_hi bias_tree
+xbias_hi VDD 0 iref_hi range_hi vbp_hi vbpc_hi vbnc_hi ivc_hi rng_hi rngb_hi vh_hi bias_tree
 xvc_hi VDD 0 ivc_hi rng_hi rngb_hi vc_hi vc_gen
 
 * nrl on: the integrator's vc from vc_gen; nrl off: vc at vdd
-xon_lo VDD vc_lo vbp_lo vbpc_lo vbnc_lo rng_lo rngb_lo rig
-xon_hi VDD vc_hi vbp_hi vbpc_hi vbnc_hi rng_hi rngb_hi rig
-xoff_lo VDD VDD vbp_lo vbpc_lo vbnc_lo rng_lo rngb_lo rig
-xoff_hi VDD VDD vbp_hi vbpc_hi vbnc_hi rng_hi rngb_hi rig
+xon_lo VDD vc_lo vbp_lo vbpc_lo vbnc_lo rng_lo rngb_lo vh_lo rig
+xon_hi VDD vc_hi vbp_hi vbpc_hi vbnc_hi rng_hi rngb_hi vh_hi rig
+xoff_lo VDD VDD vbp_lo vbpc_lo vbnc_lo rng_lo rngb_lo vh_lo rig
+xoff_hi VDD VDD vbp_hi vbpc_hi vbnc_hi rng_hi rngb_hi vh_hi rig
 
 .save i(v.xon_lo.vinp) i(v.xon_lo.vinn) i(v.xon_lo.vo1p) i(v.xon_lo.vo1n) v(xon_lo.xp) v(xon_lo.dp)
 .save i(v.xon_hi.vinp) i(v.xon_hi.vinn) i(v.xon_hi.vo1p) i(v.xon_hi.vo1n) v(xon_hi.xp) v(xon_hi.dp)

@@ -79,27 +79,51 @@ def lowpass(freq, mag_db):
     return fc, attenuation
 
 
-def largest_gate_source(folder, name):
-    """Largest |vgs| of every mos in an ngspice 'show all : vgs' listing."""
+def largest_gate_voltages(folder, name):
+    """Largest |vgs| and |vgd| of every mos in an ngspice 'show all : vgs vds' listing.
+
+    The listing prints devices in blocks of columns, one row a parameter. Names are cut to the
+    column width, so values are paired by column within a block, never by name."""
     path = os.path.join(folder, name)
     if not os.path.isfile(path):
         raise BenchError(f"{name}: missing")
-    values = []
+    gate_source = []
+    gate_drain = []
+
+    def close(block):
+        if "vgs" not in block:
+            return
+        if "vds" not in block or len(block["vds"]) != len(block["vgs"]):
+            raise BenchError(f"{name}: a block has vgs without a vds for every device")
+        for vgs, vds in zip(block["vgs"], block["vds"]):
+            if (vgs is None) != (vds is None):
+                raise BenchError(f"{name}: a device has only one of vgs and vds")
+            if vgs is not None:
+                gate_source.append(abs(vgs))
+                gate_drain.append(abs(vgs - vds))
+
+    block = {}
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if fields[:1] != ["vgs"]:
-                continue
-            for field in fields[1:]:
-                if set(field) == {"?"}:
-                    continue
-                try:
-                    values.append(abs(float(field)))
-                except ValueError:
-                    raise BenchError(f"{name}: unreadable vgs value {field}")
-    if not values:
-        raise BenchError(f"{name}: no device gate-source voltages")
-    return max(values)
+            if fields[:1] == ["device"]:
+                close(block)
+                block = {}
+            elif fields[:1] in (["vgs"], ["vds"]):
+                values = []
+                for field in fields[1:]:
+                    if set(field) == {"?"}:
+                        values.append(None)
+                        continue
+                    try:
+                        values.append(float(field))
+                    except ValueError:
+                        raise BenchError(f"{name}: unreadable {fields[0]} value {field}")
+                block[fields[0]] = values
+    close(block)
+    if not gate_source:
+        raise BenchError(f"{name}: no device gate voltages")
+    return max(gate_source), max(gate_drain)
 
 
 def ac(folder):
@@ -116,6 +140,7 @@ def ac(folder):
         raise BenchError(f"the operating point differs from the powered-up state by {worst * 1e3:.1f} mV")
     mag = read_table(folder, "ac_mag.txt")
     bias = read_table(folder, "ac_bias.txt")
+    gate_source, gate_drain = largest_gate_voltages(folder, "ac_vgs.txt")
     freq = column(mag, "frequency", "ac_mag.txt")
     fc_lo, att_lo = lowpass(freq, column(mag, "lo_db", "ac_mag.txt"))
     fc_hi, att_hi = lowpass(freq, column(mag, "hi_db", "ac_mag.txt"))
@@ -127,7 +152,8 @@ def ac(folder):
         ("att3_hi_db", att_hi),
         ("passband_lo_db", column(mag, "lo_db", "ac_mag.txt")[0]),
         ("op_check_mv", worst * 1e3),
-        ("vgs_max_v", largest_gate_source(folder, "ac_vgs.txt")),
+        ("vgs_max_v", gate_source),
+        ("vgd_max_v", gate_drain),
         ("delta_lo_v", column(bias, "delta_lo", "ac_bias.txt")[0]),
         ("delta_hi_v", column(bias, "delta_hi", "ac_bias.txt")[0]),
     ]
@@ -296,6 +322,11 @@ def integrator_gain(time, current_in, current_out, ac_gain):
     return 20 * math.log10(lowest), ""
 
 
+def cancellation_pct(gain_on_db, gain_off_db):
+    """Share of the residual conductance that the NRL cancels, from the gains with and without it."""
+    return 100 * (1 - 10 ** (-(gain_on_db - gain_off_db) / 20))
+
+
 def intgain(folder):
     tran = read_table(folder, "intgain_tran.txt")
     ac_table = read_table(folder, "intgain_ac.txt")
@@ -316,6 +347,12 @@ def intgain(folder):
             name = f"gain_{band}_db" if nrl == "on" else f"gain_off_{band}_db"
             figures.append((name, gain))
             figures.append((f"gain_{key}_ac_db", 20 * math.log10(max(abs(ac_gain), 1e-30))))
+    gains = dict(figures)
+    for band in ("lo", "hi"):
+        if gains[f"gain_{band}_db"] <= 0 or gains[f"gain_off_{band}_db"] <= 0:
+            sys.stderr.write(f"post.py intgain: {band}: no cancellation share, a gain did not count\n")
+        else:
+            figures.append((f"cancel_{band}_pct", cancellation_pct(gains[f"gain_{band}_db"], gains[f"gain_off_{band}_db"])))
     for band in ("lo", "hi"):
         # the transient starts at the operating point
         offset = column(tran, f"offset_{band}", "intgain_tran.txt")[0]

@@ -1,24 +1,23 @@
-.subckt nrl_int VDD VSS XP XN O1P O1N O2P O2N VC VBP VBPC VBNC RNG RNGB
-xp VDD VSS XP XN O1P O2P VC VBP VBPC VBNC RNG RNGB NT nrl_half
-xn VDD VSS XN XP O1N O2N VC VBP VBPC VBNC RNG RNGB NT nrl_half
+.subckt nrl_int VDD VSS XP XN O1P O1N O2P O2N VC VBP VBPC VBNC RNG RNGB VH
+xp VDD VSS XP XN O1P O2P VC VBP VBPC VBNC RNG RNGB VH NT nrl_half
+xn VDD VSS XN XP O1N O2N VC VBP VBPC VBNC RNG RNGB VH NT nrl_half
 
 * twin cascode gate: vbnc in high range, vss in low
 xmtp NT RNG VBNC VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtn NT RNGB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwnt NT VSS cparasitic c=40f
 .ends nrl_int
 
-.subckt nrl_half VDD VSS X Y O1 O2 VC VBP VBPC VBNC RNG RNGB NT
+.subckt nrl_half VDD VSS X Y O1 O2 VC VBP VBPC VBNC RNG RNGB VH NT
 * pmos source, 40 uA into the node
 xms s1 VBP VDD VDD sg13_hv_pmos w=10u l=4u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * cascode keeps the node free of the source's gds
 xmsc X VBPC s1 VDD sg13_hv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmst s2 VBP VDD VDD sg13_hv_pmos w=10u l=4u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmstc t2 VBPC s2 VDD sg13_hv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* series switch: 26 mV at 40 uA
-xmsts t2 RNG X VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xws1 s1 VSS cparasitic c=10f
-xws2 t2 VSS cparasitic c=10f
+* series switch, 26 mV at 40 uA, under a guard on the logic rail
+* an off twin's cascode drain rises to vdd: the guard holds the switch's drain near vh
+xmstg t2 VH t3 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmsts t3 RNG X VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * diode and cross device at the same vds, so their gm match
 * W L = 48 um2 for matching, gm/ID about 7 at 10 uA
@@ -52,14 +51,12 @@ xml1ta l1t Y VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1
 xml1tb l1u Y l1t VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xml2ta l2t X VC VC sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xml2tb l2u X l2t VC sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xml1ts l1u RNG X VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml1tg l1u VH l1v VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ guard, as for the source twin
+xml1ts l1v RNG X VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xml2ts l2u RNG X VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gate load trim
 * off twins sit in triode and load the node more than on ones; this channel
 * inverts from rngb in high range only, so the node sees one load in both ranges
 xmtrim RNGB X RNGB VSS sg13_hv_nmos w=5.8u l=4u as=1.972p ad=1.972p ps=12.28u pd=12.28u
-
-* local wiring
-xwx X VSS cparasitic c=30f
 .ends nrl_half

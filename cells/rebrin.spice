@@ -1,23 +1,19 @@
 .subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN
 * bias and vc
-xbias VDD VSS IREF RANGE VBP VBPC VBNC IVC RNG RNGB bias_tree
+xbias VDD VSS IREF RANGE VBP VBPC VBNC IVC RNG RNGB VH bias_tree
 xvc VDD VSS IVC RNG RNGB VC vc_gen
 
 * leapfrog of the ladder
 * straight pairs (p onto p) subtract, crossed pairs add
-xi1 VDD VSS INP INN INP INN X2N X2P VC VBP VBPC VBNC RNG RNGB nrl_int
-xi2 VDD VSS X2P X2N INP INN X3N X3P VC VBP VBPC VBNC RNG RNGB nrl_int
-xi3 VDD VSS X3P X3N X2P X2N X3P X3N VC VBP VBPC VBNC RNG RNGB nrl_int
+xi1 VDD VSS INP INN INP INN X2N X2P VC VBP VBPC VBNC RNG RNGB VH nrl_int
+xi2 VDD VSS X2P X2N INP INN X3N X3P VC VBP VBPC VBNC RNG RNGB VH int2
+xi3 VDD VSS X3P X3N X2P X2N X3P X3N VC VBP VBPC VBNC RNG RNGB VH nrl_int
 xout VDD VSS X3P X3N VBNC RNG RNGB OUTP OUTN out_stage
 
 * ladder capacitors, floating, units alternated so each node gets one plate of each kind
 * sides set by tools/ladder.py at tt for a Butterworth response with 670 kHz cutoff
 xc1a INP INN cap_cmim w=52.30u l=52.30u
 xc1b INN INP cap_cmim w=52.30u l=52.30u
-xc2a X2P X2N cap_cmim w=49.35u l=49.35u
-xc2b X2N X2P cap_cmim w=49.35u l=49.35u
-xc2c X2P X2N cap_cmim w=49.35u l=49.35u
-xc2d X2N X2P cap_cmim w=49.35u l=49.35u
 xc3a X3P X3N cap_cmim w=49.10u l=49.10u
 xc3b X3N X3P cap_cmim w=49.10u l=49.10u
 
@@ -32,4 +28,5 @@ xwbp VBP VSS cparasitic c=100f
 xwbpc VBPC VSS cparasitic c=100f
 xwbnc VBNC VSS cparasitic c=100f
 xwvc VC VSS cparasitic c=100f
+xwvh VH VSS cparasitic c=100f
 .ends rebrin

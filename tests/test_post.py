@@ -89,6 +89,19 @@ class Ac(Folder):
         figures = self.figures(self.run_cli("ac").stdout)
         self.assertAlmostEqual(figures["vgs_max_v"], 2.75, delta=1e-9)
 
+    def test_largest_gate_drain_paired_by_column(self):
+        # x1: 0.85 - (-2.3) = 3.15 V, larger than x4's -1.2 - 1.9 = -3.1 V and x3's -2.25 V
+        self.make(670e3, 1340e3)
+        figures = self.figures(self.run_cli("ac").stdout)
+        self.assertAlmostEqual(figures["vgd_max_v"], 3.15, delta=1e-9)
+
+    def test_vgs_without_vds_fails(self):
+        self.make(670e3, 1340e3)
+        shutil.copy(os.path.join(CASES, "show_vgs_no_vds.txt"), os.path.join(self.folder, "ac_vgs.txt"))
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
     def test_ranges_not_swapped(self):
         self.make(700e3, 1300e3)
         figures = self.figures(self.run_cli("ac").stdout)
@@ -281,6 +294,18 @@ class Intgain(Folder):
         self.assertAlmostEqual(figures["gain_off_hi_db"], 20 * math.log10(200), delta=0.01)
         self.assertAlmostEqual(figures["node_offset_hi_mv"], -2.0, delta=1e-6)
 
+    def test_cancellation_from_gains_with_and_without_nrl(self):
+        # twice the gain with the nrl: half the residual cancelled; a swap would read -100%
+        gains = {"on_lo": (-400.0, -400.0), "on_hi": (-300.0, -300.0), "off_lo": (-200.0, -200.0), "off_hi": (-200.0, -200.0)}
+        figures, _ = self.run_intgain(gains)
+        self.assertAlmostEqual(figures["cancel_lo_pct"], 50.0, delta=0.01)
+        self.assertAlmostEqual(figures["cancel_hi_pct"], 100 / 3, delta=0.01)
+
+    def test_no_cancellation_from_a_gain_that_did_not_count(self):
+        figures, reasons = self.run_intgain({k: (-200.0, -200.0) for k in KEYS}, flipped=("on_hi",))
+        self.assertNotIn("cancel_hi_pct", figures)
+        self.assertIn("no cancellation share", reasons)
+
     def test_lowest_of_up_and_down_in_both_orders(self):
         figures, _ = self.run_intgain({k: (-200.0, -180.0) for k in KEYS}, ac={k: -190.0 for k in KEYS})
         self.assertAlmostEqual(figures["gain_lo_db"], 20 * math.log10(180), delta=0.01)
@@ -324,6 +349,17 @@ class Intgain(Folder):
         tran, _ = intgain_record({k: (-200.0, -200.0) for k in KEYS})
         write_table(self.folder, "intgain_tran.txt", tran)
         self.assertNotEqual(self.run_cli("intgain").returncode, 0)
+
+
+class Cancellation(unittest.TestCase):
+    def test_six_db_is_half(self):
+        self.assertAlmostEqual(post.cancellation_pct(49.0, 43.0), 49.881, delta=1e-3)
+
+    def test_twelve_db_is_three_quarters(self):
+        self.assertAlmostEqual(post.cancellation_pct(55.04, 43.0), 75.0, delta=0.01)
+
+    def test_weaker_with_nrl_is_negative(self):
+        self.assertLess(post.cancellation_pct(41.0, 43.0), 0)
 
 
 class Dr(unittest.TestCase):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Size the ladder capacitors C1..C3 of cells/rebrin.spice for a Butterworth response.
+"""Size the ladder capacitors C1..C3 (cells/rebrin.spice, cells/int2.spice) for a Butterworth response.
 
 The three floating capacitors are set by Newton iteration on the whole filter at one corner
 (typical by default), so that the transistor circuit, with its node parasitics, the mixer's
@@ -9,7 +9,8 @@ cap_cmim units (xc1a, xc1b, ...); the iteration moves the side of each group.
 
     python3 tools/ladder.py [--fc 670e3] [--write]
 
-With --write the sides are written back into cells/rebrin.spice; without it they are printed.
+With --write the sides are written back into both cells; without it they are printed. The drawn
+int2 reads its C2 side from cells/int2.spice, so `make layout` follows a new side.
 """
 import argparse
 import math
@@ -22,6 +23,7 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
+INT2 = os.path.join(ROOT, "cells", "int2.spice")
 CAP = re.compile(r"^(xc([123])[a-z]\s+\S+\s+\S+\s+cap_cmim\s+)w=([\d.]+)u l=([\d.]+)u\s*$", re.M)
 
 # butterworth-3 magnitude, relative to dc, at fc/2, fc and 2 fc
@@ -33,7 +35,7 @@ def sides(text):
     for match in CAP.finditer(text):
         found.setdefault(int(match.group(2)), float(match.group(3)))
     if sorted(found) != [1, 2, 3]:
-        raise SystemExit("ladder: cells/rebrin.spice has no xc1*, xc2* and xc3* cap_cmim groups")
+        raise SystemExit("ladder: cells/rebrin.spice and cells/int2.spice hold no xc1*, xc2* and xc3* cap_cmim groups")
     return [found[1], found[2], found[3]]
 
 
@@ -62,6 +64,9 @@ def response(text, fc, corner, extra, workdir):
     top = os.path.join(workdir, "top.spice")
     with open(top, "w") as handle:
         handle.write(with_sides(ROOT_TEXT, text))
+    int2 = os.path.join(workdir, "int2.spice")
+    with open(int2, "w") as handle:
+        handle.write(with_sides(INT2_TEXT, text))
     leaves = [os.path.join(ROOT, "cells", name + ".spice") for name in LEAVES]
     includes = "\n".join(f".include {path}" for path in extra + leaves)
     freqs = [1e3, fc / 2, fc, 2 * fc]
@@ -69,6 +74,7 @@ def response(text, fc, corner, extra, workdir):
     deck = f"""* ladder sizing
 {header(corner)}
 {includes}
+.include {int2}
 .include {top}
 vdd VDD 0 {{vdd}}
 iref VDD IREF 1u
@@ -144,7 +150,7 @@ def gauss(a, b):
 
 
 def main():
-    global ROOT_TEXT, LEAVES
+    global ROOT_TEXT, INT2_TEXT, LEAVES
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--fc", type=float, default=670e3, help="target low-range cutoff in Hz")
     parser.add_argument("--corner", default="tt,27,3.3", help="process,temp,vdd")
@@ -155,13 +161,16 @@ def main():
     args = parser.parse_args()
     process, temp, vdd = args.corner.split(",")
     ROOT_TEXT = open(TOP).read()
+    INT2_TEXT = open(INT2).read()
     LEAVES = [name for name in args.leaves.split(",") if name]
-    found, shape = solve(sides(ROOT_TEXT), args.fc, (process, float(temp), float(vdd)), args.include, args.steps)
+    found, shape = solve(sides(ROOT_TEXT + INT2_TEXT), args.fc, (process, float(temp), float(vdd)), args.include, args.steps)
     print("sides: " + " ".join(f"C{k + 1} {s:.2f} um" for k, s in enumerate(found)))
     print("shape at fc/2, fc, 2fc: " + " ".join(f"{v:.3f}" for v in shape) + " dB")
     if args.write:
         with open(TOP, "w") as handle:
             handle.write(with_sides(ROOT_TEXT, found))
+        with open(INT2, "w") as handle:
+            handle.write(with_sides(INT2_TEXT, found))
 
 
 if __name__ == "__main__":

@@ -1,14 +1,16 @@
 CONFIG := signoff/rebrin.toml
+CONFIGS := signoff/rebrin.toml signoff/int2.toml
 BENCHES := ac intgain step thd dr
+PYTHON_EXE ?= python3
 
-.PHONY: all typical test unit signoff ladder clean
+.PHONY: all typical test unit signoff ladder ladder-extracted layout layout-png clean
 
 all: typical
 
 # the whole filter at the typical corner, no mismatch: every bench's figures
-typical:
+typical: layout
 	@for bench in $(BENCHES); do \
-		echo "== $$bench (schematic, tt)"; \
+		echo "== $$bench (extracted nrl_int and int2, tt)"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep "^$$bench tt:" || exit 1; \
 	done
 
@@ -17,12 +19,40 @@ test: unit signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs, and a failure of any fails the target
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# resize the ladder capacitors at tt (writes cells/rebrin.spice)
+# resize the ladder capacitors at tt (writes cells/rebrin.spice and cells/int2.spice)
 ladder:
 	python3 tools/ladder.py --write
+
+# the same on the extracted nrl_int and int2; run make layout again afterwards
+ladder-extracted: layout
+	signoff extract signoff/int2.toml nrl_int int2
+	python3 tools/ladder.py --extracted build/extracted --write
+
+# nrl_int and int2 from the kit's PCells (writes build/gds)
+layout:
+	$(PYTHON_EXE) tools/layout.py
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout.py --png doc/int2_layout.png
+
+# outside CI: each block's shortest benches at the crossings in crossings/rebrin.toml, and the
+# nrl loads' operating point there and at the locked corners (schematic, for the device names)
+CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_wcs,ff_hot_wcs,ss_cold_bcs,ss_hot_bcs,tt_3v0,tt_3v6
+.PHONY: crossings intgain-spread
+crossings: layout
+	@status=0; \
+	signoff sim crossings/rebrin.toml ac intgain step --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/benches || status=1; \
+	signoff sim crossings/rebrin.toml nrl --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --schematic --samples 0 -j 3 --out build/crossings/nrl || status=1; \
+	exit $$status
+
+# outside CI: one integrator alone over 40 fixed-seed mismatch samples at tt
+intgain-spread: layout
+	signoff sim crossings/rebrin.toml intgain --corner tt --samples 40 -j 3 --out build/intgain_spread
+	python3 benches/post.py intgain_spread build/intgain_spread/spec/intgain
 
 clean:
 	rm -rf build

@@ -278,23 +278,27 @@ def thd(folder):
     ]
 
 
-# intgain bench timing (benches/intgain.sp): idle, up, back, down, back; the last 5 us of each
-INTGAIN_EDGES = (10e-6, 40e-6, 70e-6, 100e-6, 130e-6)
+# intgain bench timing (benches/intgain.sp): idle, up, back, down, back; the last 5 us of each.
+# a level lasts 3 tau of the strongest corner's integrator; change it here and in the deck together
+INTGAIN_IDLE = 60e-6
+INTGAIN_LEVEL = 60e-6
+INTGAIN_EDGES = tuple(INTGAIN_IDLE + k * INTGAIN_LEVEL for k in range(5))
 GAIN_AGREE_DB = 1.0      # transient and ac gains of a healthy integrator agree within this
 RETURN_SHARE = 0.05      # back at idle within this share of the step's output
 NODE_OFFSET_V = 5e-3     # about 4% of diode current: the integrator is biased as in the filter
 
 
-def integrator_gain(time, current_in, current_out, ac_gain):
+def integrator_gain(time, current_in, current_out, ac_gain, edges):
     """DC gain in dB from the ac ratio and from steps of both signs, or a reason it is not one.
 
     The gain counts only if the output returns to idle after each step and both transient gains
     agree with the ac gain in sign and, within GAIN_AGREE_DB, in size: an integrator that latches
     can show a large settled transient gain of the right sign, and a tall ac gain, but not both
-    returns. The lowest of the three magnitudes is the figure."""
+    returns. The lowest of the three magnitudes is the figure. edges are the ends of the idle, up,
+    back, down and back levels."""
     levels_in = []
     levels_out = []
-    for edge in INTGAIN_EDGES:
+    for edge in edges:
         levels_in.append(window_mean(time, current_in, edge - SETTLED, edge))
         levels_out.append(window_mean(time, current_out, edge - SETTLED, edge))
     idle_in, idle_out = levels_in[0], levels_out[0]
@@ -303,7 +307,7 @@ def integrator_gain(time, current_in, current_out, ac_gain):
     pattern = (levels_in[1] - idle_in, levels_in[2] - idle_in, levels_in[3] - idle_in, levels_in[4] - idle_in)
     if not (pattern[0] > 0.9 * step_in and pattern[2] < -0.9 * step_in
             and abs(pattern[1]) < 0.05 * step_in and abs(pattern[3]) < 0.05 * step_in):
-        raise BenchError("the input steps do not follow the timing that intgain.sp and post.py share")
+        raise BenchError("the input steps do not follow the timing that the deck and post.py share")
     up = (levels_out[1] - idle_out) / (levels_in[1] - idle_in)
     down = (levels_out[3] - idle_out) / (levels_in[3] - idle_in)
     swing = max(abs(levels_out[1] - idle_out), abs(levels_out[3] - idle_out))
@@ -340,7 +344,8 @@ def intgain(folder):
             ac_gain = complex(column(ac_table, f"re_{key}", "intgain_ac.txt")[0],
                               column(ac_table, f"im_{key}", "intgain_ac.txt")[0])
             gain, reason = integrator_gain(time, column(tran, f"in_{key}", "intgain_tran.txt"),
-                                           column(tran, f"out_{key}", "intgain_tran.txt"), ac_gain)
+                                           column(tran, f"out_{key}", "intgain_tran.txt"), ac_gain,
+                                           INTGAIN_EDGES)
             if gain is None:
                 sys.stderr.write(f"post.py intgain: {key}: {reason}\n")
                 gain = 0.0
@@ -354,12 +359,44 @@ def intgain(folder):
         else:
             figures.append((f"cancel_{band}_pct", cancellation_pct(gains[f"gain_{band}_db"], gains[f"gain_off_{band}_db"])))
     for band in ("lo", "hi"):
-        # the transient starts at the operating point
-        offset = column(tran, f"offset_{band}", "intgain_tran.txt")[0]
-        if abs(offset) > NODE_OFFSET_V:
-            raise BenchError(f"{band}: the integrator sits {offset * 1e3:.1f} mV off the filter's node level")
+        offset = node_offset(time, column(tran, f"offset_{band}", "intgain_tran.txt"), INTGAIN_EDGES)
         figures.append((f"node_offset_{band}_mv", offset * 1e3))
     return figures
+
+
+def node_offset(time, offset, edges):
+    """Common-mode offset of the integrator under test from its driver, settled at idle."""
+    level = window_mean(time, offset, edges[0] - SETTLED, edges[0])
+    if abs(level) > NODE_OFFSET_V:
+        raise BenchError(f"the integrator sits {level * 1e3:.1f} mV off the filter's node level")
+    return level
+
+
+# int2gain bench timing (benches/int2gain.sp): as intgain's, with C2 on the integrator's nodes
+INT2GAIN_IDLE = 1e-3
+INT2GAIN_LEVEL = 1e-3
+INT2GAIN_EDGES = tuple(INT2GAIN_IDLE + k * INT2GAIN_LEVEL for k in range(5))
+
+
+def int2gain(folder):
+    tran = read_table(folder, "int2gain_tran.txt")
+    ac_table = read_table(folder, "int2gain_ac.txt")
+    time = column(tran, "time", "int2gain_tran.txt")
+    if time[-1] < INT2GAIN_EDGES[-1] - 1e-6:
+        raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us")
+    ac_gain = complex(column(ac_table, "re_lo", "int2gain_ac.txt")[0],
+                      column(ac_table, "im_lo", "int2gain_ac.txt")[0])
+    gain, reason = integrator_gain(time, column(tran, "in_lo", "int2gain_tran.txt"),
+                                   column(tran, "out_lo", "int2gain_tran.txt"), ac_gain, INT2GAIN_EDGES)
+    if gain is None:
+        sys.stderr.write(f"post.py int2gain: {reason}\n")
+        gain = 0.0
+    offset = node_offset(time, column(tran, "offset_lo", "int2gain_tran.txt"), INT2GAIN_EDGES)
+    return [
+        ("gain_lo_db", gain),
+        ("gain_lo_ac_db", 20 * math.log10(max(abs(ac_gain), 1e-30))),
+        ("node_offset_lo_mv", offset * 1e3),
+    ]
 
 
 DR_PEAKS_UA = (3, 6, 9)     # norton peak currents of benches/dr.sp
@@ -399,7 +436,108 @@ def dr(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "step": step, "thd": thd, "intgain": intgain, "dr": dr}
+def nrl(folder):
+    """Overdrive, saturation and current share of the NRL loads, and vc_gen's follower, both ranges."""
+    tables = {band: read_table(folder, f"nrl_{band}.txt") for band in ("lo", "hi")}
+    figures = {}
+    for band, table in tables.items():
+        name = f"nrl_{band}.txt"
+
+        def value(key):
+            return column(table, f"{key}_{band}", name)[-1]
+
+        for k in (1, 2, 3):
+            if abs(value(f"v{k}")) > IDLE_STATE_V:
+                raise BenchError(f"{band}: integrator {k} is {value(f'v{k}') * 1e3:.0f} mV off balance, latched")
+        if value("node") <= 0 or value("pullup") <= 0:
+            raise BenchError(f"{band}: no current in the node's source or in vc_gen's pull-up")
+        figures[band] = {
+            "cross_ov": value("cross_ov"),
+            "diode_ov": value("diode_ov"),
+            "saturation": min(value("cross_sat"), value("diode_sat")),
+            "share": value("load") / value("node"),
+            "follower": value("follower"),
+            "delta": value("delta"),
+        }
+    low, high = figures["lo"], figures["hi"]
+    return [
+        ("delta_lo_v", low["delta"]),
+        ("delta_hi_v", high["delta"]),
+        ("cross_ov_v", min(low["cross_ov"], high["cross_ov"])),
+        ("diode_ov_v", min(low["diode_ov"], high["diode_ov"])),
+        ("load_sat_v", min(low["saturation"], high["saturation"])),
+        ("load_share_pct", 100 * max(low["share"], high["share"])),
+        ("follower_lo_ua", low["follower"] * 1e6),
+        ("follower_hi_ua", high["follower"] * 1e6),
+    ]
+
+
+SPREAD_SAMPLES = 40     # mismatch samples of make intgain-spread
+
+
+def read_post_log(folder):
+    """Figures and reasons that post.py intgain left in one run's post.log."""
+    path = os.path.join(folder, "post.log")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    figures = {}
+    reasons = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if not line:
+                continue
+            if line.startswith("post.py "):
+                reasons.append(line)
+                continue
+            name, sign, value = line.partition(" = ")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise BenchError(f"{path}: unreadable line '{line}'")
+            if not sign or math.isnan(figures[name]):
+                raise BenchError(f"{path}: unreadable line '{line}'")
+    return figures, reasons
+
+
+def intgain_spread(folder):
+    """A lone integrator's gain over the mismatch samples of one intgain run (folder: its bench folder).
+
+    A sample tips when its gain did not count (0 dB, with a reason) or when its ac gain with the NRL
+    has the other sign than the plain mirror's in the same sample."""
+    samples = sorted(name for name in os.listdir(folder) if "_sample_" in name) if os.path.isdir(folder) else []
+    if len(samples) != SPREAD_SAMPLES:
+        raise BenchError(f"{folder}: {len(samples)} mismatch samples, not {SPREAD_SAMPLES}")
+    figures = [("samples", len(samples))]
+    for band in ("lo", "hi"):
+        gains = []
+        tipped = 0
+        for sample in samples:
+            path = os.path.join(folder, sample)
+            printed, reasons = read_post_log(path)
+            ac_table = read_table(path, "intgain_ac.txt")
+            with_nrl = column(ac_table, f"re_on_{band}", "intgain_ac.txt")[0]
+            plain = column(ac_table, f"re_off_{band}", "intgain_ac.txt")[0]
+            name = f"gain_{band}_db"
+            if name not in printed:
+                raise BenchError(f"{sample}: no {name} in post.log")
+            if printed[name] <= 0 or with_nrl * plain <= 0:
+                tipped += 1
+                why = "; ".join(reasons) or "ac gain of the other sign"
+                sys.stderr.write(f"post.py intgain_spread: {sample} {band}: tipped ({why})\n")
+            else:
+                gains.append(printed[name])
+        figures.append((f"tipped_{band}", tipped))
+        if gains:
+            mean = sum(gains) / len(gains)
+            sigma = math.sqrt(sum((g - mean) ** 2 for g in gains) / len(gains))
+            figures += [(f"gain_{band}_min_db", min(gains)), (f"gain_{band}_mean_db", mean),
+                        (f"gain_{band}_sigma_db", sigma), (f"gain_{band}_max_db", max(gains))]
+    return figures
+
+
+BENCHES = {"ac": ac, "step": step, "thd": thd, "intgain": intgain, "int2gain": int2gain, "dr": dr,
+           "nrl": nrl, "intgain_spread": intgain_spread}
 
 
 def main(argv):

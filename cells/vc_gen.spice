@@ -7,24 +7,20 @@ XMN0 nd nd VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMN1 na nd VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica current
 
 * load replica
-* five diode-connected load stacks share 1 uA
-* the stack count sets delta: four stacks raise it to 0.64 V, six lower it to 0.48 V
+* three diode-connected load stacks share 1 uA
+* the stack count sets delta at tt: two stacks give 1.04 V, three 0.79 V, four 0.64 V
 XMA0 nr0 na VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same stack as the loads
 XMB0 na na nr0 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA1 nr1 na VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB1 na na nr1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA2 nr2 na VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB2 na na nr2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMA3 nr3 na VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMB3 na na nr3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMA4 nr4 na VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMB4 na na nr4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * follower and pull-up
 * XCA keeps na below VDD when VC jumps at power-up
 XCA na VDD cap_cmim w=16u l=16u $ 0.39 pF against the follower gate-source
-XMF VSS na VC VC sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ near weak inversion at 2.5 to 6 uA
-XMU VC IVC VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 7 uA, above the 6 loads at 3.6 V
+XMF VSS na VC VC sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 3.5 to 6.6 uA, about 0.35 V over threshold
+XMU VC IVC VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 7 uA; the six loads draw up to 3.5 uA
 
 * twin for high range
 XMN2 pbt nd nt VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -246,10 +246,11 @@ class Thd(Folder):
         self.assertNotEqual(self.run_cli("thd").returncode, 0)
 
 
-def intgain_record(gains, ac=None, stuck=(), flipped=(), shift=0.0):
+def intgain_record(gains, ac=None, stuck=(), flipped=(), shift=0.0, timing=None, step=0.2e-6):
     """gains: {key: (up gain, down gain)}; an input step of 2 nA and its output."""
-    time = [k * 0.2e-6 for k in range(int(post.INTGAIN_EDGES[-1] / 0.2e-6) + 1)]
-    edges = [edge + shift for edge in post.INTGAIN_EDGES]
+    timing = timing or post.INTGAIN_EDGES
+    time = [k * step for k in range(int(round(timing[-1] / step)) + 1)]
+    edges = [edge + shift for edge in timing]
     columns = {"time": time, "offset_lo": [1e-3] * len(time), "offset_hi": [-2e-3] * len(time)}
     acs = {}
     for key, (up, down) in gains.items():
@@ -351,6 +352,37 @@ class Intgain(Folder):
         self.assertNotEqual(self.run_cli("intgain").returncode, 0)
 
 
+class Int2gain(Folder):
+    def record(self, gain, shift=0.0):
+        return intgain_record({"lo": (gain, gain)}, shift=shift, timing=post.INT2GAIN_EDGES, step=2e-6)
+
+    def test_known_gain(self):
+        tran, ac_table = self.record(-300.0)
+        write_table(self.folder, "int2gain_tran.txt", tran)
+        write_table(self.folder, "int2gain_ac.txt", ac_table)
+        result = self.run_cli("int2gain")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertAlmostEqual(figures["gain_lo_db"], 20 * math.log10(300), delta=0.01)
+        self.assertAlmostEqual(figures["gain_lo_ac_db"], 20 * math.log10(300), delta=0.01)
+        self.assertAlmostEqual(figures["node_offset_lo_mv"], 1.0, delta=1e-6)
+
+    def test_missing_ac_table_fails(self):
+        tran, _ = self.record(-300.0)
+        write_table(self.folder, "int2gain_tran.txt", tran)
+        result = self.run_cli("int2gain")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("missing", result.stderr)
+
+    def test_steps_off_the_shared_timing_fail(self):
+        tran, ac_table = self.record(-300.0, shift=-post.INT2GAIN_LEVEL / 2)
+        write_table(self.folder, "int2gain_tran.txt", tran)
+        write_table(self.folder, "int2gain_ac.txt", ac_table)
+        result = self.run_cli("int2gain")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("timing", result.stderr)
+
+
 class Cancellation(unittest.TestCase):
     def test_six_db_is_half(self):
         self.assertAlmostEqual(post.cancellation_pct(49.0, 43.0), 49.881, delta=1e-3)
@@ -376,6 +408,120 @@ class Dr(unittest.TestCase):
     def test_failing_smallest_input_fails(self):
         with self.assertRaises(post.BenchError):
             post.largest_input([3e-6, 6e-6], [-30.0, -20.0])
+
+
+def nrl_table(band, **changes):
+    values = {"cross_ov": 1.76, "diode_ov": 0.98, "cross_sat": 1.26, "diode_sat": 0.98, "load": 1.0e-6,
+              "node": 40e-6, "follower": 5.5e-6, "pullup": 7e-6, "delta": 0.79, "v1": 0.0, "v2": 0.0, "v3": 0.0}
+    values.update(changes)
+    # the power-up ramp first, the settled state last
+    return dict({"time": [0.0, 1.2e-4]}, **{f"{key}_{band}": [0.0, value] for key, value in values.items()})
+
+
+class Nrl(Folder):
+    def run_nrl(self, low=None, high=None):
+        write_table(self.folder, "nrl_lo.txt", nrl_table("lo", **(low or {})))
+        write_table(self.folder, "nrl_hi.txt", nrl_table("hi", **(high or {})))
+        return self.run_cli("nrl")
+
+    def test_share_known_answer(self):
+        # 1 uA of 40 uA is 2.5%; in high range 3 uA of 80 uA is 3.75%, the larger
+        result = self.run_nrl(high={"load": 3e-6, "node": 80e-6})
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertAlmostEqual(figures["load_share_pct"], 3.75, delta=1e-6)
+        self.assertAlmostEqual(figures["follower_lo_ua"], 5.5, delta=1e-6)
+        self.assertAlmostEqual(figures["delta_hi_v"], 0.79, delta=1e-9)
+
+    def test_worst_of_both_ranges_in_both_orders(self):
+        figures = self.figures(self.run_nrl(low={"diode_ov": 0.3, "load": 2e-6}, high={"cross_ov": 1.5}).stdout)
+        self.assertAlmostEqual(figures["diode_ov_v"], 0.3, delta=1e-9)
+        self.assertAlmostEqual(figures["cross_ov_v"], 1.5, delta=1e-9)
+        self.assertAlmostEqual(figures["load_share_pct"], 5.0, delta=1e-6)
+        figures = self.figures(self.run_nrl(low={"cross_ov": 1.5}, high={"diode_ov": 0.3, "diode_sat": -0.1}).stdout)
+        self.assertAlmostEqual(figures["diode_ov_v"], 0.3, delta=1e-9)
+        self.assertAlmostEqual(figures["cross_ov_v"], 1.5, delta=1e-9)
+        self.assertAlmostEqual(figures["load_sat_v"], -0.1, delta=1e-9)
+
+    def test_latched_integrator_fails(self):
+        result = self.run_nrl(high={"v2": -0.4})
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("latched", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_no_source_current_fails(self):
+        self.assertNotEqual(self.run_nrl(low={"node": -40e-6}).returncode, 0)
+
+    def test_missing_range_fails(self):
+        write_table(self.folder, "nrl_lo.txt", nrl_table("lo"))
+        result = self.run_cli("nrl")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("missing", result.stderr)
+
+    def test_missing_column_fails(self):
+        table = nrl_table("lo")
+        del table["load_lo"]
+        write_table(self.folder, "nrl_lo.txt", table)
+        write_table(self.folder, "nrl_hi.txt", nrl_table("hi"))
+        self.assertNotEqual(self.run_cli("nrl").returncode, 0)
+
+    def test_failed_simulation_fails(self):
+        # ngspice writes nan for device figures when the transient stops early
+        result = self.run_nrl(low={"cross_ov": float("nan")})
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+class IntgainSpread(Folder):
+    def make(self, count=40, tipped=(), flipped=(), garbled=()):
+        for k in range(1, count + 1):
+            sample = os.path.join(self.folder, f"tt_sample_{k}")
+            os.mkdir(sample)
+            gain = 50.0 + (1.0 if k % 2 else -1.0)
+            lines = []
+            if k in tipped:
+                lines.append("post.py intgain: on_lo: the output does not return to idle after a step")
+            for band in ("lo", "hi"):
+                lines.append(f"gain_{band}_db = {0 if (k in tipped and band == 'lo') else gain}")
+                lines.append(f"gain_on_{band}_ac_db = {gain}")
+            if k in garbled:
+                lines.append("gain_lo_db = 4x.2")
+            with open(os.path.join(sample, "post.log"), "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            sign = 1.0 if k in flipped else -1.0
+            write_table(sample, "intgain_ac.txt", {"re_on_lo": [sign * 316.0], "im_on_lo": [0.0],
+                                                   "re_on_hi": [-316.0], "im_on_hi": [0.0],
+                                                   "re_off_lo": [-140.0], "im_off_lo": [0.0],
+                                                   "re_off_hi": [-140.0], "im_off_hi": [0.0]})
+        return self.run_cli("intgain_spread")
+
+    def test_known_spread(self):
+        # 49 and 51 dB alternate: mean 50, sigma 1
+        result = self.make()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertEqual(figures["tipped_lo"], 0)
+        self.assertAlmostEqual(figures["gain_lo_mean_db"], 50.0, delta=1e-9)
+        self.assertAlmostEqual(figures["gain_hi_sigma_db"], 1.0, delta=1e-9)
+        self.assertAlmostEqual(figures["gain_lo_min_db"], 49.0, delta=1e-9)
+
+    def test_zero_gain_and_other_sign_tip(self):
+        result = self.make(tipped=(3,), flipped=(7, 8))
+        figures = self.figures(result.stdout)
+        self.assertEqual(figures["tipped_lo"], 3)
+        self.assertEqual(figures["tipped_hi"], 0)
+        self.assertIn("tt_sample_3 lo", result.stderr)
+        self.assertIn("other sign", result.stderr)
+
+    def test_missing_sample_fails(self):
+        result = self.make(count=39)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_garbled_log_fails(self):
+        result = self.make(garbled=(5,))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("unreadable", result.stderr)
 
 
 class Usage(Folder):

@@ -10,7 +10,10 @@ cap_cmim units (xc1a, xc1b, ...); the iteration moves the side of each group.
     python3 tools/ladder.py [--fc 670e3] [--write]
 
 With --write the sides are written back into both cells; without it they are printed. The drawn
-int2 reads its C2 side from cells/int2.spice, so `make layout` follows a new side.
+int2 reads its C2 side from cells/int2.spice, so `make layout` follows a new side. With
+--extracted FOLDER (from `signoff extract signoff/int2.toml nrl_int int2`, build/extracted) the
+integrators are the extracted nrl_int and int2, whose C2 units take the side being sized, so the
+ladder is centred on the drawn cells' node capacitance.
 """
 import argparse
 import math
@@ -24,6 +27,7 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
 INT2 = os.path.join(ROOT, "cells", "int2.spice")
+EXTRACTED_CAP = re.compile(r"(cap_cmim\s+)l=[\d.]+u w=[\d.]+u")
 CAP = re.compile(r"^(xc([123])[a-z]\s+\S+\s+\S+\s+cap_cmim\s+)w=([\d.]+)u l=([\d.]+)u\s*$", re.M)
 
 # butterworth-3 magnitude, relative to dc, at fc/2, fc and 2 fc
@@ -66,8 +70,13 @@ def response(text, fc, corner, extra, workdir):
         handle.write(with_sides(ROOT_TEXT, text))
     int2 = os.path.join(workdir, "int2.spice")
     with open(int2, "w") as handle:
-        handle.write(with_sides(INT2_TEXT, text))
+        if EXTRACTED:
+            handle.write(EXTRACTED_CAP.sub(lambda m: f"{m.group(1)}l={text[1]:.2f}u w={text[1]:.2f}u", EXTRACTED_INT2))
+        else:
+            handle.write(with_sides(INT2_TEXT, text))
     leaves = [os.path.join(ROOT, "cells", name + ".spice") for name in LEAVES]
+    if EXTRACTED:
+        leaves = [os.path.join(EXTRACTED, "nrl_int.spice")] + [path for path in leaves if not path.endswith("/nrl_int.spice")]
     includes = "\n".join(f".include {path}" for path in extra + leaves)
     freqs = [1e3, fc / 2, fc, 2 * fc]
     points = "\n".join(f"ac lin 1 {f} {f}\nprint db(i(vop)-i(von))" for f in freqs)
@@ -150,12 +159,13 @@ def gauss(a, b):
 
 
 def main():
-    global ROOT_TEXT, INT2_TEXT, LEAVES
+    global ROOT_TEXT, INT2_TEXT, LEAVES, EXTRACTED, EXTRACTED_INT2
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--fc", type=float, default=670e3, help="target low-range cutoff in Hz")
     parser.add_argument("--corner", default="tt,27,3.3", help="process,temp,vdd")
     parser.add_argument("--include", action="append", default=[], help="extra netlist to include first")
     parser.add_argument("--leaves", default="bias_tree,vc_gen,nrl_int,out_stage", help="leaf cells to include")
+    parser.add_argument("--extracted", default="", help="folder of the extracted nrl_int.spice and int2.spice")
     parser.add_argument("--steps", type=int, default=8)
     parser.add_argument("--write", action="store_true")
     args = parser.parse_args()
@@ -163,6 +173,12 @@ def main():
     ROOT_TEXT = open(TOP).read()
     INT2_TEXT = open(INT2).read()
     LEAVES = [name for name in args.leaves.split(",") if name]
+    EXTRACTED = args.extracted
+    EXTRACTED_INT2 = ""
+    if EXTRACTED:
+        EXTRACTED_INT2 = open(os.path.join(EXTRACTED, "int2.spice")).read()
+        if len(EXTRACTED_CAP.findall(EXTRACTED_INT2)) != 4:
+            raise SystemExit("ladder: the extracted int2 does not hold four cap_cmim units")
     found, shape = solve(sides(ROOT_TEXT + INT2_TEXT), args.fc, (process, float(temp), float(vdd)), args.include, args.steps)
     print("sides: " + " ".join(f"C{k + 1} {s:.2f} um" for k, s in enumerate(found)))
     print("shape at fc/2, fc, 2fc: " + " ".join(f"{v:.3f}" for v in shape) + " dB")

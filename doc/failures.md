@@ -65,3 +65,26 @@ and of unbiased blocks have no conductance to anything. A 1 pS shunt from every 
 same figures. It is set for the whole step bench and only for the power-up transient of ac: with it,
 the operating-point transient of ac stopped with 'timestep too small' at ss_cold, and with KLU in
 place of SPARSE the step bench did too.
+
+## Output cascodes shorted by a node name in the other case
+
+The nrl_half subcircuit named the source node of each main output cascode `o1` and `o2`, beside its
+ports `O1` and `O2`. SPICE node names are not case sensitive, so each cascode had its drain and
+source on the same net and the main output pairs drove the next integrator's node uncascoded, while
+the twins were cascoded. Every figure until then, and both design reviews, ran on that circuit. LVS
+of the first drawn nrl_int, which draws the cascode, reported the port O1P two source/drain
+terminals short of the schematic. The inner nodes are now `c1` and `c2`. At typical the cutoff moved
+from 670.7 to 666.0 kHz and the cutoff ratio from 2.019 to 2.029 on the schematic.
+
+## Layout wiring taken before the rows had their heights
+
+The first draw of nrl_int took device terminals before the rows had their final heights, so every
+wire stub started from row height zero and metal1 stubs of different rows overlapped: over a hundred
+DRC errors and shorts in LVS. tools/layout.py now works out the track spans first and takes the
+terminals again from the placed rows.
+
+## PMOS islands too far from a well tie
+
+With an n-well tie after every fourth source island, the middle islands of the PMOS array were more
+than 20 um from a tie (latch-up rule LU.a). The array now has a tie after every second island,
+placed symmetrically about the array's axis.

@@ -39,14 +39,16 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) tools/layout.py --png doc/int2_layout.png
 
-# outside CI: each block's shortest benches at the crossings in crossings/rebrin.toml, and the
-# nrl loads' operating point there and at the locked corners (schematic, for the device names)
+# outside CI: each block's shortest benches at the crossings in crossings/rebrin.toml, the nrl
+# loads' operating point there and at the locked corners (schematic, for the device names), and
+# the filter powered without its reference at the high supply
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_wcs,ff_hot_wcs,ss_cold_bcs,ss_hot_bcs,tt_3v0,tt_3v6
 .PHONY: crossings intgain-spread
 crossings: layout
 	@status=0; \
 	signoff sim crossings/rebrin.toml ac intgain step --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/benches || status=1; \
 	signoff sim crossings/rebrin.toml nrl --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --schematic --samples 0 -j 3 --out build/crossings/nrl || status=1; \
+	signoff sim crossings/rebrin.toml iref_off --corner tt,ff_cold,ff_hot,tt_3v6 --samples 0 -j 3 --out build/crossings/iref_off || status=1; \
 	exit $$status
 
 # outside CI: one integrator alone over 40 fixed-seed mismatch samples at tt

@@ -472,6 +472,13 @@ def nrl(folder):
     ]
 
 
+def iref_off(folder):
+    """Supply current and the largest gate voltages of the filter powered without its reference."""
+    idd = column(read_table(folder, "iref_off_op.txt"), "idd", "iref_off_op.txt")[0]
+    gate_source, gate_drain = largest_gate_voltages(folder, "iref_off_vgs.txt")
+    return [("idd_off_ua", idd * 1e6), ("vgs_max_v", gate_source), ("vgd_max_v", gate_drain)]
+
+
 SPREAD_SAMPLES = 40     # mismatch samples of make intgain-spread
 
 
@@ -537,7 +544,7 @@ def intgain_spread(folder):
 
 
 BENCHES = {"ac": ac, "step": step, "thd": thd, "intgain": intgain, "int2gain": int2gain, "dr": dr,
-           "nrl": nrl, "intgain_spread": intgain_spread}
+           "nrl": nrl, "intgain_spread": intgain_spread, "iref_off": iref_off}
 
 
 def main(argv):

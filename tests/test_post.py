@@ -472,6 +472,27 @@ class Nrl(Folder):
         self.assertEqual(result.stdout, "")
 
 
+class IrefOff(Folder):
+    def make(self):
+        write_table(self.folder, "iref_off_op.txt", {"sup": [3.6], "idd": [9.5e-6]})
+        shutil.copy(os.path.join(CASES, "show_vgs.txt"), os.path.join(self.folder, "iref_off_vgs.txt"))
+
+    def test_known_answer(self):
+        self.make()
+        result = self.run_cli("iref_off")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertAlmostEqual(figures["idd_off_ua"], 9.5, delta=1e-9)
+        self.assertAlmostEqual(figures["vgd_max_v"], 3.15, delta=1e-9)
+
+    def test_missing_operating_point_fails(self):
+        self.make()
+        os.remove(os.path.join(self.folder, "iref_off_op.txt"))
+        result = self.run_cli("iref_off")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
 class IntgainSpread(Folder):
     def make(self, count=40, tipped=(), flipped=(), garbled=()):
         for k in range(1, count + 1):

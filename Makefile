@@ -3,7 +3,7 @@ CONFIGS := signoff/rebrin.toml signoff/int2.toml
 BENCHES := ac intgain step thd dr
 PYTHON_EXE ?= python3
 
-.PHONY: all typical test unit signoff ladder ladder-extracted layout layout-png clean
+.PHONY: all typical schematic test unit signoff ladder ladder-extracted layout layout-png clean
 
 all: typical
 
@@ -33,6 +33,12 @@ ladder-extracted: layout
 	python3 tools/ladder.py --extracted build/extracted --write
 
 # nrl_int and int2 from the kit's PCells (writes build/gds)
+# outside CI: every bench on the schematic (nrl_int and int2 undrawn) at the five locked corners, no
+# mismatch, for the schematic column of the results; signoff run judges the extracted cells
+schematic:
+	signoff sim $(CONFIG) $(BENCHES) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic
+	signoff sim signoff/int2.toml int2gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic_int2
+
 layout:
 	$(PYTHON_EXE) tools/layout.py
 

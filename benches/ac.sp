@@ -55,11 +55,12 @@ option rshunt=1e30
 wrdata ac_tran.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
 
 * the operating point by a transient from rest at full supply: plain newton iteration
-* does not find this circuit's state reliably from zero
+* does not find this circuit's state reliably from zero. 50 ns steps, as in the gain benches:
+* with 0.2 us it stopped on a too small timestep at ff with slow passives (make crossings)
 let supply = @vsup[dc]
 alter @vsup[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vrng_hi[pwl] = [ 0 $&supply 1 $&supply ]
-optran 0 0 0 0.2u 60u 0
+optran 0 0 0 0.05u 20u 0
 op
 show all : vgs vds > ac_vgs.txt
 let delta_lo = v(VDD) - v(xlo.vc)

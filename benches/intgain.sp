@@ -46,10 +46,28 @@ xoff_hi VDD VDD vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off
 + VDD vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi
 + xp_off_hi xn_off_hi o1p_off_hi o1n_off_hi rx_off_hi gainrig
 
+* offset null. a lone integrator with 50 dB of gain turns a mismatch current of tens of nA into a
+* saturated output pair. a 1 kohm strap across its nodes takes that current in a first operating
+* point; a current source then carries the same current and the strap is lifted, so the gain is
+* measured about the balanced state. the source is constant: no ac, and no part in the steps
+rnull_on_lo xp_on_lo nnull_on_lo 1k
+vnull_on_lo nnull_on_lo xn_on_lo 0
+inull_on_lo xp_on_lo xn_on_lo dc 0
+rnull_on_hi xp_on_hi nnull_on_hi 1k
+vnull_on_hi nnull_on_hi xn_on_hi 0
+inull_on_hi xp_on_hi xn_on_hi dc 0
+rnull_off_lo xp_off_lo nnull_off_lo 1k
+vnull_off_lo nnull_off_lo xn_off_lo 0
+inull_off_lo xp_off_lo xn_off_lo dc 0
+rnull_off_hi xp_off_hi nnull_off_hi 1k
+vnull_off_hi nnull_off_hi xn_off_hi 0
+inull_off_hi xp_off_hi xn_off_hi dc 0
+
 .save i(v.xon_lo.vinp) i(v.xon_lo.vinn) i(v.xon_lo.vo1p) i(v.xon_lo.vo1n)
 .save i(v.xon_hi.vinp) i(v.xon_hi.vinn) i(v.xon_hi.vo1p) i(v.xon_hi.vo1n)
 .save i(v.xoff_lo.vinp) i(v.xoff_lo.vinn) i(v.xoff_lo.vo1p) i(v.xoff_lo.vo1n)
 .save i(v.xoff_hi.vinp) i(v.xoff_hi.vinn) i(v.xoff_hi.vo1p) i(v.xoff_hi.vo1n)
+.save i(vnull_on_lo) i(vnull_on_hi) i(vnull_off_lo) i(vnull_off_hi)
 .save v(xp_on_lo) v(xn_on_lo) v(xon_lo.dp) v(xon_lo.dn) v(xp_on_hi) v(xn_on_hi) v(xon_hi.dp) v(xon_hi.dn)
 
 .control
@@ -63,6 +81,20 @@ option method=gear reltol=1e-4
 optran 0 0 0 0.05u 20u 0
 * the transient operating point ends while an extracted integrator's parasitics, which are not
 * exactly symmetric, still hold it off balance by up to a full step; it settles during idle
+* first operating point with the straps across the integrators under test, for the offset null
+op
+let null_on_lo = i(vnull_on_lo)
+let null_on_hi = i(vnull_on_hi)
+let null_off_lo = i(vnull_off_lo)
+let null_off_hi = i(vnull_off_hi)
+alter rnull_on_lo = 1e15
+alter @inull_on_lo[dc] = $&null_on_lo
+alter rnull_on_hi = 1e15
+alter @inull_on_hi[dc] = $&null_on_hi
+alter rnull_off_lo = 1e15
+alter @inull_off_lo[dc] = $&null_off_lo
+alter rnull_off_hi = 1e15
+alter @inull_off_hi[dc] = $&null_off_hi
 
 * the gain is the ratio of the output pair's differential current to the input pairs'
 ac lin 1 1 1

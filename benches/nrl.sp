@@ -41,8 +41,9 @@ set wr_vecnames
 option method=gear reltol=1e-4
 * the state that power-up reaches, as in ac; device figures are those of the last time point.
 * an operating point by optran from rest failed at some corners with 'timestep too small'
+* 0.2 us steps: with 0.5 us the ramp stopped on a too small timestep at ff with slow passives
 option rshunt=1e12
-tran 0.5u 120u
+tran 0.2u 120u
 let last = length(time) - 1
 
 * device names are the schematic's: run with --schematic

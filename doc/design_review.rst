@@ -3,9 +3,16 @@ Design review
 
 The plan was reviewed before design against the specification and its locked rows, by hand
 calculation and without simulation (findings R1 to R10). A second reading of the plan and the
-specification added the cases S1 to S4. The table gives each failing case, its severity, the fix now
-in the design or the reason for none, and the bench, row or run that covers it. Figures are from
-``signoff run signoff/rebrin.toml`` on the schematic; runs not yet made are marked as such.
+specification added the cases S1 to S4. A second review, after the first version of the filter, added
+R11 to R16 on the NRL's share and the drawn int2. The table gives each failing case, its severity,
+the fix now in the design or the reason for none, and the bench, row or run that covers it. Findings
+of the design runs that stand as records, with no row of their own, follow the table.
+
+Figures marked *extracted* are from ``make test`` (``signoff run signoff/rebrin.toml`` and
+``signoff run signoff/int2.toml``), with nrl_int and int2 on their C-only extracted netlists, at the
+five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C with slow passives; ff 3.6 V -20/85 C with fast
+passives). Figures marked *crossings* are from ``make crossings`` (doc/crossings.md), and *spread*
+from ``make intgain-spread``. Figures marked *schematic* come from a bench run with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -21,19 +28,20 @@ in the design or the reason for none, and the bench, row or run that covers it. 
        row, at the hot corners.
      - high
      - Only the diode and the cross device (both at VDS = VGS) leave gds on the node; sources and
-       incoming pairs are cascoded, L = 4 um. NRL off 42.3 (ff_hot) to 43.7 dB (ss_cold), NRL on
-       46.1 to 48.6 dB over the corners.
+       incoming pairs are cascoded, L = 4 um. Extracted: NRL off XXOFF, NRL on XXON over the
+       corners.
      - intgain at every corner (rows int_gain_lo, int_gain_hi); NRL off printed as gain_off_lo_db,
        gain_off_hi_db.
    * - R2
      - With VDD - VC one diode drop, the VC-fed load is off at ss_cold, 3.0 V and the pair
        over-cancels and latches.
      - high
-     - VDD - VC is an overdrive difference from five diode-connected load replicas and a follower:
-       0.45 V at ss_cold to 0.66 V at ff_hot in the filter. The VC-fed load sits in its own n-well; in
-       vc_gen's design runs it kept at least 0.6 V of overdrive at ss_cold, 3.0 V.
+     - VDD - VC is an overdrive difference from three diode-connected load replicas and a follower:
+       XXDELTA in the filter (ac, extracted). The VC-fed load sits in its own n-well and keeps
+       0.63 V of overdrive at ss_cold, 3.0 V (nrl, schematic), 0.57 V at ss_hot.
      - step and intgain at ss_cold (rows no_latch, int_gain_lo, int_gain_hi); ac prints delta_lo_v
-       and delta_hi_v. Load overdrives at the crossings: not run yet (pending, crossings).
+       and delta_hi_v; nrl prints the loads' overdrive and saturation at every corner and crossing
+       (doc/crossings.md).
    * - R3
      - The typical cutoff window that centres the corners is narrow; a 10 Mohm IREF shunt from VDD
        moved the cutoff with supply.
@@ -42,14 +50,16 @@ in the design or the reason for none, and the bench, row or run that covers it. 
        1.11 (ff_cold) of typical; with MIM +-10% that leaves 616 to 737 kHz at typical. Target
        670 kHz, sized by tools/ladder.py with all parasitics and the mixer. The IREF bench shunt is
        100 Mohm to VSS.
-     - ac at every corner (rows function_typ, cutoff_lo): 531 kHz at ss_hot to 832 kHz at ff_cold.
+     - ac at every corner (rows function_typ, cutoff_lo): XXFC (extracted); 559.0 kHz
+       (ff_hot_wcs) to 761.5 kHz (ss_cold_bcs) at the crossings.
    * - R4
      - Range twins switched onto the nodes add 2.6 to 3.8% of capacitance in high range and move the
        cutoff ratio to 1.96.
      - medium
      - Twins keep their gates on the nodes and are switched at their drains or cascodes; a MOS
        capacitor on RNGB matches the off twins' triode capacitance, equal within 1 fF.
-     - ac at every corner (row cutoff_ratio, 2.018 to 2.022) and 40 samples (row cutoff_ratio_mc).
+     - ac at every corner (row cutoff_ratio, XXRATIO extracted) and 40 samples (row
+       cutoff_ratio_mc, XXRATIOMC).
    * - R5
      - The mixer's 200 kohm, left out of the source termination, costs 2 to 2.8% of cutoff and moves
        the ratio.
@@ -61,18 +71,20 @@ in the design or the reason for none, and the bench, row or run that covers it. 
      - A VDD-fed load's current changes about 4x between the slow and fast corners and moves gm and the
        cutoff with supply.
      - medium
-     - Loads are two 0.3/10 um devices in series. In vc_gen's design runs they still drew 1.1 uA a
-       node at typical and 2.1 uA (5% of the node current) at ff_cold, above the plan's 3%; no project
-       bench prints it yet. The cutoff window absorbs it (832 kHz at ff_cold against 910).
-     - ac at the fast and slow corners (row cutoff_lo). fc at 3.0 and 3.6 V at the crossings: not
-       run yet (pending, crossings).
+     - Loads are two 0.3/10 um devices in series. They draw 2.5% of the node's current at typical and
+       4.7% at ff_cold (nrl, schematic), above the plan's 3% at 3.6 V: not fixed, listed in
+       signoff/pending (nrl_load_current). The cutoff moves 1.2% between 3.0 and 3.6 V at typical
+       (656.0 and 663.7 kHz, crossings, extracted), and the window absorbs the fast corner (XXFCFF at
+       ff_cold against 910).
+     - ac at the fast and slow corners (row cutoff_lo); nrl prints load_share_pct; ac at tt_3v0 and
+       tt_3v6 in make crossings.
    * - R7
      - A lone integrator's mismatch conductance (sigma about 0.4% of gm) is as large as its residual.
      - medium
      - No resizing: in the filter int1 and int3 are held by their terminations and int2 by the
        ladder.
-     - rows settle_mc and no_latch_mc over 40 samples. The lone integrator's spread over 40 samples
-       is not run (pending, intgain_spread).
+     - rows settle_mc and no_latch_mc over 40 samples (extracted). The lone integrator over 40
+       samples at typical (spread, extracted): XXSPREAD.
    * - R8
      - Rail-to-rail RANGE logic and switch gates see 3.6 V gate-source at the fast corners.
      - low
@@ -84,13 +96,12 @@ in the design or the reason for none, and the bench, row or run that covers it. 
      - Four unit devices and the 40 uA source give more output noise than the 2.5 nA budget.
      - low
      - Budget taken as a figure, not a limit; the stretch row rests on the largest input.
-     - dr (stretch row dynamic_range): 6.4 nA rms to the cutoff, largest input 7.2 uA peak,
-       63.1 dB at typical.
+     - dr (stretch row dynamic_range): XXDR at typical (extracted).
    * - R10
      - One output pin's HD2 is about -44 dB at 1 uA.
      - low
      - THD is taken on I(OUTP) - I(OUTN), where HD2 cancels.
-     - thd at every corner (row thd): -76.8 to -73.9 dB.
+     - thd at every corner (row thd): XXTHD (extracted).
    * - S1
      - The gain bench fed each node from one incoming pair, so the diode and cross device ran at
        1.5 times their filter current and the bench hid an over-cancelling NRL.
@@ -98,7 +109,7 @@ in the design or the reason for none, and the bench, row or run that covers it. 
      - Each node of the integrator under test gets two unit pairs gated by a driver integrator
        terminated by its own two pairs, whose nodes carry a filter node's load; the bench prints the
        integrator's offset from the driver's node and fails beyond 5 mV (2.0 mV low range, 1.0 mV
-       high range at typical).
+       high range at typical when first built; XXOFFSET now).
      - intgain (node_offset_lo_mv, node_offset_hi_mv).
    * - S2
      - A latching integrator shows settled transient gains of the right sign from both steps, and a
@@ -114,12 +125,95 @@ in the design or the reason for none, and the bench, row or run that covers it. 
      - medium
      - The 1 uA is the Norton source current: +1 uA into INP, -1 uA out of INN, so I(INP) - I(INN)
        is 2 uA and I(OUTP) - I(OUTN) is 2 x 2g/(2g + g_m), about 1.87 uA; 1.81 uA at typical with the
-       output stage's 2% mirror error. step and thd fail outside 1.6 to 2.1 uA.
+       output stage's 2% mirror error (XXSTEPOUT now, extracted). step and thd fail outside 1.6
+       to 2.1 uA.
      - step (step_out_ua), thd (out_peak_ua).
    * - S4
      - Drawing nrl_int alone leaves C2 (most of int2's area), its plate parasitics and wiring out of
        DRC, LVS and extraction.
      - medium
-     - Not built yet: the drawn cell is to be int2, nrl_int with C2 in cap_cmim, checked and
-       extracted as one cell.
-     - pending, layout_int2.
+     - int2 is one cell (cells/int2.spice): nrl_int and C2 as four cap_cmim units in a 2x2 common
+       centroid, drawn by tools/layout.py (184.8 x 163.9 um) with nrl_int placed inside it, so
+       int1 and int3 use the same extracted nrl_int.
+     - signoff/int2.toml (drc, lvs, extraction; row int2_gain_lo, XXINT2) and every row of
+       signoff/rebrin.toml on the extracted cells; layout fault twin_cross_gate_own_node fails lvs.
+   * - R11
+     - A stronger NRL lengthens a lone integrator's time constant (about 23 ns x A at ss_cold); with
+       30 us levels the gain bench's return check rejects a good integrator above about 62%.
+     - high
+     - intgain holds idle and each level 60 us, over 5 tau at ss_cold (A = 500 at 54 dB gives
+       11.5 us), with 2 us steps on the plateaus; the idle level is as long, since the extracted
+       integrator leaves the operating-point transient off balance. Runtime 160 to 190 s a corner
+       with the extracted cells, over the plan's 60 s; accepted, since intgain runs once a corner
+       and the whole of CI stays within 30 minutes.
+     - intgain at ss_cold (XXINTGAINSS, extracted), and every corner.
+   * - R12
+     - With C2 inside int2, int2's time constant is about 0.48 us x A (134 to 290 us); 30 us
+       levels would read 14 dB low.
+     - medium
+     - int2gain: one low-range rig, levels of 1 ms (4.1 tau at ss_cold), 2 us steps on the
+       plateaus; about 45 s a corner with the extracted cells. The layout fault fails lvs before any
+       bench runs, so it adds no int2gain runs.
+     - int2gain at every corner (row int2_gain_lo, XXINT2, extracted); CI time (XXCITIME).
+   * - R13
+     - A stronger NRL through the loads' beta raises the load current beyond the 3% budget and
+       starves vc_gen's follower; through VDD - VC at 85% it leaves the VC-fed twin 0.13 V of
+       overdrive.
+     - medium
+     - VDD - VC is the knob: three replica stacks in vc_gen in place of five (two gave 1.04 V at
+       typical, four 0.64 V), for XXDELTA over the corners; the load devices are unchanged. The
+       VC-fed twin keeps 0.57 V of overdrive at least (ss_hot) and the follower 3.5 uA at least
+       (ff_cold, low range) (nrl, schematic). The load current is what it was (4.7% at ff_cold),
+       listed as unmet against the 3% budget.
+     - nrl at every corner and crossing (doc/crossings.md); ac prints delta_lo_v and delta_hi_v.
+   * - R14
+     - The first NRL cancelled 35 to 42% of the residual conductance, not most of it, and every row
+       passed.
+     - high
+     - Three replica stacks (R13). intgain prints cancel_lo_pct and cancel_hi_pct, 100 x (1 -
+       10^(-(G_on - G_off)/20)), tested on a known answer (tests/test_post.py, Cancellation):
+       XXCANCEL (extracted), inside 50 to 75% at every corner; 53.6 to 70.0% at the crossings.
+     - intgain at every corner; make crossings.
+   * - R15
+     - At 3.6 V the off twin cascodes of out_stage saw 3.42 V gate to drain, and the VBNC branch
+       3.57 V with IREF absent; R8 covered gate to source only.
+     - medium
+     - The kit's SG13G2 Process Specification (sections on the HV NMOS and HV PMOS devices) rates
+       sg13_hv at 3.3 V gate to source and gives no gate-drain figure; the project holds gate to
+       drain to the same 3.3 V. Fixed in operation: out_stage's twin cascodes stay gated at VBNC and
+       NMOS switches under them turn the twins off, and nrl_int's twin switches sit under guard
+       devices gated at VH; the largest gate-drain voltage in operation is XXVGD (ac, extracted).
+       With IREF absent at 3.6 V it is 3.41 V (ff_cold) and 3.44 V (ff_hot), 0.11 to 0.14 V over
+       (iref_off, extracted): not fixed, since the reference is present in every specified
+       operating state; recorded in signoff/pending (gate_drain_stress).
+     - ac prints vgd_max_v at every corner; iref_off in make crossings.
+   * - R16
+     - intgain drove and loaded the integrator through bench copies of its output pair and next
+       node, so a resize of nrl_int or its extracted netlist did not reach them.
+     - medium
+     - benches/gainrig.spice drives the integrator under test from two real nrl_int drivers and
+       loads it with a real nrl_int next stage and a common-mode return; int2gain uses the same rig
+       around int2. With the extracted cells every one of them runs extracted.
+     - intgain, int2gain.
+
+Findings recorded without a row
+-------------------------------
+
+- Output stage gain. The output stage's x2 mirror is about 2% low (the cascoded units sit at a VDS
+  of 0.41 V against the diode's VGS). It lowers the passband gain by 0.2 dB and the 1 uA step's
+  output to XXSTEPOUT against 1.87 uA; no row depends on it. Raising VBNC would halve it but takes
+  headroom from the integrators; not changed.
+- Impact ionisation. The kit's PSP models carry the cascodes' drain-to-body current (about 23 nA
+  at 2.7 to 3.0 V of VDS at typical); every figure in this table is simulated with it, so the
+  gains and cutoffs include its effect on the output resistance.
+- Supply without IREF. With the reference absent the filter draws 5.8 uA at typical and 9.6 uA at
+  ff_cold (iref_off, extracted, make crossings): the NRL cross loads conduct from VDD to the
+  collapsed nodes.
+- VDD - VC above the first plan's 0.2 to 0.5 V. The plan now budgets 0.6 to 0.95 V (R13); the
+  filter spans XXDELTA (ac, extracted) and 0.68 to 0.93 V over the crossings (nrl, schematic).
+- NRL load current. The loads draw up to 4.7% of the node's current at 3.6 V (ff_cold; 3.3 to
+  3.5% at the other 3.6 V corners and crossings; nrl, schematic), against the plan's 3%. The share
+  follows the cross devices' overdrive, 1.6 to 2.2 V at 3.6 V; a weaker load with a larger
+  VDD - VC would keep the cancellation but needs about 1.05 V at ff_cold, past the 0.95 V budget.
+  Listed in signoff/pending (nrl_load_current) with its figure.
+- ff_cold_wcs crossing. XXFFWCS

@@ -28,7 +28,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
 INT2 = os.path.join(ROOT, "cells", "int2.spice")
 EXTRACTED_CAP = re.compile(r"(cap_cmim\s+)l=[\d.]+u w=[\d.]+u")
-CAP = re.compile(r"^(xc([123])[a-z]\s+\S+\s+\S+\s+cap_cmim\s+)w=([\d.]+)u l=([\d.]+)u\s*$", re.M)
+CAP = re.compile(r"^(xc([123])[a-z]\s+\S+\s+\S+\s+cap_cmim\s+)w=([\d.]+)u l=([\d.]+)u[ \t]*$", re.M)
 
 # butterworth-3 magnitude, relative to dc, at fc/2, fc and 2 fc
 TARGET_DB = [-10 * math.log10(1 + x ** 6) for x in (0.5, 1.0, 2.0)]
@@ -173,7 +173,7 @@ def main():
     ROOT_TEXT = open(TOP).read()
     INT2_TEXT = open(INT2).read()
     LEAVES = [name for name in args.leaves.split(",") if name]
-    EXTRACTED = args.extracted
+    EXTRACTED = os.path.abspath(args.extracted) if args.extracted else ""
     EXTRACTED_INT2 = ""
     if EXTRACTED:
         EXTRACTED_INT2 = open(os.path.join(EXTRACTED, "int2.spice")).read()

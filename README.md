@@ -11,8 +11,9 @@ The filter is a leapfrog of the doubly terminated ladder built from three negati
 Filter with a Negative Resistance Load" (sections II to IV). Each integrator is a mirror integrator
 whose nodes carry an NMOS diode and the other half's cross device at the same VDS, so that only their
 gds is left on the node. A weak cross-coupled PMOS pair from VDD and its diode-connected twin from V_C
-cancel about 40% of that gds; V_C comes from a diode-connected replica of the load with a follower, so
-that VDD - V_C is a small overdrive difference that follows process, supply and temperature. RANGE = 1
+cancel XXCANCEL of that gds over the corners; V_C comes from three diode-connected replica stacks of
+the load with a follower, so that VDD - V_C is an overdrive difference (XXDELTA) that follows
+process, supply and temperature. RANGE = 1
 turns on a twin of every device at the same overdrive, which doubles gm against the fixed cap_cmim
 ladder capacitors.
 
@@ -28,10 +29,11 @@ ladder capacitors.
 | block | file | what it is |
 |---|---|---|
 | bias_tree | cells/bias_tree.spice | 1 uA IREF to 10 uA units, cascode gates, the reduced logic rail and the RANGE buffers |
-| nrl_int | cells/nrl_int.spice | the NRL integrator with two output pairs and the range twins, used three times |
-| vc_gen | cells/vc_gen.spice | V_C from five diode-connected load replicas and a PMOS follower |
+| nrl_int | cells/nrl_int.spice | the NRL integrator with two output pairs and the range twins, used three times; drawn |
+| int2 | cells/int2.spice | the second integrator: one nrl_int and C2 as four cap_cmim units in a 2x2 common centroid; drawn |
+| vc_gen | cells/vc_gen.spice | V_C from three diode-connected load replica stacks and a PMOS follower |
 | out_stage | cells/out_stage.spice | cascoded x2 mirror of the last integrator into the ADC loads |
-| rebrin | cells/rebrin.spice | the top: the blocks, the leapfrog wiring and C1..C3 (sized by tools/ladder.py) |
+| rebrin | cells/rebrin.spice | the top: the blocks, the leapfrog wiring, C1 and C3 (C1..C3 sized by tools/ladder.py) |
 
 ## Pins
 
@@ -87,15 +89,41 @@ doc/design_review.rst.
 
 Two commands do all the set-up and work on a fresh machine from a clone:
 
-    make          # the whole filter at the typical corner, no mismatch: every bench prints its figures
+    make          # the whole filter at the typical corner, extracted integrators, no mismatch
     make test     # the unit tests of the measurements, then signoff run on every configuration
 
-`make test` is what `.ci/run` calls. Other targets: `make ladder` resizes C1..C3 at typical with
-tools/ladder.py.
+`make test` is what `.ci/run` calls; it runs `signoff run` on signoff/rebrin.toml (the filter, every
+row of the specification) and signoff/int2.toml (the drawn int2 alone: DRC, LVS, extraction and row
+int2_gain_lo). Other targets:
 
-The project needs `signoff`, the installed sign-off command (`signoff help`), as well as ngspice 45 and
-the IHP SG13G2 kit under $PDK_ROOT. signoff judges what the project builds; only its last line
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+| target | what it does |
+|---|---|
+| `make layout` | draws nrl_int and int2 from the kit's PCells (tools/layout.py) into build/gds |
+| `make layout-png` | renders the int2 layout into doc/int2_layout.png |
+| `make ladder` | resizes C1..C3 at typical on the schematic (tools/ladder.py) |
+| `make ladder-extracted` | the same on the extracted nrl_int and int2; run `make layout` again afterwards |
+| `make schematic` | every bench on the schematic at the five locked corners, for the schematic column |
+| `make crossings` | the shortest benches at the crossings of crossings/rebrin.toml (doc/crossings.md) |
+| `make intgain-spread` | one integrator alone over 40 mismatch samples (doc/crossings.md) |
+
+The project needs `signoff`, the installed sign-off command (`signoff help`), as well as ngspice 45,
+KLayout's Python module (in $PYTHON_EXE, default python3), Magic, netgen and the IHP SG13G2 kit under
+$PDK_ROOT. signoff judges what the project builds; only its last line SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout
+
+![int2 layout](doc/int2_layout.png)
+
+tools/layout.py places the kit's PCells and wires them; it has no router. nrl_int (184.8 x 51.6 um)
+is its own cell, placed in int2 (XXINT2SIZE) above C2's four MIM units in a 2x2 common centroid, so
+that int1 and int3 use the same extracted nrl_int. The diode, cross and output devices and their
+twins are unit fingers, the two halves interdigitated about the cell's axis with dummies at the ends;
+the NRL cross pair sits in the VDD n-well and its diode twins in a separate n-well at V_C; the
+cascoded PMOS sources form one common-centroid array (ABCD DCBA) with dummies, and the twins' NMOS
+switches sit beside it. Every port is labelled on
+metal in the top cell. DRC (the kit's deck), netgen LVS and C-only extraction run through signoff;
+GDS and extracted netlists stay in build/.
 
 ## Benches
 

@@ -88,3 +88,76 @@ terminals again from the placed rows.
 With an n-well tie after every fourth source island, the middle islands of the PMOS array were more
 than 20 um from a tie (latch-up rule LU.a). The array now has a tie after every second island,
 placed symmetrically about the array's axis.
+
+## The NRL cancelled 35 to 42% of the residual
+
+With five diode-connected load replicas in vc_gen, VDD - V_C was 0.45 (ss_cold) to 0.66 V (ff_hot)
+and the NRL lifted the integrator's DC gain from 42.3 to 46.1 dB at ff_hot: 35% of the residual
+conductance cancelled at the weakest corner, 42% at the strongest. Every row passed, so no row
+flagged it. Stronger loads would have overrun the load-current budget and starved vc_gen's follower;
+the knob is VDD - V_C, which weakens the V_C-fed twin and adds no load current. Three attempts in
+vc_gen, read at tt: two stacks gave VDD - V_C = 1.04 V, three stacks 0.79 V, four stacks 0.64 V.
+Three stacks give 0.68 (ss_cold) to 0.93 V (ff_hot) and cancel 53.6 to 70.0% of the residual
+(intgain, extracted and schematic, every corner, both ranges); two stacks would exceed the 75%
+ceiling at ss_cold, four leave ff_hot under 50%.
+
+## The gain bench read 0.3 dB low through its own V_C generator
+
+The rebuilt intgain first gave the integrator under test a vc_gen of its own, while in the filter one
+vc_gen feeds three integrators. With a lighter load the follower sat at another point and V_C moved,
+enough to read the integrator 0.3 dB low. The drivers D and E now share the first bias with the
+integrator under test (benches/gainrig.spice), so its vc_gen feeds three integrators as in the filter.
+
+## Too many integrators on one bias would not find an operating point
+
+A gain rig that hung every integrator of a rig, drivers, next stage and common-mode return, on one
+bias tree and one vc_gen stopped in the operating-point transient with 'timestep too small'. The
+NRL-on rigs now take two biases (drivers and the integrator under test on the first, next stage and
+return on the second); the NRL-off rigs, with V_C at VDD, keep one.
+
+## The operating-point transient stopped on a too small timestep
+
+With 0.1 to 0.5 us steps, the operating-point transient of the gain benches stopped with 'timestep
+too small' at some corners. intgain and int2gain take `optran` with 50 ns steps (20 us).
+
+## The extracted integrator started off balance
+
+At the first extracted run the operating-point transient ended with the integrator's nodes off
+balance by up to a full step's worth: the extracted parasitics are not exactly symmetric and the
+integrator had not settled when the transient ended. The idle level before the first step is now as
+long as a level (5 tau of the strongest corner), and the bench still checks the node offset (5 mV).
+
+## Power-up inside the gain transient failed
+
+Ramping the supply inside the gain bench's transient, to take the operating point as the ac bench
+does, failed on the gain rigs. The gain benches take the operating point from `optran` at full
+supply and start the transient from it; power-up with and without IREF stays with the step bench,
+which runs the whole filter.
+
+## Every mismatch sample of the lone integrator saturated
+
+The first `make intgain-spread` ran intgain over 40 mismatch samples, and all 40 failed: the
+integrator under test sat 99 to 187 mV off the filter's node level with its output pair switched
+fully to one side. Alone, an integrator with 51 dB of gain turns the tens of nA of mismatch current
+on its nodes into more than its whole swing; in the filter the terminations and the ladder hold it.
+intgain now nulls that current: a first operating point with a 1 kohm strap across the integrator's
+nodes measures it, a constant current source then carries it and the strap is lifted (1 fS), so the
+gain is measured about the balanced state. At the nominal corners the figures did not move (tt
+51.395 dB before and after, extracted).
+
+## The ac bench's operating point failed at fast transistors with slow passives
+
+At the crossing ff_cold_wcs (ff, 3.6 V, -20 C, wcs passives) the ac bench's operating-point
+transient, `optran` with 0.2 us steps over 60 us, stopped with 'timestep too small', and the nrl
+bench's supply ramp with 0.5 us steps did too. 0.1 us or 0.05 us steps pass there, 0.2 us over
+120 us does not. ac now takes 50 ns steps over 20 us, as the gain benches do, and nrl 0.2 us steps;
+at the five locked corners the figures are the same as before (tt 659.52 kHz either way, extracted).
+
+## The extracted cutoff sat 1.6% under its target
+
+After nrl_int and int2 were drawn, the low-range cutoff at typical on the extracted cells was
+659.5 kHz, 1.6% under the 670 kHz that tools/ladder.py had set on the schematic, and the response at
+2 fc was 0.55 dB off the Butterworth shape: the drawn nodes carry more capacitance than the
+estimated wire loads. `make ladder-extracted` first failed because tools/ladder.py handed ngspice a
+relative path from its temporary folder; with that fixed it moved C1 from 52.30 to 53.36 um, C2
+from 49.35 to 48.99 um and C3 from 49.10 to 46.58 um, for 670.0 kHz at typical (ac, extracted).

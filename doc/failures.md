@@ -161,3 +161,11 @@ After nrl_int and int2 were drawn, the low-range cutoff at typical on the extrac
 estimated wire loads. `make ladder-extracted` first failed because tools/ladder.py handed ngspice a
 relative path from its temporary folder; with that fixed it moved C1 from 52.30 to 53.36 um, C2
 from 49.35 to 48.99 um and C3 from 49.10 to 46.58 um, for 670.0 kHz at typical (ac, extracted).
+
+## The step bench's late reference stopped the schematic run
+
+`make schematic` stopped the step bench at tt and ff_cold with 'timestep too small' about 2 us
+after filter b's reference came on, while the extracted cells ran through. The reference rose from
+0 to 1 uA in 0.1 us at 30 us. With a 1 us edge, or with 20 ns in place of 50 ns as the largest
+time step, the run completes with the same figures (tt: settle 2.26 us, 317.0 uA); the bench keeps
+its 50 ns and takes the 1 us edge, which is still a reference that arrives 20 us after the supply.

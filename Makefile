@@ -1,6 +1,6 @@
 CONFIG := signoff/rebrin.toml
 CONFIGS := signoff/rebrin.toml signoff/int2.toml
-BENCHES := ac intgain step thd dr
+BENCHES := ac intgain step thd dr model
 PYTHON_EXE ?= python3
 
 .PHONY: all typical schematic test unit signoff ladder ladder-extracted layout layout-png clean
@@ -36,8 +36,10 @@ ladder-extracted: layout
 # outside CI: every bench on the schematic (nrl_int and int2 undrawn) at the five locked corners, no
 # mismatch, for the schematic column of the results; signoff run judges the extracted cells
 schematic:
-	signoff sim $(CONFIG) $(BENCHES) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic
-	signoff sim signoff/int2.toml int2gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic_int2
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic || status=1; \
+	signoff sim signoff/int2.toml int2gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic_int2 || status=1; \
+	exit $$status
 
 layout:
 	$(PYTHON_EXE) tools/layout.py
@@ -49,7 +51,7 @@ layout-png: layout
 # loads' operating point there and at the locked corners (schematic, for the device names), and
 # the filter powered without its reference at the high supply
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_wcs,ff_hot_wcs,ss_cold_bcs,ss_hot_bcs,tt_3v0,tt_3v6
-.PHONY: crossings intgain-spread
+.PHONY: crossings intgain-spread model-records datasheet
 crossings: layout
 	@status=0; \
 	signoff sim crossings/rebrin.toml ac intgain step --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/benches || status=1; \
@@ -61,6 +63,15 @@ crossings: layout
 intgain-spread: layout
 	signoff sim crossings/rebrin.toml intgain --corner tt --samples 40 -j 3 --out build/intgain_spread
 	python3 benches/post.py intgain_spread build/intgain_spread/spec/intgain
+
+# outside CI: the model over a dense grid in both ranges at every corner, with the parameters that
+# the model bench of the last make test measured (doc/model_records.md)
+model-records:
+	python3 tools/model_records.py --runs build/signoff/rebrin/spec/model --out build/model_records --doc doc/model_records.md
+
+# the datasheet's tables and plots from the last make test, make schematic and make model-records
+datasheet:
+	python3 tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -5,8 +5,12 @@
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup VDD 1
 
+* each filter's supply, its reference and its output loads through a sense source
+vsl VDD vdd_lo 0
+vsh VDD vdd_hi 0
+
 * low range
-iref_lo VDD iref_lo 1u
+iref_lo vdd_lo iref_lo 1u
 riref_lo iref_lo 0 100meg
 ciref_lo iref_lo 0 0.2p
 vrng_lo rng_lo 0 0
@@ -15,14 +19,14 @@ iin_lo inn_lo inp_lo dc 0 ac 1
 rmix_lo inp_lo inn_lo 200k
 cmixp_lo inp_lo 0 1p
 cmixn_lo inn_lo 0 1p
-xrp_lo VDD op_lo 0 rppd w=1u l=38.65u
-xrn_lo VDD on_lo 0 rppd w=1u l=38.65u
+xrp_lo vdd_lo op_lo 0 rppd w=1u l=38.65u
+xrn_lo vdd_lo on_lo 0 rppd w=1u l=38.65u
 vop_lo op_lo outp_lo 0
 von_lo on_lo outn_lo 0
-xlo VDD 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
+xlo vdd_lo 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
 
 * high range
-iref_hi VDD iref_hi 1u
+iref_hi vdd_hi iref_hi 1u
 riref_hi iref_hi 0 100meg
 ciref_hi iref_hi 0 0.2p
 vrng_hi rng_hi 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -31,15 +35,15 @@ iin_hi inn_hi inp_hi dc 0 ac 1
 rmix_hi inp_hi inn_hi 200k
 cmixp_hi inp_hi 0 1p
 cmixn_hi inn_hi 0 1p
-xrp_hi VDD op_hi 0 rppd w=1u l=38.65u
-xrn_hi VDD on_hi 0 rppd w=1u l=38.65u
+xrp_hi vdd_hi op_hi 0 rppd w=1u l=38.65u
+xrn_hi vdd_hi on_hi 0 rppd w=1u l=38.65u
 vop_hi op_hi outp_hi 0
 von_hi on_hi outn_hi 0
-xhi VDD 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
+xhi vdd_hi 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
 
 .save v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n)
 .save v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
-.save i(vop_lo) i(von_lo) i(vop_hi) i(von_hi) v(VDD) v(xlo.vc) v(xhi.vc)
+.save i(vop_lo) i(von_lo) i(vop_hi) i(von_hi) i(vsl) i(vsh) v(VDD) v(xlo.vc) v(xhi.vc)
 
 .control
 set num_threads=1
@@ -65,7 +69,10 @@ op
 show all : vgs vds > ac_vgs.txt
 let delta_lo = v(VDD) - v(xlo.vc)
 let delta_hi = v(VDD) - v(xhi.vc)
-wrdata ac_bias.txt delta_lo delta_hi
+* supply current of each filter with its reference and the 2 x 20 uA (40 uA high range) output bias
+let idd_lo = i(vsl)
+let idd_hi = i(vsh)
+wrdata ac_bias.txt delta_lo delta_hi idd_lo idd_hi
 wrdata ac_op.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
 
 * the mixer's norton source is 1 a across the pins

@@ -126,6 +126,14 @@ def largest_gate_voltages(folder, name):
     return max(gate_source), max(gate_drain)
 
 
+def supply(bias, key):
+    """A filter's supply current in uA, which must flow from VDD into it."""
+    current = column(bias, key, "ac_bias.txt")[0]
+    if current <= 0:
+        raise BenchError(f"{key}: {current * 1e6:.3g} uA, no current from the supply")
+    return current * 1e6
+
+
 def ac(folder):
     tran = read_table(folder, "ac_tran.txt")
     op = read_table(folder, "ac_op.txt")
@@ -156,6 +164,8 @@ def ac(folder):
         ("vgd_max_v", gate_drain),
         ("delta_lo_v", column(bias, "delta_lo", "ac_bias.txt")[0]),
         ("delta_hi_v", column(bias, "delta_hi", "ac_bias.txt")[0]),
+        ("idd_lo_ua", supply(bias, "idd_lo")),
+        ("idd_hi_ua", supply(bias, "idd_hi")),
     ]
 
 
@@ -511,15 +521,28 @@ def intgain_spread(folder):
     """A lone integrator's gain over the mismatch samples of one intgain run (folder: its bench folder).
 
     A sample tips when its gain did not count (0 dB, with a reason) or when its ac gain with the NRL
-    has the other sign than the plain mirror's in the same sample."""
+    has the other sign than the plain mirror's in the same sample. A sample whose intgain post gave
+    no figure at all, only its reasons (the integrator did not hold the filter's node level, or its
+    output ran off so far that the input pairs left their timing), held no balanced state alone:
+    it is counted as unbalanced in both ranges and its reasons are printed."""
     samples = sorted(name for name in os.listdir(folder) if "_sample_" in name) if os.path.isdir(folder) else []
     if len(samples) != SPREAD_SAMPLES:
         raise BenchError(f"{folder}: {len(samples)} mismatch samples, not {SPREAD_SAMPLES}")
-    figures = [("samples", len(samples))]
+    unbalanced = []
+    for sample in samples:
+        printed, reasons = read_post_log(os.path.join(folder, sample))
+        if not printed:
+            if not reasons:
+                raise BenchError(f"{sample}: post.log holds neither figures nor reasons")
+            unbalanced.append(sample)
+            sys.stderr.write(f"post.py intgain_spread: {sample}: unbalanced ({'; '.join(reasons)})\n")
+    figures = [("samples", len(samples)), ("unbalanced", len(unbalanced))]
     for band in ("lo", "hi"):
         gains = []
         tipped = 0
         for sample in samples:
+            if sample in unbalanced:
+                continue
             path = os.path.join(folder, sample)
             printed, reasons = read_post_log(path)
             ac_table = read_table(path, "intgain_ac.txt")

@@ -21,11 +21,11 @@ vop_a op_a outp_a 0
 von_a on_a outn_a 0
 xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a rebrin
 
-* filter b: iref 20 us after the supply is up, rising over 1 us: with a 0.1 us edge the schematic's
-* start-up stopped on a too small timestep at tt and ff_cold
+* filter b: iref 20 us after the supply is up, rising over 5 us: with a 0.1 us edge the schematic's
+* start-up stopped on a too small timestep at tt and ff_cold, with 1 us at ff_cold
 vsup_b sup_b 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup_b sup_b vdd_b 1
-iref_b vdd_b iref_b pwl(0 0 30u 0 31u 1u)
+iref_b vdd_b iref_b pwl(0 0 30u 0 35u 1u)
 riref_b iref_b 0 100meg
 ciref_b iref_b 0 0.2p
 vrng_b rng_b 0 0

@@ -27,8 +27,9 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 * operating point by a transient from rest at full supply: plain newton iteration
-* does not find this circuit's state reliably from zero
-optran 0 0 0 0.2u 60u 0
+* does not find this circuit's state reliably from zero. 50 ns steps, as in ac and the gain benches:
+* with 0.2 us thd stopped on a too small timestep at ss_cold and ff_cold on the extracted cells
+optran 0 0 0 0.05u 20u 0
 * ten periods to settle, five to analyse
 tran 5n 75u 50u 5n
 linearize

@@ -9,7 +9,7 @@ the fix now in the design or the reason for none, and the bench, row or run that
 of the design runs that stand as records, with no row of their own, follow the table.
 
 Figures marked *extracted* are from ``make test`` (``signoff run signoff/rebrin.toml`` and
-``signoff run signoff/int2.toml``), with nrl_int and int2 on their C-only extracted netlists, at the
+``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit XXCOMMIT, with nrl_int and int2 on their C-only extracted netlists, at the
 five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C with slow passives; ff 3.6 V -20/85 C with fast
 passives). Figures marked *crossings* are from ``make crossings`` (doc/crossings.md), and *spread*
 from ``make intgain-spread``. Figures marked *schematic* come from a bench run with ``--schematic``.
@@ -28,7 +28,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        row, at the hot corners.
      - high
      - Only the diode and the cross device (both at VDS = VGS) leave gds on the node; sources and
-       incoming pairs are cascoded, L = 4 um. Extracted: NRL off XXOFF, NRL on XXON over the
+       incoming pairs are cascoded, L = 4 um. Extracted: NRL off 42.17 (ff_hot) to 43.62 dB (ss_cold), NRL on 49.15 (ff_hot) to 53.99 dB (ss_cold) over the
        corners.
      - intgain at every corner (rows int_gain_lo, int_gain_hi); NRL off printed as gain_off_lo_db,
        gain_off_hi_db.
@@ -37,7 +37,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        over-cancels and latches.
      - high
      - VDD - VC is an overdrive difference from three diode-connected load replicas and a follower:
-       XXDELTA in the filter (ac, extracted). The VC-fed load sits in its own n-well and keeps
+       0.68 (ss_cold) to 0.93 V (ff_hot) in the filter (ac, extracted). The VC-fed load sits in its own n-well and keeps
        0.63 V of overdrive at ss_cold, 3.0 V (nrl, schematic), 0.57 V at ss_hot.
      - step and intgain at ss_cold (rows no_latch, int_gain_lo, int_gain_hi); ac prints delta_lo_v
        and delta_hi_v; nrl prints the loads' overdrive and saturation at every corner and crossing
@@ -50,7 +50,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        1.11 (ff_cold) of typical; with MIM +-10% that leaves 616 to 737 kHz at typical. Target
        670 kHz, sized by tools/ladder.py with all parasitics and the mixer. The IREF bench shunt is
        100 Mohm to VSS.
-     - ac at every corner (rows function_typ, cutoff_lo): XXFC (extracted); 559.0 kHz
+     - ac at every corner (rows function_typ, cutoff_lo): 532.9 kHz at ss_hot to 829.8 kHz at ff_cold, 670.0 kHz at typical (extracted); 559.0 kHz
        (ff_hot_wcs) to 761.5 kHz (ss_cold_bcs) at the crossings.
    * - R4
      - Range twins switched onto the nodes add 2.6 to 3.8% of capacitance in high range and move the
@@ -58,8 +58,8 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - medium
      - Twins keep their gates on the nodes and are switched at their drains or cascodes; a MOS
        capacitor on RNGB matches the off twins' triode capacitance, equal within 1 fF.
-     - ac at every corner (row cutoff_ratio, XXRATIO extracted) and 40 samples (row
-       cutoff_ratio_mc, XXRATIOMC).
+     - ac at every corner (row cutoff_ratio, 2.019 to 2.021 extracted) and 40 samples (row
+       cutoff_ratio_mc, 1.991 to 2.046).
    * - R5
      - The mixer's 200 kohm, left out of the source termination, costs 2 to 2.8% of cutoff and moves
        the ratio.
@@ -74,7 +74,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - Loads are two 0.3/10 um devices in series. They draw 2.5% of the node's current at typical and
        4.7% at ff_cold (nrl, schematic), above the plan's 3% at 3.6 V: not fixed, listed in
        signoff/pending (nrl_load_current). The cutoff moves 1.2% between 3.0 and 3.6 V at typical
-       (656.0 and 663.7 kHz, crossings, extracted), and the window absorbs the fast corner (XXFCFF at
+       (656.0 and 663.7 kHz, crossings, extracted), and the window absorbs the fast corner (829.8 kHz at
        ff_cold against 910).
      - ac at the fast and slow corners (row cutoff_lo); nrl prints load_share_pct; ac at tt_3v0 and
        tt_3v6 in make crossings.
@@ -84,7 +84,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - No resizing: in the filter int1 and int3 are held by their terminations and int2 by the
        ladder.
      - rows settle_mc and no_latch_mc over 40 samples (extracted). The lone integrator over 40
-       samples at typical (spread, extracted): XXSPREAD.
+       samples at typical (spread, extracted): 21 of 40 samples hold no balanced state alone and 3 more tip in the low range; the counted gains spread from 37.7 to 54.0 dB (doc/crossings.md), while the filter holds every sample.
    * - R8
      - Rail-to-rail RANGE logic and switch gates see 3.6 V gate-source at the fast corners.
      - low
@@ -96,12 +96,12 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - Four unit devices and the 40 uA source give more output noise than the 2.5 nA budget.
      - low
      - Budget taken as a figure, not a limit; the stretch row rests on the largest input.
-     - dr (stretch row dynamic_range): XXDR at typical (extracted).
+     - dr (stretch row dynamic_range): 63.0 dB: 6.55 nA rms of noise to the cutoff, 7.02 uA-peak largest input at typical (extracted).
    * - R10
      - One output pin's HD2 is about -44 dB at 1 uA.
      - low
      - THD is taken on I(OUTP) - I(OUTN), where HD2 cancels.
-     - thd at every corner (row thd): XXTHD (extracted).
+     - thd at every corner (row thd): -76.4 (ff_cold) to -73.5 dB (ss_hot) (extracted).
    * - S1
      - The gain bench fed each node from one incoming pair, so the diode and cross device ran at
        1.5 times their filter current and the bench hid an over-cancelling NRL.
@@ -109,7 +109,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - Each node of the integrator under test gets two unit pairs gated by a driver integrator
        terminated by its own two pairs, whose nodes carry a filter node's load; the bench prints the
        integrator's offset from the driver's node and fails beyond 5 mV (2.0 mV low range, 1.0 mV
-       high range at typical when first built; XXOFFSET now).
+       high range at typical when first built; 42.17 (ff_hot) to 43.62 dB (ss_cold)SET now).
      - intgain (node_offset_lo_mv, node_offset_hi_mv).
    * - S2
      - A latching integrator shows settled transient gains of the right sign from both steps, and a
@@ -125,7 +125,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - medium
      - The 1 uA is the Norton source current: +1 uA into INP, -1 uA out of INN, so I(INP) - I(INN)
        is 2 uA and I(OUTP) - I(OUTN) is 2 x 2g/(2g + g_m), about 1.87 uA; 1.81 uA at typical with the
-       output stage's 2% mirror error (XXSTEPOUT now, extracted). step and thd fail outside 1.6
+       output stage's 2% mirror error (1.860 uA at typical now, extracted). step and thd fail outside 1.6
        to 2.1 uA.
      - step (step_out_ua), thd (out_peak_ua).
    * - S4
@@ -135,7 +135,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - int2 is one cell (cells/int2.spice): nrl_int and C2 as four cap_cmim units in a 2x2 common
        centroid, drawn by tools/layout.py (184.8 x 163.9 um) with nrl_int placed inside it, so
        int1 and int3 use the same extracted nrl_int.
-     - signoff/int2.toml (drc, lvs, extraction; row int2_gain_lo, XXINT2) and every row of
+     - signoff/int2.toml (drc, lvs, extraction; row int2_gain_lo, 49.15 (ff_hot) to 53.98 dB (ss_cold)) and every row of
        signoff/rebrin.toml on the extracted cells; layout fault twin_cross_gate_own_node fails lvs.
    * - R11
      - A stronger NRL lengthens a lone integrator's time constant (about 23 ns x A at ss_cold); with
@@ -146,7 +146,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        integrator leaves the operating-point transient off balance. Runtime 160 to 190 s a corner
        with the extracted cells, over the plan's 60 s; accepted, since intgain runs once a corner
        and the whole of CI stays within 30 minutes.
-     - intgain at ss_cold (XXINTGAINSS, extracted), and every corner.
+     - intgain at ss_cold (53.99 / 54.12 dB low / high range, extracted), and every corner.
    * - R12
      - With C2 inside int2, int2's time constant is about 0.48 us x A (134 to 290 us); 30 us
        levels would read 14 dB low.
@@ -154,14 +154,14 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - int2gain: one low-range rig, levels of 1 ms (4.1 tau at ss_cold), 2 us steps on the
        plateaus; about 45 s a corner with the extracted cells. The layout fault fails lvs before any
        bench runs, so it adds no int2gain runs.
-     - int2gain at every corner (row int2_gain_lo, XXINT2, extracted); CI time (XXCITIME).
+     - int2gain at every corner (row int2_gain_lo, 49.15 (ff_hot) to 53.98 dB (ss_cold), extracted); CI time (the whole of .ci/run took 17.8 minutes on 8 cores).
    * - R13
      - A stronger NRL through the loads' beta raises the load current beyond the 3% budget and
        starves vc_gen's follower; through VDD - VC at 85% it leaves the VC-fed twin 0.13 V of
        overdrive.
      - medium
      - VDD - VC is the knob: three replica stacks in vc_gen in place of five (two gave 1.04 V at
-       typical, four 0.64 V), for XXDELTA over the corners; the load devices are unchanged. The
+       typical, four 0.64 V), for 0.68 (ss_cold) to 0.93 V (ff_hot) over the corners; the load devices are unchanged. The
        VC-fed twin keeps 0.57 V of overdrive at least (ss_hot) and the follower 3.5 uA at least
        (ff_cold, low range) (nrl, schematic). The load current is what it was (4.7% at ff_cold),
        listed as unmet against the 3% budget.
@@ -172,19 +172,19 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - high
      - Three replica stacks (R13). intgain prints cancel_lo_pct and cancel_hi_pct, 100 x (1 -
        10^(-(G_on - G_off)/20)), tested on a known answer (tests/test_post.py, Cancellation):
-       XXCANCEL (extracted), inside 50 to 75% at every corner; 53.6 to 70.0% at the crossings.
+       53.6 (ff_cold) to 69.7% (ss_cold) in the low range, 53.5 to 70.1% in the high range (extracted), inside 50 to 75% at every corner; 53.6 to 70.0% at the crossings.
      - intgain at every corner; make crossings.
    * - R15
      - At 3.6 V the off twin cascodes of out_stage saw 3.42 V gate to drain, and the VBNC branch
        3.57 V with IREF absent; R8 covered gate to source only.
      - medium
-     - The kit's SG13G2 Process Specification (sections on the HV NMOS and HV PMOS devices) rates
+     - The kit's SG13G2 Process Specification (sections 2.4 and 2.5, HV NMOS and HV PMOS) rates
        sg13_hv at 3.3 V gate to source and gives no gate-drain figure; the project holds gate to
        drain to the same 3.3 V. Fixed in operation: out_stage's twin cascodes stay gated at VBNC and
        NMOS switches under them turn the twins off, and nrl_int's twin switches sit under guard
-       devices gated at VH; the largest gate-drain voltage in operation is XXVGD (ac, extracted).
-       With IREF absent at 3.6 V it is 3.41 V (ff_cold) and 3.44 V (ff_hot), 0.11 to 0.14 V over
-       (iref_off, extracted): not fixed, since the reference is present in every specified
+       devices gated at VH; the largest gate-drain voltage in operation is 2.84 V (ff_cold) (ac, extracted).
+       With IREF absent at 3.6 V gate to drain reaches 3.45 V (ff_hot) and gate to source 3.43 V
+       (ff_cold), 0.15 and 0.13 V over (iref_off, extracted, make crossings): not fixed, since the reference is present in every specified
        operating state; recorded in signoff/pending (gate_drain_stress).
      - ac prints vgd_max_v at every corner; iref_off in make crossings.
    * - R16
@@ -201,19 +201,22 @@ Findings recorded without a row
 
 - Output stage gain. The output stage's x2 mirror is about 2% low (the cascoded units sit at a VDS
   of 0.41 V against the diode's VGS). It lowers the passband gain by 0.2 dB and the 1 uA step's
-  output to XXSTEPOUT against 1.87 uA; no row depends on it. Raising VBNC would halve it but takes
+  output to 1.860 uA at typical against 1.87 uA; no row depends on it. Raising VBNC would halve it but takes
   headroom from the integrators; not changed.
 - Impact ionisation. The kit's PSP models carry the cascodes' drain-to-body current (about 23 nA
   at 2.7 to 3.0 V of VDS at typical); every figure in this table is simulated with it, so the
   gains and cutoffs include its effect on the output resistance.
-- Supply without IREF. With the reference absent the filter draws 5.8 uA at typical and 9.6 uA at
+- Supply without IREF. With the reference absent the filter draws 5.8 uA at typical and 9.8 uA at
   ff_cold (iref_off, extracted, make crossings): the NRL cross loads conduct from VDD to the
   collapsed nodes.
 - VDD - VC above the first plan's 0.2 to 0.5 V. The plan now budgets 0.6 to 0.95 V (R13); the
-  filter spans XXDELTA (ac, extracted) and 0.68 to 0.93 V over the crossings (nrl, schematic).
+  filter spans 0.68 (ss_cold) to 0.93 V (ff_hot) (ac, extracted) and 0.68 to 0.93 V over the crossings (nrl, schematic).
 - NRL load current. The loads draw up to 4.7% of the node's current at 3.6 V (ff_cold; 3.3 to
   3.5% at the other 3.6 V corners and crossings; nrl, schematic), against the plan's 3%. The share
   follows the cross devices' overdrive, 1.6 to 2.2 V at 3.6 V; a weaker load with a larger
   VDD - VC would keep the cancellation but needs about 1.05 V at ff_cold, past the 0.95 V budget.
   Listed in signoff/pending (nrl_load_current) with its figure.
-- ff_cold_wcs crossing. XXFFWCS
+- Crossings. At the crossings of doc/crossings.md every row that ac, intgain and step judge holds
+  (extracted). At ff_cold_wcs the operating-point transients of ac and nrl first stopped on a too
+  small timestep; with shorter steps they pass, and thd and dr take the same steps after thd failed
+  the same way at ss_cold and ff_cold (doc/failures.md).

@@ -74,7 +74,25 @@ class Ac(Folder):
         write_table(self.folder, "ac_tran.txt", {"time": [0.0, 1e-4], "v(inp_lo)": [0.0, 0.85 + drift],
                                                 "v(inn_lo)": [0.0, 0.85]})
         shutil.copy(os.path.join(CASES, "show_vgs.txt"), os.path.join(self.folder, "ac_vgs.txt"))
+        write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54],
+                                                 "idd_lo": [317e-6], "idd_hi": [502e-6]})
+
+    def test_supply_currents_known_answer(self):
+        self.make(670e3, 1340e3)
+        figures = self.figures(self.run_cli("ac").stdout)
+        self.assertAlmostEqual(figures["idd_lo_ua"], 317, delta=1e-6)
+        self.assertAlmostEqual(figures["idd_hi_ua"], 502, delta=1e-6)
+
+    def test_supply_current_of_the_wrong_sign_fails(self):
+        self.make(670e3, 1340e3)
+        write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54],
+                                                 "idd_lo": [-317e-6], "idd_hi": [502e-6]})
+        self.assertEqual(self.run_cli("ac").returncode, 1)
+
+    def test_missing_supply_current_fails(self):
+        self.make(670e3, 1340e3)
         write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54]})
+        self.assertEqual(self.run_cli("ac").returncode, 1)
 
     def test_ratio_known_answer(self):
         self.make(670e3, 1340e3)
@@ -494,7 +512,7 @@ class IrefOff(Folder):
 
 
 class IntgainSpread(Folder):
-    def make(self, count=40, tipped=(), flipped=(), garbled=()):
+    def make(self, count=40, tipped=(), flipped=(), garbled=(), unbalanced=(), empty=()):
         for k in range(1, count + 1):
             sample = os.path.join(self.folder, f"tt_sample_{k}")
             os.mkdir(sample)
@@ -507,6 +525,10 @@ class IntgainSpread(Folder):
                 lines.append(f"gain_on_{band}_ac_db = {gain}")
             if k in garbled:
                 lines.append("gain_lo_db = 4x.2")
+            if k in unbalanced:
+                lines = ["post.py intgain: the integrator sits -129.7 mV off the filter's node level"]
+            if k in empty:
+                lines = []
             with open(os.path.join(sample, "post.log"), "w") as handle:
                 handle.write("\n".join(lines) + "\n")
             sign = 1.0 if k in flipped else -1.0
@@ -533,6 +555,20 @@ class IntgainSpread(Folder):
         self.assertEqual(figures["tipped_hi"], 0)
         self.assertIn("tt_sample_3 lo", result.stderr)
         self.assertIn("other sign", result.stderr)
+
+    def test_unbalanced_sample_counted_not_averaged(self):
+        # samples 2 and 4 (both 49 dB) leave the spread: 20 at 51 dB and 18 at 49 dB remain
+        result = self.make(unbalanced=(2, 4))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        self.assertEqual(figures["unbalanced"], 2)
+        self.assertEqual(figures["tipped_lo"], 0)
+        self.assertAlmostEqual(figures["gain_lo_mean_db"], (20 * 51 + 18 * 49) / 38, delta=1e-4)
+        self.assertIn("tt_sample_2: unbalanced", result.stderr)
+
+    def test_empty_log_fails(self):
+        result = self.make(empty=(6,))
+        self.assertNotEqual(result.returncode, 0)
 
     def test_missing_sample_fails(self):
         result = self.make(count=39)

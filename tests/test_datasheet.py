@@ -1,0 +1,333 @@
+"""Known answers, orders and bad inputs for tools/datasheet.py."""
+import os
+import re
+import shutil
+import sys
+import tempfile
+import tomllib
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import datasheet  # noqa: E402
+from datasheet import DatasheetError, Reading, Source, Summary  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SCHEMATIC_CELLS = "* nrl_int\n.subckt nrl_int a b\nr1 a b 1k\n.ends nrl_int\n"
+EXTRACTED_CELLS = "* nrl_int, extracted by Magic\n.subckt nrl_int a b\nr1 a b 1k\n.ends\n"
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_folder(self, bench, where, log=None, cells=SCHEMATIC_CELLS, name="post.log"):
+        folder = os.path.join(self.folder, "spec", bench, where)
+        write(os.path.join(folder, "cells.spice"), cells)
+        if log is not None:
+            write(os.path.join(folder, name), log)
+        return folder
+
+    def source(self, netlist="schematic"):
+        return Source(self.folder, netlist, "S1")
+
+
+class Values(Folder):
+    def path(self, text):
+        path = os.path.join(self.folder, "values.csv")
+        write(path, text)
+        return path
+
+    def test_known_answer(self):
+        entries = datasheet.read_values(self.path(
+            "row,where,value,unit,netlist\ncutoff_lo,tt,675.409,kHz,schematic\ncutoff_ratio,ss_hot,2.02734,,schematic\n"))
+        self.assertEqual(entries[("cutoff_lo", "tt")], (675.409, "kHz"))
+        self.assertEqual(entries[("cutoff_ratio", "ss_hot")], (2.02734, ""))
+        self.assertEqual(len(entries), 2)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(DatasheetError):
+            datasheet.read_values(os.path.join(self.folder, "values.csv"))
+
+    def test_garbled_inputs_fail(self):
+        for text in ("row,where,value\ncutoff_lo,tt,675\n",
+                     "row,where,value,unit,netlist\ncutoff_lo,tt,six hundred,kHz,schematic\n",
+                     "row,where,value,unit,netlist\ncutoff_lo,tt,675,kHz\n",
+                     "row,where,value,unit,netlist\ncutoff_lo,tt,nan,kHz,schematic\n",
+                     "row,where,value,unit,netlist\ncutoff_lo,tt,1,kHz,schematic\ncutoff_lo,tt,2,kHz,schematic\n"):
+            with self.subTest(text=text), self.assertRaises(DatasheetError):
+                datasheet.read_values(self.path(text))
+
+
+class Figures(Folder):
+    def test_known_answer_and_reasons(self):
+        path = os.path.join(self.folder, "post.log")
+        write(path, "gain_lo_db = 51.4155\n\npost.py intgain: on_hi: the output does not return to idle after a step\n"
+                    "gain_hi_db = 0\nnode_offset_lo_mv = -0.022\n")
+        figures, reasons = datasheet.read_figures(path)
+        self.assertEqual(figures, {"gain_lo_db": 51.4155, "gain_hi_db": 0.0, "node_offset_lo_mv": -0.022})
+        self.assertEqual(len(reasons), 1)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(DatasheetError):
+            datasheet.read_figures(os.path.join(self.folder, "post.log"))
+
+    def test_garbled_lines_fail(self):
+        path = os.path.join(self.folder, "post.log")
+        for text in ("fc_lo_khz 675.4\n", "fc_lo_khz = six\n", "fc_lo_khz = nan\n", "Traceback (most recent call last):\n"):
+            write(path, text)
+            with self.subTest(text=text), self.assertRaises(DatasheetError):
+                datasheet.read_figures(path)
+
+
+class Extremes(unittest.TestCase):
+    def summary(self, values):
+        readings = {where: Reading(value) for where, value in zip(CORNERS, values)}
+        return Summary(readings, readings["tt"])
+
+    def test_least_typical_greatest_in_both_orders(self):
+        for values in ([675.4, 651.3, 536.8, 837.3, 683.5], [675.4, 837.3, 683.5, 651.3, 536.8]):
+            with self.subTest(values=values):
+                least, typ, greatest = datasheet.cells(self.summary(values))
+                where_least = CORNERS[values.index(536.8)]
+                where_greatest = CORNERS[values.index(837.3)]
+                self.assertEqual(least, f"536.8 ({where_least})")
+                self.assertEqual(typ, "675.4")
+                self.assertEqual(greatest, f"837.3 ({where_greatest})")
+
+    def test_negative_values_keep_their_sign(self):
+        least, _, greatest = datasheet.cells(self.summary([-74.4, -76.5, -73.5, -75.0, -74.0]))
+        self.assertEqual(least, "-76.5 (ss_cold)")
+        self.assertEqual(greatest, "-73.5 (ss_hot)")
+
+    def test_verdict_against_either_bound(self):
+        self.assertEqual(datasheet.verdict(self.summary([675, 651, 536, 837, 683]), 490, 910), "met")
+        self.assertEqual(datasheet.verdict(self.summary([675, 651, 480, 920, 683]), 490, 910),
+                         "missed at ss_hot, ff_cold")
+        # a THD of -30 dB against a -40 dB maximum is a miss, whatever its sign suggests
+        self.assertEqual(datasheet.verdict(self.summary([-74, -30, -73, -75, -74]), None, -40), "missed at ss_cold")
+
+    def test_limit_text(self):
+        self.assertEqual(datasheet.limit_text({"min": 490, "max": 910}), "490 to 910")
+        self.assertEqual(datasheet.limit_text({"min": 24}), "≥ 24")
+        self.assertEqual(datasheet.limit_text({"max": -40}), "≤ -40")
+        self.assertEqual(datasheet.limit_text({"min": 50, "stretch": True}), "≥ 50 (stretch)")
+
+
+class Gaps(Folder):
+    def test_reasons_for_a_missing_figure(self):
+        self.run_folder("step", "tt")
+        self.run_folder("step", "ss_hot", "settle_us = 2.789\nlatched = 0\n")
+        self.run_folder("intgain", "tt", "post.py intgain: on_lo: no ac gain\ngain_lo_db = 0\ngain_hi_db = 51.4\n")
+        source = self.source()
+        self.assertEqual(source.reading("step", "settle_us", "tt").status, datasheet.RUN_FAILED)
+        self.assertEqual(source.reading("step", "settle_us", "ff_cold").status, datasheet.NOT_RUN)
+        self.assertEqual(source.reading("step", "idd_ua", "ss_hot").status, datasheet.NOT_MEASURED)
+        self.assertEqual(source.reading("step", "latched", "ss_hot").value, 0.0)
+        self.assertTrue(source.reading("intgain", "gain_lo_db", "tt").status.startswith("did not count"))
+        self.assertEqual(source.reading("intgain", "gain_hi_db", "tt").value, 51.4)
+
+    def test_missing_figures_never_print_as_zero(self):
+        self.run_folder("step", "tt")
+        self.run_folder("step", "ss_hot", "settle_us = 2.789\n")
+        source = self.source()
+        for figure in ("settle_us", "idd_ua"):
+            summary = datasheet.summarise(source, "step", figure, CORNERS)
+            shown = datasheet.cells(summary)
+            self.assertNotIn("0", [text.split()[0] for text in shown])
+            status = datasheet.verdict(summary, None, 5)
+            self.assertIn("not", status)
+            self.assertIn(shown[1], (datasheet.RUN_FAILED,))
+        least, typ, greatest = datasheet.cells(datasheet.summarise(source, "step", "idd_ua", CORNERS))
+        self.assertEqual((least, greatest), (datasheet.NOT_MEASURED, datasheet.NOT_MEASURED))
+
+    def test_a_source_that_did_not_run(self):
+        source = Source(os.path.join(self.folder, "absent"), "extracted", "E1")
+        summary = datasheet.summarise(source, "ac", "fc_lo_khz", CORNERS)
+        self.assertEqual(datasheet.cells(summary), (datasheet.NOT_RUN,) * 3)
+        self.assertEqual(datasheet.verdict(summary, 490, 910), datasheet.NOT_RUN)
+
+    def test_mismatch_samples(self):
+        self.run_folder("ac", "tt", "fc_ratio = 2.027\n")
+        for n, value in ((1, 2.031), (2, 1.992), (3, 2.048)):
+            self.run_folder("ac", f"tt_sample_{n}", f"fc_ratio = {value}\n")
+        summary = datasheet.summarise(self.source(), "ac", "fc_ratio", ["tt"], samples=4)
+        self.assertEqual(datasheet.cells(summary), ("1.992 (sample 2)", "2.027", "2.048 (sample 3)"))
+        self.assertIn("sample 4: not run", datasheet.verdict(summary, 1.9, 2.1))
+
+    def test_command_bench_log(self):
+        self.run_folder("model", "tt", "model.py: vvp: failed\n", cells=EXTRACTED_CELLS, name="command.log")
+        reading = self.source("extracted").reading("model", "fc_err_pct", "tt")
+        self.assertIsNone(reading.value)
+        self.assertIn("model.py: vvp: failed", reading.status)
+
+
+class CrossCheck(Folder):
+    ROWS = [{"name": "cutoff_lo", "figure": "ac.fc_lo_khz", "min": 490, "max": 910, "unit": "kHz"}]
+
+    def check(self, values, log):
+        self.run_folder("ac", "tt", log)
+        write(os.path.join(self.folder, "spec", "values.csv"), "row,where,value,unit,netlist\n" + values)
+        datasheet.cross_check(self.source(), self.ROWS, CORNERS)
+
+    def test_equal_values_pass(self):
+        self.check("cutoff_lo,tt,675.409,kHz,schematic\n", "fc_lo_khz = 675.409\n")
+
+    def test_a_factor_of_two_fails(self):
+        with self.assertRaises(DatasheetError):
+            self.check("cutoff_lo,tt,1350.82,kHz,schematic\n", "fc_lo_khz = 675.409\n")
+
+    def test_another_unit_fails(self):
+        with self.assertRaises(DatasheetError):
+            self.check("cutoff_lo,tt,0.675409,MHz,schematic\n", "fc_lo_khz = 675.409\n")
+
+    def test_a_value_without_its_figure_fails(self):
+        with self.assertRaises(DatasheetError):
+            self.check("cutoff_lo,tt,675.409,kHz,schematic\n", "fc_hi_khz = 1369\n")
+
+    def test_a_row_in_no_limits_file_fails(self):
+        with self.assertRaises(DatasheetError):
+            self.check("cutoff_hi,tt,1369,kHz,schematic\n", "fc_lo_khz = 675.409\n")
+
+    def test_a_run_without_values_fails(self):
+        self.run_folder("ac", "tt", "fc_lo_khz = 675.409\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.cross_check(self.source(), self.ROWS, CORNERS)
+
+
+class Netlist(Folder):
+    def test_extracted_column_refuses_a_schematic_run(self):
+        self.run_folder("ac", "tt", "fc_lo_khz = 675\n", cells=SCHEMATIC_CELLS)
+        with self.assertRaises(DatasheetError):
+            self.source("extracted").reading("ac", "fc_lo_khz", "tt")
+
+    def test_schematic_column_refuses_an_extracted_run(self):
+        self.run_folder("ac", "tt", "fc_lo_khz = 675\n", cells=EXTRACTED_CELLS)
+        with self.assertRaises(DatasheetError):
+            self.source("schematic").reading("ac", "fc_lo_khz", "tt")
+
+    def test_a_run_without_its_cells_fails(self):
+        write(os.path.join(self.folder, "spec", "ac", "tt", "post.log"), "fc_lo_khz = 675\n")
+        with self.assertRaises(DatasheetError):
+            self.source().reading("ac", "fc_lo_khz", "tt")
+
+    def test_stale_cells(self):
+        with open(os.path.join(ROOT, "cells", "int2.spice")) as handle:
+            cell = handle.read()
+        self.assertEqual(datasheet.stale_cells("* int2\n" + cell, set()), set())
+        changed = re.sub(r"w=\S+", "w=1u", cell, count=1)
+        self.assertNotEqual(changed, cell)
+        self.assertEqual(datasheet.stale_cells("* int2\n" + changed, set()), {"int2"})
+
+
+class Records(Folder):
+    HEADER = "f_hz mag_db phase_deg group_delay_ns\n"
+
+    def test_absent_folder_is_not_run(self):
+        records = datasheet.read_records(os.path.join(self.folder, "absent"), CORNERS)
+        self.assertIsNone(records)
+        gaps = {}
+        lines = datasheet.record_lines(records, CORNERS, gaps, "M1", self.folder)
+        self.assertTrue(all("| not run | not run | not run |" in line for line in lines))
+
+    def test_group_delay_known_answer(self):
+        write(os.path.join(self.folder, "tt_lo.txt"),
+              self.HEADER + "1e4 5.39 -1.7 230.0\n3e5 5.2 -60 310.5\n6e5 2 -150 402.25\n1e6 -10 -230 250.0\n")
+        write(os.path.join(self.folder, "ss_hot_lo.txt"),
+              self.HEADER + "1e4 5.3 -2 290.0\n3e5 4.9 -80 510.0\n6e5 -1 -190 380.0\n")
+        records = datasheet.read_records(self.folder, CORNERS)
+        self.assertEqual(datasheet.group_delay(records[("tt", "lo")]), (230.0, 402.25, 6e5))
+        gaps = {}
+        lines = datasheet.record_lines(records, CORNERS, gaps, "M1", self.folder)
+        self.assertIn("| 402.2 (tt) | 402.2 | 510 (ss_hot) |", lines[1])
+        self.assertIn("ss_cold, ff_cold, ff_hot: not run", lines[1])
+        self.assertIn("| not run | not run | not run |", lines[2])
+
+    def test_garbled_records_fail(self):
+        write(os.path.join(self.folder, "tt_lo.txt"), self.HEADER + "1e4 5.39 -1.7\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_records(self.folder, CORNERS)
+
+    def test_record_without_group_delay_fails(self):
+        write(os.path.join(self.folder, "tt_lo.txt"), "f_hz mag_db phase_deg\n1e4 5.39 -1.7\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_records(self.folder, CORNERS)
+
+    def test_other_records_are_not_read_as_responses(self):
+        write(os.path.join(self.folder, "step_tt_lo.txt"), "t_us out_ua\n0 0\n1 1.8\n")
+        write(os.path.join(self.folder, "tt_lo.txt"), self.HEADER + "1e4 5.39 -1.7 230\n")
+        self.assertEqual(list(datasheet.read_records(self.folder, CORNERS)), [("tt", "lo")])
+
+
+class Area(unittest.TestCase):
+    def test_area_or_its_absence(self):
+        gaps = {}
+        absent = datasheet.area_lines(None, "E2", gaps)
+        self.assertTrue(all("| not run |" in line for line in absent))
+        report = {"verdict": "PARTIAL", "figures": {"int2.area_um2": 30156.3},
+                  "checks": {"drc": {"items": [{"name": "int2", "status": "pass"}]},
+                             "lvs": {"items": [{"name": "int2", "status": "fail"}]}}}
+        partial = datasheet.area_lines(report, "E2", gaps)
+        self.assertIn("| not measured |", partial[0])
+        self.assertIn("| 30156 |", partial[1])
+        self.assertIn("DRC pass, LVS fail", partial[1])
+
+
+class Template(unittest.TestCase):
+    def test_placeholders_must_match(self):
+        self.assertEqual(datasheet.fill("a {{x}} b", {"x": "1"}), "a 1 b")
+        with self.assertRaises(DatasheetError):
+            datasheet.fill("a {{x}} {{y}}", {"x": "1"})
+        with self.assertRaises(DatasheetError):
+            datasheet.fill("a {{x}}", {"x": "1", "y": "2"})
+
+
+class Clip(unittest.TestCase):
+    def test_a_line_leaving_the_box(self):
+        pieces = datasheet.clip([(0, 0), (2, 2), (4, 0)], (0, 4, 0, 1))
+        self.assertEqual(pieces, [[(0, 0), (1.0, 1.0)], [(3.0, 1.0), (4, 0)]])
+
+
+class Generated(unittest.TestCase):
+    """The whole generator with no run present: every row is listed, and nothing reads as a number."""
+
+    def test_every_row_without_runs(self):
+        folder = tempfile.mkdtemp()
+        try:
+            absent = os.path.join(folder, "absent")
+            status = datasheet.main(["datasheet.py", "--schematic", absent, "--schematic-int2", absent,
+                                     "--extracted", absent, "--extracted-int2", absent, "--records", absent,
+                                     "--out", folder])
+            self.assertEqual(status, 0)
+            with open(os.path.join(folder, "datasheet.md")) as handle:
+                text = handle.read()
+            self.assertTrue(text.startswith("<!-- Generated by tools/datasheet.py"))
+            for config in ("rebrin", "int2"):
+                with open(os.path.join(ROOT, "signoff", f"{config}.limits.toml"), "rb") as handle:
+                    for row in tomllib.load(handle)["spec"]:
+                        self.assertIn(f"`{config}:{row['name']}`", text)
+            table = text[text.index("## Specification"):text.index("## Further figures")]
+            for line in table.splitlines():
+                if line.startswith("| `"):
+                    fields = [field.strip() for field in line.split("|")]
+                    self.assertEqual(fields[5], "not run", line)
+                    self.assertIn(fields[4], ("not run", "–"), line)
+                    self.assertIn(fields[6], ("not run", "–"), line)
+            for name in ("response.png", "step.png", "thd.png"):
+                self.assertGreater(os.path.getsize(os.path.join(folder, name)), 1000)
+        finally:
+            shutil.rmtree(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -6,13 +6,15 @@ baseband current at its input pins and sinks the filtered current from the ADC's
 700 kHz (RANGE = 0, 1 Mb/s) or 1.4 MHz (RANGE = 1, 2 Mb/s), from one 3.0 to 3.6 V supply over -20 to
 85 C, at about 1 mW in the low range. There is no trim.
 
+The datasheet, with every row of the specification over the corners, is [doc/datasheet.md](doc/datasheet.md).
+
 The filter is a leapfrog of the doubly terminated ladder built from three negative-resistance-load
 (NRL) current integrators, after Hyun and Yoon, "A 3V-50MHz Analog CMOS Continuous time Current-Mode
 Filter with a Negative Resistance Load" (sections II to IV). Each integrator is a mirror integrator
 whose nodes carry an NMOS diode and the other half's cross device at the same VDS, so that only their
 gds is left on the node. A weak cross-coupled PMOS pair from VDD and its diode-connected twin from V_C
-cancel XXCANCEL of that gds over the corners; V_C comes from three diode-connected replica stacks of
-the load with a follower, so that VDD - V_C is an overdrive difference (XXDELTA) that follows
+cancel 53.6 to 70.1% of that gds over the corners (intgain, extracted); V_C comes from three diode-connected replica stacks of
+the load with a follower, so that VDD - V_C is an overdrive difference (0.68 to 0.93 V) that follows
 process, supply and temperature. RANGE = 1
 turns on a twin of every device at the same overdrive, which doubles gm against the fixed cap_cmim
 ladder capacitors.
@@ -55,35 +57,40 @@ it to 1.81 uA at typical.
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet), from `signoff run signoff/rebrin.toml` on
-this version, whose table and values are left in build/signoff/rebrin/spec/. Where a row has several
-corners, the range over the five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C; ff 3.6 V -20/85 C)
-is given; mismatch rows are over 40 fixed-seed samples at typical.
+Two runs of the same cells give the figures. *Extracted* is `make test` in .ci/run on a clean clone
+of commit XXCOMMIT: nrl_int and int2 on their C-only extracted netlists, the other blocks as
+schematics; its tables are left in build/signoff/rebrin/spec/ and build/signoff/int2/spec/.
+*Schematic* is `make schematic` at commit XXSCHCOMMIT, every block as its schematic, no mismatch.
+Where a row has several corners the range over the five locked corners (tt 3.3 V 27 C; ss 3.0 V
+-20/85 C; ff 3.6 V -20/85 C) is given, with the corner of each end; mismatch rows are over 40
+fixed-seed samples at typical, extracted only. doc/datasheet.md holds every row with minimum,
+typical and maximum, and doc/crossings.md the runs beyond the locked corners.
 
-| row | limit | result (schematic) | bench |
-|---|---|---|---|
-| low-range cutoff, typical | 490 to 910 kHz | 669.9 kHz | ac |
-| low-range cutoff, every corner | 490 to 910 kHz | 531.4 (ss_hot) to 832.0 kHz (ff_cold) | ac |
-| high-range cutoff | | 1074.6 to 1681.2 kHz | ac |
-| cutoff ratio, every corner | 1.90 to 2.10 | 2.019 to 2.022 | ac |
-| cutoff ratio, 40 samples | 1.90 to 2.10 | 1.992 to 2.048 | ac |
-| attenuation at 3 fc, low / high range | >= 24 dB | 28.41 / 29.09 dB worst (ss_hot) | ac |
-| integrator DC gain, low / high range | >= 40 dB | 46.08 / 46.06 dB worst (ff_hot), 48.51 / 48.55 best (ss_cold) | intgain |
-| integrator DC gain with the NRL off, low range | (printed) | 42.32 (ff_hot) to 43.71 dB (ss_cold) | intgain |
-| VDD - V_C, both ranges | (printed) | 0.45 (ss_cold) to 0.66 V (ff_hot) | ac |
-| 1% settling of a 1 uA step | <= 5 us | 1.86 to 2.84 us (ss_hot) | step |
-| 1% settling, 40 samples | <= 5 us | 2.24 to 2.30 us | step |
-| latch at power-up (both orders) or after the step | 0 | 0 at every corner and in every sample | step |
-| THD, 1 uA peak at 200 kHz | <= -40 dB | -76.9 to -73.9 dB (ss_hot) | thd |
-| supply current, 3.3 V, 27 C, low range | <= 700 uA | 316.8 uA, with the 40 uA output bias | step |
-| dynamic range, typical (stretch) | >= 50 dB | 63.1 dB: 6.4 nA rms noise to fc, 7.2 uA-peak largest input | dr |
-| model cutoff against the transistors | <= 5% | not built | model |
-| largest gate-source voltage | 3.3 V (kit) | 2.83 V (ss_cold, ff_hot) | ac |
+| row | limit | schematic | extracted | bench |
+|---|---|---|---|---|
+XXROWS
 
-The verdict of that run is SIGNOFF OPEN: every failing item is listed in signoff/pending, which also
-lists the parts of the specification not built yet (the drawn integrator, the model, the datasheet and
-the planted faults). Design failures met so far are in doc/failures.md and the review findings in
+The verdict of the extracted run is in its last line; signoff/pending lists every item that is not
+met or not built. Design failures met so far are in doc/failures.md and the review findings in
 doc/design_review.rst.
+
+## Model
+
+model/rebrin.sv is a timed real-number SystemVerilog model of the whole filter, written as the
+leapfrog's three state equations: the integrators' node capacitances C1..C3, the unit
+transconductance g, each integrator's DC gain A_k (so g/A_k is what is left of a node's
+conductance), the mixer's 200 kohm at the input, the output stage's transconductance, and RANGE
+doubling every transconductance and conductance. It advances by a fixed 5 ns Runge-Kutta step in
+Icarus (`iverilog -g2012 -Wall`, warnings fail). model/tb_rebrin.sv sweeps it or steps it.
+
+The command bench benches/model.py measures the parameters at each corner by block runs on the
+drawn cells (each node rebuilt around its own integrator in the gain rig, with its ladder capacitor,
+wire loads, the mixer's capacitance on node 1 and the output stage on node 3), runs the model with
+them, and compares its low-range cutoff with the transistor filter's at the same corner (row
+model_cutoff, at most 5%). `make model-records` sweeps the model over both ranges at every corner
+with the parameters of the last `make test` and writes doc/model_records.md (cutoffs, passband,
+group delay). The datasheet, doc/datasheet.md, is generated by tools/datasheet.py (`make datasheet`)
+from the runs of `make test`, `make schematic` and `make model-records`.
 
 ## Use
 
@@ -105,9 +112,11 @@ int2_gain_lo). Other targets:
 | `make schematic` | every bench on the schematic at the five locked corners, for the schematic column |
 | `make crossings` | the shortest benches at the crossings of crossings/rebrin.toml (doc/crossings.md) |
 | `make intgain-spread` | one integrator alone over 40 mismatch samples (doc/crossings.md) |
+| `make model-records` | the model over dense grids in both ranges at every corner (doc/model_records.md) |
+| `make datasheet` | doc/datasheet.md and its plots from the runs above |
 
 The project needs `signoff`, the installed sign-off command (`signoff help`), as well as ngspice 45,
-KLayout's Python module (in $PYTHON_EXE, default python3), Magic, netgen and the IHP SG13G2 kit under
+Icarus Verilog, ImageMagick (for the datasheet's plots), KLayout's Python module (in $PYTHON_EXE, default python3), Magic, netgen and the IHP SG13G2 kit under
 $PDK_ROOT. signoff judges what the project builds; only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -116,7 +125,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 ![int2 layout](doc/int2_layout.png)
 
 tools/layout.py places the kit's PCells and wires them; it has no router. nrl_int (184.8 x 51.6 um)
-is its own cell, placed in int2 (XXINT2SIZE) above C2's four MIM units in a 2x2 common centroid, so
+is its own cell, placed in int2 (184.8 x 163.2 um, 30,156 um2) above C2's four MIM units in a 2x2 common centroid, so
 that int1 and int3 use the same extracted nrl_int. The diode, cross and output devices and their
 twins are unit fingers, the two halves interdigitated about the cell's axis with dummies at the ends;
 the NRL cross pair sits in the VDD n-well and its diode twins in a separate n-well at V_C; the

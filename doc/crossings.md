@@ -106,6 +106,37 @@ edge is now 1 us (doc/failures.md).
 
 ## The lone integrator over 40 mismatch samples
 
-    make intgain-spread   # commit c4168c9, 2026-12-23
+    make intgain-spread   # runs at commit c4168c9, 2026-12-23
 
-SPREAD_RESULTS
+intgain, one nrl_int alone in the gain rig with the extracted nrl_int (bias_tree and vc_gen as
+schematics), over 40 fixed-seed mismatch samples at typical. The bench nulls the integrator's
+offset current before it measures (benches/intgain.sp). `post.py intgain_spread` reads the 40 run
+folders; the first run of the target stopped there, since post.py then had no count for samples
+whose intgain post gave no figure, and the figures below are from the same folders read again by
+the post.py committed with this record, which counts them (`python3 benches/post.py intgain_spread
+build/intgain_spread/spec/intgain`).
+
+| figure | low range | high range |
+|---|---|---|
+| samples | 40 | 40 |
+| unbalanced alone (both ranges) | 21 | 21 |
+| of the other 19: tipped (gain did not count) | 3 | 1 |
+| gain of the counted samples: minimum | 37.66 dB | 43.60 dB |
+| mean | 43.93 dB | 49.51 dB |
+| sigma | 4.42 dB | 4.28 dB |
+| maximum | 54.01 dB | 58.69 dB |
+
+21 samples held no balanced state alone: after the offset null their operating-point transient
+ran off, and intgain's post found the integrator 122 to 137 mV off the filter's node level (9 of
+them) or its input pairs pushed off their step timing by the output's excursion (12). That is
+what a negative net conductance does, and it is as the review expected: mismatch gives a lone
+integrator's net conductance a sigma near 0.4% of gm, about as large as the 0.27% that the NRL
+leaves (51.4 dB at typical). Of the 19 that held, 3 in the low range and 1 in the high range gave
+a gain that did not count (step and ac gains more than 1 dB apart, or of other signs), and the rest
+spread from 37.7 to 54.0 dB.
+
+In the filter none of this shows: int1 and int3 are terminated by their own pairs and the ladder
+holds int2, and over the same 40 seeds at typical no sample latches (row no_latch_mc, 0 in every
+sample) and every sample settles within 2.25 to 2.31 us (row settle_mc), extracted, in `make test`.
+The integrator gain rows are judged at the corners without mismatch, as the specification writes
+them.

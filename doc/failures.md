@@ -166,6 +166,7 @@ from 49.35 to 48.99 um and C3 from 49.10 to 46.58 um, for 670.0 kHz at typical (
 
 `make schematic` stopped the step bench at tt and ff_cold with 'timestep too small' about 2 us
 after filter b's reference came on, while the extracted cells ran through. The reference rose from
-0 to 1 uA in 0.1 us at 30 us. With a 1 us edge, or with 20 ns in place of 50 ns as the largest
-time step, the run completes with the same figures (tt: settle 2.26 us, 317.0 uA); the bench keeps
-its 50 ns and takes the 1 us edge, which is still a reference that arrives 20 us after the supply.
+0 to 1 uA in 0.1 us at 30 us. A 1 us edge mended tt but not ff_cold; a 5 us edge, 20 ns in place
+of 50 ns as the largest time step, or a 10 pS in place of a 1 pS shunt each mend ff_cold. The bench
+keeps its 50 ns, which the 40 mismatch samples pay for, and takes the 5 us edge, which is still a
+reference that arrives 20 us after the supply (tt: settle 2.26 us, 317.0 uA either way).

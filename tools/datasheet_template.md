@@ -1,0 +1,113 @@
+# Rebrin datasheet
+
+Rebrin is the channel-select filter of a low-power 2.4 GHz zero-IF receiver on IHP SG13G2. It is a
+fully differential, third-order Butterworth low-pass that works in current mode. The passive mixer's
+baseband current enters at INP and INN, and the filtered current is sunk from the ADC's input at OUTP
+and OUTN. The cutoff is 700 kHz with RANGE low (1 Mb/s) and 1.4 MHz with RANGE high (2 Mb/s), from one
+3.0 to 3.6 V supply over -20 to 85 C. There is no trim, and every figure here is untrimmed.
+
+The filter is a leapfrog of the doubly terminated ladder, built from three negative-resistance-load
+(NRL) current integrators. In each integrator a weak cross-coupled PMOS pair, set by VDD - V_C,
+cancels most of the output conductance that limits a plain mirror integrator's DC gain. V_C comes from
+replicas of the load, so that the cancellation follows process, supply and temperature. RANGE high
+turns on a twin of every device at the same overdrive, which doubles gm against the fixed MIM ladder
+capacitors, so the cutoff doubles and the response keeps its shape.
+
+## Block diagram
+
+{{diagram}}
+
+| block | function |
+|---|---|
+| bias_tree | copies the 1 uA reference into 10 uA units and cascode gates, and buffers RANGE |
+| vc_gen | sets V_C from three diode-connected replica stacks of the NRL load and a PMOS follower |
+| nrl_int (int1, int3) | NRL integrator with two output pairs and the range twins; drawn |
+| int2 | nrl_int with C2 as four MIM units in a 2x2 common centroid; drawn |
+| out_stage | cascoded x2 mirror of int3's output into the ADC loads |
+
+## Pins
+
+{{pins}}
+
+A Norton source current of 1 uA across the input pins puts +1 uA into INP and takes 1 uA out of INN.
+The output signal is I(OUTP) - I(OUTN), on top of the bias that the output stage sinks from the ADC's
+loads. The passband gain below is this difference over the Norton source current, so it includes the
+share of the input current that the mixer's own 200 kohm takes.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD - VSS | 3.0 to 3.6 V |
+| temperature | -20 to 85 C |
+| reference | 1 uA into IREF, present whenever VDD is up |
+| RANGE | static CMOS level in the VDD domain; low for 700 kHz, high for 1.4 MHz |
+| source | the mixer, 200 kohm across INP and INN and 1 pF from each pin to VSS |
+| load | the ADC input, 10 kohm (rppd) from each of OUTP and OUTN to VDD |
+| input level | 1 uA peak for the specified THD |
+
+The five locked corners are tt (3.3 V, 27 C), ss at 3.0 V with worst-case passives at -20 and 85 C,
+and ff at 3.6 V with best-case passives at -20 and 85 C. The benches feed the filter exactly as the
+table says, with the supply ramped through 1 ohm in 10 us and RANGE driven through 1 kohm.
+
+IREF must be present whenever VDD is up. Without it the bias collapses and, at 3.6 V, some gates sit
+above the kit's 3.3 V gate rating (iref_off bench of `make crossings`,
+extracted).
+
+## Runs
+
+Each figure below names the run that made it, and the Netlist column says what was simulated. A
+schematic figure comes from the hand-written cells. An extracted figure comes from the whole filter
+with nrl_int and int2 extracted from their layout (C-only) and the other blocks as schematic. A model
+figure comes from the real-number SystemVerilog model (model/rebrin.sv) with parameters from block
+runs at the same corner.
+
+{{runs}}
+
+## Specification
+
+Every row of the specification is listed, with its name in signoff/rebrin.limits.toml or
+signoff/int2.limits.toml. Min and Max are taken over the row's corners, with the corner in
+parentheses, and Typ is the tt corner. For a mismatch row, Min and Max are taken over the fixed-seed
+samples at tt, and Typ is tt without mismatch. A row that the specification gives at tt alone has no
+Min or Max. "not run" means that no run of that bench exists for the column. "not measured (run
+failed)" means that the simulation ran but stopped before its figures were printed. The model line
+under a cutoff row is the model's own cutoff, and row model_cutoff compares it with the extracted
+filter at each corner.
+
+{{spec_table}}
+
+## Further figures
+
+These figures are printed by the same benches and runs, and are not limits of the specification.
+The integrator's DC gain with the NRL is in rows int_gain_lo and int_gain_hi above. Group delay comes
+from the model records, the model run with the parameters of the extracted blocks at each corner.
+
+{{figures_table}}
+
+## Curves
+
+{{plots}}
+
+## Application notes
+
+The outputs carry a bias of 20 uA per side in the low range and 40 uA in the high range, sunk from
+the ADC's loads, so each output sits within 0.45 V of VDD. The ADC must accept this common mode, or
+remove the bias current at its input.
+
+INP and INN are the first integrator's own nodes at about 0.85 V. They take no DC current, and must
+be driven by a current source such as the passive mixer. The ladder is sized with the mixer's
+200 kohm as part of the input termination, so another source resistance changes the passband gain
+and the shape of the response.
+
+RANGE is meant to be static. Every figure is for RANGE held through the run, and a change of RANGE
+while the filter works has not been simulated.
+
+The no_latch rows show that no integrator latches at power-up, with IREF present at once or 20 us
+after the supply, nor after a 1 uA step.
+
+## Gaps
+
+Everything that a column above lacks is listed here with the reason.
+
+{{gaps}}

@@ -37,8 +37,8 @@ ladder-extracted: layout
 # mismatch, for the schematic column of the results; signoff run judges the extracted cells
 schematic:
 	@status=0; \
-	signoff sim $(CONFIG) $(BENCHES) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic || status=1; \
-	signoff sim signoff/int2.toml int2gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2 --out build/schematic_int2 || status=1; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 4 --out build/schematic || status=1; \
+	signoff sim signoff/int2.toml int2gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 4 --out build/schematic_int2 || status=1; \
 	exit $$status
 
 layout:

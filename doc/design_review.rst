@@ -9,7 +9,7 @@ the fix now in the design or the reason for none, and the bench, row or run that
 of the design runs that stand as records, with no row of their own, follow the table.
 
 Figures marked *extracted* are from ``make test`` (``signoff run signoff/rebrin.toml`` and
-``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit XXCOMMIT, with nrl_int and int2 on their C-only extracted netlists, at the
+``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit 733192c, with nrl_int and int2 on their C-only extracted netlists, at the
 five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C with slow passives; ff 3.6 V -20/85 C with fast
 passives). Figures marked *crossings* are from ``make crossings`` (doc/crossings.md), and *spread*
 from ``make intgain-spread``. Figures marked *schematic* come from a bench run with ``--schematic``.
@@ -143,18 +143,18 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - high
      - intgain holds idle and each level 60 us, over 5 tau at ss_cold (A = 500 at 54 dB gives
        11.5 us), with 2 us steps on the plateaus; the idle level is as long, since the extracted
-       integrator leaves the operating-point transient off balance. Runtime 160 to 190 s a corner
-       with the extracted cells, over the plan's 60 s; accepted, since intgain runs once a corner
-       and the whole of CI stays within 30 minutes.
+       integrator leaves the operating-point transient off balance. Runtime 290 to 350 s a corner
+       with the extracted cells in ``make test``, over the plan's 60 s; accepted, since intgain runs
+       once a corner, beside the other corners and benches.
      - intgain at ss_cold (53.99 / 54.12 dB low / high range, extracted), and every corner.
    * - R12
      - With C2 inside int2, int2's time constant is about 0.48 us x A (134 to 290 us); 30 us
        levels would read 14 dB low.
      - medium
      - int2gain: one low-range rig, levels of 1 ms (4.1 tau at ss_cold), 2 us steps on the
-       plateaus; about 45 s a corner with the extracted cells. The layout fault fails lvs before any
+       plateaus; the int2 spec takes 80 s for its five corners side by side (``make test``). The layout fault fails lvs before any
        bench runs, so it adds no int2gain runs.
-     - int2gain at every corner (row int2_gain_lo, 49.15 (ff_hot) to 53.98 dB (ss_cold), extracted); CI time (the whole of .ci/run took 17.8 minutes on 8 cores).
+     - int2gain at every corner (row int2_gain_lo, 49.15 (ff_hot) to 53.98 dB (ss_cold), extracted); CI time: the whole of .ci/run took 26.7 minutes on 8 cores from a clean clone of 733192c.
    * - R13
      - A stronger NRL through the loads' beta raises the load current beyond the 3% budget and
        starves vc_gen's follower; through VDD - VC at 85% it leaves the VC-fed twin 0.13 V of

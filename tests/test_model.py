@@ -14,6 +14,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
 from post import BenchError  # noqa: E402
 
+sys.path.insert(0, HERE)
+from test_post import write_table  # noqa: E402
+
 CASES = os.path.join(HERE, "cases")
 
 TOP = """.subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN
@@ -26,14 +29,6 @@ xwi2n X2N VSS cparasitic c=60f
 xwbp VBP VSS cparasitic c=100f
 .ends rebrin
 """
-
-
-def write_table(folder, name, columns):
-    keys = list(columns)
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(" ".join(keys) + "\n")
-        for row in zip(*(columns[k] for k in keys)):
-            handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
 
 
 def block_tables(folder, g, conductance, capacitance, k_out, f_cap):

@@ -58,9 +58,9 @@ it to 1.81 uA at typical.
 ## Results
 
 Two runs of the same cells give the figures. *Extracted* is `make test` in .ci/run on a clean clone
-of commit XXCOMMIT: nrl_int and int2 on their C-only extracted netlists, the other blocks as
+of commit 733192c: nrl_int and int2 on their C-only extracted netlists, the other blocks as
 schematics; its tables are left in build/signoff/rebrin/spec/ and build/signoff/int2/spec/.
-*Schematic* is `make schematic` at commit XXSCHCOMMIT, every block as its schematic, no mismatch.
+*Schematic* is `make schematic` with the cells and benches of the same commit, every block as its schematic, no mismatch.
 Where a row has several corners the range over the five locked corners (tt 3.3 V 27 C; ss 3.0 V
 -20/85 C; ff 3.6 V -20/85 C) is given, with the corner of each end; mismatch rows are over 40
 fixed-seed samples at typical, extracted only. doc/datasheet.md holds every row with minimum,
@@ -68,7 +68,32 @@ typical and maximum, and doc/crossings.md the runs beyond the locked corners.
 
 | row | limit | schematic | extracted | bench |
 |---|---|---|---|---|
-XXROWS
+| low-range cutoff, typical | 490 to 910 kHz | 675.4 kHz | 670.0 kHz | ac |
+| low-range cutoff, every corner | 490 to 910 kHz | 536.8 (ss_hot) to 837.3 kHz (ff_cold) | 532.9 (ss_hot) to 829.8 kHz (ff_cold) | ac |
+| high-range cutoff | (printed) | 1088.3 (ss_hot) to 1697.8 kHz (ff_cold) | 1076.7 (ss_hot) to 1676.2 kHz (ff_cold) | ac |
+| cutoff ratio, every corner | 1.90 to 2.10 | 2.025 (ss_cold) to 2.029 (ff_hot) | 2.019 (ss_cold) to 2.021 (ff_hot) | ac |
+| cutoff ratio, 40 samples | 1.90 to 2.10 | not run (mismatch runs extracted only) | 1.991 to 2.046, 40 samples | ac |
+| attenuation at 3 fc, low range | >= 24 dB | 28.40 (ss_hot) to 28.82 dB (ff_cold) | 28.40 (ss_hot) to 28.83 dB (ff_cold) | ac |
+| attenuation at 3 fc, high range | >= 24 dB | 29.00 (ss_hot) to 29.34 dB (ff_cold) | 29.04 (ss_hot) to 29.39 dB (ff_cold) | ac |
+| integrator DC gain, low range | >= 40 dB | 49.16 (ff_hot) to 54.07 dB (ss_cold) | 49.15 (ff_hot) to 53.99 dB (ss_cold) | intgain |
+| integrator DC gain, high range | >= 40 dB | 49.17 (ff_hot) to 54.13 dB (ss_cold) | 49.17 (ff_hot) to 54.12 dB (ss_cold) | intgain |
+| integrator gain with the NRL off, low range | (printed) | 42.17 (ff_hot) to 43.62 dB (ss_cold) | 42.17 (ff_hot) to 43.62 dB (ss_cold) | intgain |
+| residual cancelled by the NRL, low range | (plan: 50 to 75%) | 53.6 (ff_cold) to 70.0% (ss_cold) | 53.6 (ff_cold) to 69.7% (ss_cold) | intgain |
+| residual cancelled by the NRL, high range | (plan: 50 to 75%) | 53.5 (ff_cold) to 70.2% (ss_cold) | 53.5 (ff_cold) to 70.1% (ss_cold) | intgain |
+| int2 alone, DC gain, low range | >= 40 dB | 49.15 (ff_hot) to 53.99 dB (ss_cold) | 49.15 (ff_hot) to 53.98 dB (ss_cold) | int2gain |
+| VDD - V_C, low range | (plan: 0.6 to 0.95 V) | 0.682 (ss_cold) to 0.926 V (ff_hot) | 0.682 (ss_cold) to 0.927 V (ff_hot) | ac |
+| 1% settling of a 1 uA step | <= 5 us | 1.84 (ff_cold) to 2.79 us (ss_hot) | 1.84 (ff_cold) to 2.79 us (ss_hot) | step |
+| 1% settling, 40 samples | <= 5 us | not run (mismatch runs extracted only) | 2.25 to 2.31 us, 40 samples | step |
+| latch at power-up or after the step | 0 | 0 at every corner | 0 at every corner | step |
+| latch, 40 samples | 0 | not run (mismatch runs extracted only) | 0 to 0, 40 samples | step |
+| THD, 1 uA peak at 200 kHz | <= -40 dB | -76.5 (ff_cold) to -73.5 dB (ss_hot) | -76.4 (ff_cold) to -73.5 dB (ss_hot) | thd |
+| supply current, 3.3 V, 27 C, low range | <= 700 uA | 317.0 uA | 317.0 uA | step |
+| supply current, high range | (printed) | 602.7 (ss_hot) to 618.9 uA (ff_cold) | 602.7 (ss_hot) to 618.9 uA (ff_cold) | ac |
+| dynamic range, typical (stretch) | >= 50 dB | 63.0 dB | 63.0 dB | dr |
+| output noise to fc, typical | (printed) | 6.55 nA rms | 6.55 nA rms | dr |
+| model cutoff against the transistors | <= 5% | 0.59 (ss_hot) to 0.85% (ff_cold) | 0.68 (ss_hot) to 0.95% (ff_cold) | model |
+| largest gate-source voltage | 3.3 V (kit) | 2.66 (ss_hot) to 2.83 V (ss_cold) | 2.66 (ss_hot) to 2.83 V (ss_cold) | ac |
+| largest gate-drain voltage | 3.3 V (held as gate-source) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.66 (ss_hot) to 2.84 V (ff_cold) | ac |
 
 The verdict of the extracted run is in its last line; signoff/pending lists every item that is not
 met or not built. Design failures met so far are in doc/failures.md and the review findings in
@@ -144,8 +169,13 @@ through 1 ohm with a 10 us ramp, an ideal 1 uA IREF with 100 Mohm and 0.2 pF to 
 
 | bench | what it does |
 |---|---|
-| ac | both ranges; the operating point, taken by a transient from rest, is checked against the supply-ramp power-up state |
-| intgain | one nrl_int with its bias, fed by two unit pairs a node from a terminated driver integrator at the filter's node level and loaded by next-stage replicas; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges |
+| ac | both ranges; the operating point, taken by a transient from rest, is checked against the supply-ramp power-up state; prints each range's supply current |
+| intgain | one nrl_int with its bias in benches/gainrig.spice: fed by two unit pairs a node from real nrl_int drivers at the filter's node level, loaded by a real next stage; its offset current nulled first; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges, and the share of the residual that the NRL cancels |
+| int2gain | the drawn int2 alone in the same rig, low range, levels of 1 ms (signoff/int2.toml) |
 | step | two filters, IREF present at once and 20 us after the supply is up; idle current, a 1 uA Norton step with 10 ns edges and its return |
 | thd | 1 uA peak at 200 kHz, ten periods to settle, five analysed |
 | dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak |
+| model | benches/model.py, a command bench: block runs for the model's parameters, the model in Icarus, and the transistor filter's low-range AC at the same corner |
+
+Outside CI, crossings/rebrin.toml adds the nrl bench (the NRL loads' overdrive and current share,
+schematic) and iref_off (the filter powered without its reference).

@@ -152,6 +152,9 @@ transient, `optran` with 0.2 us steps over 60 us, stopped with 'timestep too sma
 bench's supply ramp with 0.5 us steps did too. 0.1 us or 0.05 us steps pass there, 0.2 us over
 120 us does not. ac now takes 50 ns steps over 20 us, as the gain benches do, and nrl 0.2 us steps;
 at the five locked corners the figures are the same as before (tt 659.52 kHz either way, extracted).
+After the ladder was re-centred, the thd bench's operating-point transient, still at 0.2 us
+steps, stopped the same way at ss_cold and ff_cold in `make test`; thd and dr now take the same
+50 ns steps over 20 us, and thd reads -73.5 to -76.4 dB at the five corners (extracted).
 
 ## The extracted cutoff sat 1.6% under its target
 

@@ -55,6 +55,11 @@ class Values(Folder):
         self.assertEqual(entries[("cutoff_ratio", "ss_hot")], (2.02734, ""))
         self.assertEqual(len(entries), 2)
 
+    def test_mismatch_sample_named_as_its_run_folder(self):
+        entries = datasheet.read_values(self.path(
+            "row,where,value,unit,netlist\ncutoff_ratio_mc,tt sample 12,2.0173,,schematic\n"))
+        self.assertEqual(entries[("cutoff_ratio_mc", "tt_sample_12")], (2.0173, ""))
+
     def test_missing_file_fails(self):
         with self.assertRaises(DatasheetError):
             datasheet.read_values(os.path.join(self.folder, "values.csv"))

@@ -62,6 +62,8 @@ def read_values(path):
         if len(fields) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, _ = fields
+        # signoff names a mismatch sample "tt sample 3"; its run folder is tt_sample_3
+        where = re.sub(r"^(\w+) sample (\d+)$", r"\1_sample_\2", where)
         try:
             number_value = float(value)
         except ValueError:

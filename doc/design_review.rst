@@ -124,8 +124,8 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        I(INN)), and halving it lowers third-order distortion by 12 dB.
      - medium
      - The 1 uA is the Norton source current: +1 uA into INP, -1 uA out of INN, so I(INP) - I(INN)
-       is 2 uA and I(OUTP) - I(OUTN) is 2 x 2g/(2g + g_m), about 1.87 uA; 1.81 uA at typical with the
-       output stage's 2% mirror error (1.860 uA at typical now, extracted). step and thd fail outside 1.6
+       is 2 uA and I(OUTP) - I(OUTN) is 2 x 2g/(2g + g_m), about 1.87 uA; the first version read 1.81 uA
+       at typical through its shorted output cascodes, this one 1.860 uA (step, extracted). step and thd fail outside 1.6
        to 2.1 uA.
      - step (step_out_ua), thd (out_peak_ua).
    * - S4
@@ -199,10 +199,11 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
 Findings recorded without a row
 -------------------------------
 
-- Output stage gain. The output stage's x2 mirror is about 2% low (the cascoded units sit at a VDS
-  of 0.41 V against the diode's VGS). It lowers the passband gain by 0.2 dB and the 1 uA step's
-  output to 1.860 uA at typical against 1.87 uA; no row depends on it. Raising VBNC would halve it but takes
-  headroom from the integrators; not changed.
+- Output stage gain. The first output stage's x2 mirror read about 2% low; that was the output
+  cascodes shorted by a node name (doc/failures.md). Now the output stage's transconductance is
+  1.002 times twice the unit pair's at typical (model bench, k_out 69.07 uS against g 34.47 uS,
+  extracted), and the 1 uA step gives 1.860 uA against the 1.867 uA of 2 x 2g/(2g + g_m) (step,
+  extracted).
 - Impact ionisation. The kit's PSP models carry the cascodes' drain-to-body current (about 23 nA
   at 2.7 to 3.0 V of VDS at typical); every figure in this table is simulated with it, so the
   gains and cutoffs include its effect on the output resistance.

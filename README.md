@@ -52,8 +52,8 @@ ladder capacitors.
 The input current is the mixer's Norton source current across INP and INN: a source of 1 uA puts
 +1 uA into INP and -1 uA out of INN. The passband gain from that source current to I(OUTP) - I(OUTN)
 is 2 x 2g/(2g + g_m), where g is the unit transconductance (70 uS at typical) and g_m = 2/200 kohm is
-the mixer's conductance, so a 1 uA step gives about 1.87 uA; the output stage's 2% mirror error takes
-it to 1.81 uA at typical.
+the mixer's conductance, so a 1 uA step gives about 1.87 uA; the step bench reads 1.860 uA at
+typical (extracted).
 
 ## Results
 
@@ -95,8 +95,8 @@ typical and maximum, and doc/crossings.md the runs beyond the locked corners.
 | largest gate-source voltage | 3.3 V (kit) | 2.66 (ss_hot) to 2.83 V (ss_cold) | 2.66 (ss_hot) to 2.83 V (ss_cold) | ac |
 | largest gate-drain voltage | 3.3 V (held as gate-source) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.66 (ss_hot) to 2.84 V (ff_cold) | ac |
 
-The verdict of the extracted run is in its last line; signoff/pending lists every item that is not
-met or not built. Design failures met so far are in doc/failures.md and the review findings in
+Both configurations of that run end SIGNOFF PASS, and the whole of .ci/run took 26.7 minutes on
+8 cores; signoff/pending lists the two findings that stay unmet, with their figures. Design failures met so far are in doc/failures.md and the review findings in
 doc/design_review.rst.
 
 ## Model

@@ -529,8 +529,9 @@ def intgain_spread(folder):
     if len(samples) != SPREAD_SAMPLES:
         raise BenchError(f"{folder}: {len(samples)} mismatch samples, not {SPREAD_SAMPLES}")
     unbalanced = []
+    logs = {sample: read_post_log(os.path.join(folder, sample)) for sample in samples}
     for sample in samples:
-        printed, reasons = read_post_log(os.path.join(folder, sample))
+        printed, reasons = logs[sample]
         if not printed:
             if not reasons:
                 raise BenchError(f"{sample}: post.log holds neither figures nor reasons")
@@ -544,7 +545,7 @@ def intgain_spread(folder):
             if sample in unbalanced:
                 continue
             path = os.path.join(folder, sample)
-            printed, reasons = read_post_log(path)
+            printed, reasons = logs[sample]
             ac_table = read_table(path, "intgain_ac.txt")
             with_nrl = column(ac_table, f"re_on_{band}", "intgain_ac.txt")[0]
             plain = column(ac_table, f"re_off_{band}", "intgain_ac.txt")[0]

@@ -115,6 +115,11 @@ def rig(k, dut, loads):
     return lines
 
 
+# one thread, plain tables, the operating point by gear steps (as in the signoff benches)
+PREAMBLE = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "option method=gear reltol=1e-4", "optran 0 0 0 0.05u 20u 0"]
+
+
 def blocks_deck(header, netlist, loads):
     lines = [
         "* rebrin model: block runs, low range",
@@ -133,13 +138,7 @@ def blocks_deck(header, netlist, loads):
         saves += [f"v(xp_{k})", f"v(xn_{k})", f"i(v.xrig_{k}.vo1p)", f"i(v.xrig_{k}.vo1n)", f"i(vnull_{k})"]
     saves += ["i(vop_3)", "i(von_3)"]
     lines.append(".save " + " ".join(saves))
-    control = [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=gear reltol=1e-4",
-        "optran 0 0 0 0.05u 20u 0",
+    control = [".control"] + PREAMBLE + [
         "* the rigs' own test sources only: the drivers' norton sources carry no ac",
     ]
     for k in NODES:
@@ -191,11 +190,7 @@ def filter_deck(header, netlist):
         "xf VDD 0 iref range inp inn outp outn rebrin",
         ".save i(vop) i(von)",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=gear reltol=1e-4",
-        "optran 0 0 0 0.05u 20u 0",
+        *PREAMBLE,
         "ac dec 100 10k 30meg",
         "let lo_db = db(i(vop) - i(von))",
         "wrdata model_filter.txt lo_db",

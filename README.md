@@ -96,7 +96,10 @@ typical and maximum, and doc/crossings.md the runs beyond the locked corners.
 | largest gate-drain voltage | 3.3 V (held as gate-source) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.66 (ss_hot) to 2.84 V (ff_cold) | ac |
 
 Both configurations of that run end SIGNOFF PASS, and the whole of .ci/run took 26.7 minutes on
-8 cores; signoff/pending lists the two findings that stay unmet, with their figures. Design failures met so far are in doc/failures.md and the review findings in
+8 cores. .ci/run on a clean clone of commit fd8dec8 (the model bench's decks share one control
+preamble; no cell changed) ended SIGNOFF PASS on both configurations in 24.6 minutes, and the figures
+of this table read from its values.csv (the low-range cutoffs, supply current, dynamic range and
+model_cutoff at every corner) came out the same; signoff/pending lists the two findings that stay unmet, with their figures. Design failures met so far are in doc/failures.md and the review findings in
 doc/design_review.rst.
 
 ## Model

@@ -164,7 +164,8 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        typical, four 0.64 V), for 0.68 (ss_cold) to 0.93 V (ff_hot) over the corners; the load devices are unchanged. The
        VC-fed twin keeps 0.57 V of overdrive at least (ss_hot) and the follower 3.5 uA at least
        (ff_cold, low range) (nrl, schematic). The load current is what it was (4.7% at ff_cold),
-       listed as unmet against the 3% budget.
+       listed as unmet against the 3% budget; three attempts with weaker loads (doc/failures.md)
+       met the 3% only with VDD - VC over budget and the cancellation outside 50 to 75%.
      - nrl at every corner and crossing (doc/crossings.md); ac prints delta_lo_v and delta_hi_v.
    * - R14
      - The first NRL cancelled 35 to 42% of the residual conductance, not most of it, and every row

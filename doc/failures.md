@@ -173,3 +173,25 @@ after filter b's reference came on, while the extracted cells ran through. The r
 of 50 ns as the largest time step, or a 10 pS in place of a 1 pS shunt each mend ff_cold. The bench
 keeps its 50 ns, which the 40 mismatch samples pay for, and takes the 5 us edge, which is still a
 reference that arrives 20 us after the supply (tt: settle 2.26 us, 317.0 uA either way).
+
+## The NRL loads draw more than 3% of the node's current at 3.6 V
+
+The cross loads and their diode twins draw 4.71% of the node's 40 uA at ff_cold (nrl, schematic),
+against the plan's 3% at 3.6 V. Cause: the cross load's gate sits on the node at about 0.85 V and
+its source on VDD, so at 3.6 V it runs 2.09 V over threshold, and a strong-inversion device gives
+only gm/I = 2/V_ov. The net negative conductance is about beta x (VDD - V_C), the current about
+beta/2 x (V_ov^2 + (V_ov - (VDD - V_C))^2), so at equal cancellation a weaker load needs a larger
+VDD - V_C: 3% at ff_cold needs about 1.05 V there. Three attempts, each a copy of the cells with a
+third 0.3/10 um device in series in every load stack, twin stack and vc_gen replica stack (beta
+2/3), run by `signoff sim crossings/rebrin.toml nrl` and `intgain` with `--schematic`:
+
+| replica stacks | VDD - V_C (V) | load share at ff_cold | cancelled (low range) | verdict |
+|---|---|---|---|---|
+| 2 | 1.22 (ff_cold) to 1.55 (ff_hot); ss_cold not measured | 2.63% | 64.1% ff_cold, 67.4% ff_hot, 78.0% tt; ss_cold high range 90.2%, low range not counted (no return to idle) | over 75%, V_C over budget; nrl's power-up stopped on a too small timestep at ss_cold |
+| 3 | 0.92 (ss_cold) to 1.18 (ff_hot) | 2.93% | 46.3% ff_cold, 49.1% ff_hot, 56.4% tt, 65.6% ss_cold | under 50% at both fast corners, V_C over budget |
+| 4 | 0.74 (ss_cold) to 0.97 (ff_hot) | 3.13% | 37.0% ff_cold, 51.3% ss_cold | under 50%, share over 3% |
+
+No stack count meets the cancellation window, the 3% and the 0.6 to 0.95 V budget together, because
+the replica's VDD - V_C spreads 1.3 to 1.4x over the corners while the load share needs the most at
+ff_cold. The cells keep two devices a stack and three replica stacks (53.6 to 70.1% cancelled,
+4.71% at ff_cold); the share stays listed in signoff/pending (nrl_load_current).

@@ -1,49 +1,32 @@
-* rebrin ac: low- and high-range response of the whole filter
+* rebrin ac: low- and high-range response of one filter
 .include cells/rebrin.spice
 
-* supply ramps up, then holds; both filters share it
+* supply ramps up, then holds
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup VDD 1
 
-* each filter's supply, its reference and its output loads through a sense source
-vsl VDD vdd_lo 0
-vsh VDD vdd_hi 0
+* the filter's supply, its reference and its output loads through a sense source
+vsen VDD vdd_f 0
+iref vdd_f iref 1u
+riref iref 0 100meg
+ciref iref 0 0.2p
 
-* low range
-iref_lo vdd_lo iref_lo 1u
-riref_lo iref_lo 0 100meg
-ciref_lo iref_lo 0 0.2p
-vrng_lo rng_lo 0 0
-rrng_lo rng_lo range_lo 1k
-iin_lo inn_lo inp_lo dc 0 ac 1
-rmix_lo inp_lo inn_lo 200k
-cmixp_lo inp_lo 0 1p
-cmixn_lo inn_lo 0 1p
-xrp_lo vdd_lo op_lo 0 rppd w=1u l=38.65u
-xrn_lo vdd_lo on_lo 0 rppd w=1u l=38.65u
-vop_lo op_lo outp_lo 0
-von_lo on_lo outn_lo 0
-xlo vdd_lo 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
+* range low until the deck switches it
+vrng rng 0 dc 0 pwl(0 0 1 0)
+rrng rng range 1k
 
-* high range
-iref_hi vdd_hi iref_hi 1u
-riref_hi iref_hi 0 100meg
-ciref_hi iref_hi 0 0.2p
-vrng_hi rng_hi 0 dc {vdd} pwl(0 0 10u {vdd})
-rrng_hi rng_hi range_hi 1k
-iin_hi inn_hi inp_hi dc 0 ac 1
-rmix_hi inp_hi inn_hi 200k
-cmixp_hi inp_hi 0 1p
-cmixn_hi inn_hi 0 1p
-xrp_hi vdd_hi op_hi 0 rppd w=1u l=38.65u
-xrn_hi vdd_hi on_hi 0 rppd w=1u l=38.65u
-vop_hi op_hi outp_hi 0
-von_hi on_hi outn_hi 0
-xhi vdd_hi 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
+iin inn inp dc 0 ac 1
+rmix inp inn 200k
+cmixp inp 0 1p
+cmixn inn 0 1p
+xrp vdd_f op 0 rppd w=1u l=38.65u
+xrn vdd_f on 0 rppd w=1u l=38.65u
+vop op outp 0
+von on outn 0
+xf vdd_f 0 iref range inp inn outp outn rebrin
 
-.save v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n)
-.save v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
-.save i(vop_lo) i(von_lo) i(vop_hi) i(von_hi) i(vsl) i(vsh) v(VDD) v(xlo.vc) v(xhi.vc)
+.save v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
+.save i(vop) i(von) i(vsen)
 
 .control
 set num_threads=1
@@ -51,35 +34,55 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 
-* power-up state, for the operating point check; the 1 pS shunts only speed up the matrix
-* while the supply is low, and are taken off again before the operating point
+* low range: power-up state, for the operating point check; the 1 pS shunts only speed up the
+* matrix while the supply is low, and are taken off again before the operating point
 option rshunt=1e12
 tran 0.5u 120u
 option rshunt=1e30
-wrdata ac_tran.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
+wrdata ac_tran_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
 * the operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps, as in the gain benches:
 * with 0.2 us it stopped on a too small timestep at ff with slow passives (make crossings)
 let supply = @vsup[dc]
-alter @vsup[pwl] = [ 0 $&supply 1 $&supply ]
-alter @vrng_hi[pwl] = [ 0 $&supply 1 $&supply ]
+set vdd_level = $&supply
+alter @vsup[pwl] = [ 0 $vdd_level 1 $vdd_level ]
 optran 0 0 0 0.05u 20u 0
 op
-show all : vgs vds > ac_vgs.txt
-let delta_lo = v(VDD) - v(xlo.vc)
-let delta_hi = v(VDD) - v(xhi.vc)
-* supply current of each filter with its reference and the 2 x 20 uA (40 uA high range) output bias
-let idd_lo = i(vsl)
-let idd_hi = i(vsh)
-wrdata ac_bias.txt delta_lo delta_hi idd_lo idd_hi
-wrdata ac_op.txt v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n) v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
+set op_lo = $curplot
+show all : vgs vds > ac_vgs_lo.txt
+let delta_lo = v(VDD) - v(xf.vc)
+* supply current with the reference and the 2 x 20 uA output bias
+let idd_lo = i(vsen)
+wrdata ac_op_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
 * the mixer's norton source is 1 a across the pins
 ac dec 100 10k 30meg
-let lo_db = db(i(vop_lo) - i(von_lo))
-let hi_db = db(i(vop_hi) - i(von_hi))
-let lo_deg = 180 / pi * cph(i(vop_lo) - i(von_lo))
+set ac_lo = $curplot
+let lo_db = db(i(vop) - i(von))
+let lo_deg = 180 / pi * cph(i(vop) - i(von))
+
+* high range: RANGE rises through its 1 kohm with a 10 ns edge 1 us into a transient from the
+* low-range operating point; the state it settles to is the check of the next operating point
+alter @vrng[pwl] = [ 0 0 1u 0 1.01u $vdd_level ]
+tran 0.2u 41u
+wrdata ac_tran_hi.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
+
+alter @vrng[dc] = $vdd_level
+alter @vrng[pwl] = [ 0 $vdd_level 1 $vdd_level ]
+op
+show all : vgs vds > ac_vgs_hi.txt
+let delta_hi = v(VDD) - v(xf.vc)
+let idd_hi = i(vsen)
+let delta_lo = {$op_lo}.delta_lo
+let idd_lo = {$op_lo}.idd_lo
+wrdata ac_bias.txt delta_lo delta_hi idd_lo idd_hi
+wrdata ac_op_hi.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
+
+ac dec 100 10k 30meg
+let hi_db = db(i(vop) - i(von))
+let lo_db = {$ac_lo}.lo_db
+let lo_deg = {$ac_lo}.lo_deg
 wrdata ac_mag.txt lo_db hi_db lo_deg
 .endc
 .end

@@ -134,21 +134,59 @@ def supply(bias, key):
     return current * 1e6
 
 
-def ac(folder):
-    tran = read_table(folder, "ac_tran.txt")
-    op = read_table(folder, "ac_op.txt")
-    nodes = [key for key in list(tran)[1:]]
+# the ac bench's states (benches/ac.sp): operating points against the settled transients, and RANGE
+OP_AGREE_V = 2e-3       # an operating point off the state that the transient reaches by more than this is wrong
+RANGE_LOW, RANGE_HIGH = 0.1, 0.9    # RANGE against VDD
+STATE_COLUMNS = ("v(range)", "v(vdd)")
+
+
+def range_is(table, name, row, high):
+    """Whether RANGE sits at the level asked (high or low) against VDD in one row of a table."""
+    level = column(table, "v(range)", name)[row]
+    supply = column(table, "v(vdd)", name)[row]
+    if supply <= 0:
+        raise BenchError(f"{name}: no supply in row {row}")
+    return level > RANGE_HIGH * supply if high else level < RANGE_LOW * supply
+
+
+def operating_point_error(folder, band):
+    """Largest node difference between a range's operating point and the end of its transient.
+
+    The low range's transient is the supply's power-up, the high range's the RANGE edge from the
+    low-range operating point. RANGE must be low at the start and high at the end of the second,
+    and at its range's level in each operating point, or the deck has left the timing that this
+    check assumes."""
+    tran_name, op_name = f"ac_tran_{band}.txt", f"ac_op_{band}.txt"
+    tran = read_table(folder, tran_name)
+    op = read_table(folder, op_name)
+    high = band == "hi"
+    if not range_is(tran, tran_name, -1, high) or not range_is(op, op_name, 0, high):
+        raise BenchError(f"{band}: RANGE is not at the {band} range's level in {tran_name} or {op_name}")
+    if high and not range_is(tran, tran_name, 0, False):
+        raise BenchError(f"{tran_name}: RANGE is not low when the transient starts")
+    nodes = [key for key in list(tran)[1:] if key not in STATE_COLUMNS]
+    if not nodes:
+        raise BenchError(f"{tran_name}: no node columns")
     worst = 0.0
     for key in nodes:
-        settled = column(tran, key, "ac_tran.txt")[-1]
-        static = column(op, key, "ac_op.txt")[0]
+        settled = column(tran, key, tran_name)[-1]
+        static = column(op, key, op_name)[0]
         worst = max(worst, abs(settled - static))
-    # the ac analysis is only as good as its operating point: it must be the state that power-up reaches
-    if worst > 2e-3:
-        raise BenchError(f"the operating point differs from the powered-up state by {worst * 1e3:.1f} mV")
+    return worst
+
+
+def ac(folder):
+    # the ac analysis is only as good as its operating point: it must be the state that the filter
+    # reaches by itself, at power-up in the low range and after the RANGE edge in the high range
+    worst = 0.0
+    for band in ("lo", "hi"):
+        error = operating_point_error(folder, band)
+        if error > OP_AGREE_V:
+            raise BenchError(f"{band}: the operating point differs from the settled state by {error * 1e3:.1f} mV")
+        worst = max(worst, error)
     mag = read_table(folder, "ac_mag.txt")
     bias = read_table(folder, "ac_bias.txt")
-    gate_source, gate_drain = largest_gate_voltages(folder, "ac_vgs.txt")
+    gates = [largest_gate_voltages(folder, f"ac_vgs_{band}.txt") for band in ("lo", "hi")]
     freq = column(mag, "frequency", "ac_mag.txt")
     fc_lo, att_lo = lowpass(freq, column(mag, "lo_db", "ac_mag.txt"))
     fc_hi, att_hi = lowpass(freq, column(mag, "hi_db", "ac_mag.txt"))
@@ -160,8 +198,8 @@ def ac(folder):
         ("att3_hi_db", att_hi),
         ("passband_lo_db", column(mag, "lo_db", "ac_mag.txt")[0]),
         ("op_check_mv", worst * 1e3),
-        ("vgs_max_v", gate_source),
-        ("vgd_max_v", gate_drain),
+        ("vgs_max_v", max(gate_source for gate_source, _ in gates)),
+        ("vgd_max_v", max(gate_drain for _, gate_drain in gates)),
         ("delta_lo_v", column(bias, "delta_lo", "ac_bias.txt")[0]),
         ("delta_hi_v", column(bias, "delta_hi", "ac_bias.txt")[0]),
         ("idd_lo_ua", supply(bias, "idd_lo")),

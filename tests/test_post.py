@@ -64,16 +64,27 @@ class Lowpass(unittest.TestCase):
             post.lowpass(freq, [0.0] * len(freq))
 
 
+STATE_NODES = ("v(inp)", "v(inn)", "v(xf.x2p)")
+
+
 class Ac(Folder):
-    def make(self, fc_lo, fc_hi, drift=0.0):
+    def make(self, fc_lo, fc_hi, drift_lo=0.0, drift_hi=0.0, vgs_lo="show_vgs.txt", vgs_hi="show_vgs_high.txt",
+             switched=True):
         freq = log_sweep(10e3, 30e6, 100)
         write_table(self.folder, "ac_mag.txt", {"frequency": freq, "lo_db": butterworth_db(freq, fc_lo),
                                                "hi_db": butterworth_db(freq, fc_hi), "lo_deg": [0.0] * len(freq)})
-        nodes = {"v(inp_lo)": [0.85], "v(inn_lo)": [0.85]}
-        write_table(self.folder, "ac_op.txt", dict({"inp_lo": [0.85]}, **nodes))
-        write_table(self.folder, "ac_tran.txt", {"time": [0.0, 1e-4], "v(inp_lo)": [0.0, 0.85 + drift],
-                                                "v(inn_lo)": [0.0, 0.85]})
-        shutil.copy(os.path.join(CASES, "show_vgs.txt"), os.path.join(self.folder, "ac_vgs.txt"))
+        # power-up ramps the supply with RANGE low; the high range's transient starts low and ends high
+        for band, drift, start, end in (("lo", drift_lo, 0.0, 0.0), ("hi", drift_hi, 0.0, 3.3 if switched else 0.0)):
+            nodes = {key: [0.85] for key in STATE_NODES}
+            write_table(self.folder, f"ac_op_{band}.txt",
+                        dict({"inp": [0.85]}, **nodes, **{"v(range)": [end], "v(vdd)": [3.3]}))
+            transient = {"time": [0.0, 1e-4]}
+            transient.update({key: [0.8, 0.85] for key in STATE_NODES})
+            transient["v(xf.x2p)"] = [0.8, 0.85 + drift]
+            transient.update({"v(range)": [start, end], "v(vdd)": [3.3 if band == "hi" else 0.0, 3.3]})
+            write_table(self.folder, f"ac_tran_{band}.txt", transient)
+        shutil.copy(os.path.join(CASES, vgs_lo), os.path.join(self.folder, "ac_vgs_lo.txt"))
+        shutil.copy(os.path.join(CASES, vgs_hi), os.path.join(self.folder, "ac_vgs_hi.txt"))
         write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54],
                                                  "idd_lo": [317e-6], "idd_hi": [502e-6]})
 
@@ -82,6 +93,12 @@ class Ac(Folder):
         figures = self.figures(self.run_cli("ac").stdout)
         self.assertAlmostEqual(figures["idd_lo_ua"], 317, delta=1e-6)
         self.assertAlmostEqual(figures["idd_hi_ua"], 502, delta=1e-6)
+
+    def test_vc_deltas_not_swapped(self):
+        self.make(670e3, 1340e3)
+        figures = self.figures(self.run_cli("ac").stdout)
+        self.assertAlmostEqual(figures["delta_lo_v"], 0.55, delta=1e-9)
+        self.assertAlmostEqual(figures["delta_hi_v"], 0.54, delta=1e-9)
 
     def test_supply_current_of_the_wrong_sign_fails(self):
         self.make(670e3, 1340e3)
@@ -102,23 +119,34 @@ class Ac(Folder):
         self.assertAlmostEqual(figures["fc_lo_khz"], 670, delta=2)
         self.assertAlmostEqual(figures["fc_ratio"], 2.0, delta=0.01)
 
+    def test_largest_gate_voltages_over_both_ranges_in_both_orders(self):
+        # show_vgs: vgs 2.75 V, vgd 3.15 V; show_vgs_high: vgs 3.05 V, vgd 0.9 - 2.8 = -1.9 V, 2.85 V
+        for vgs_lo, vgs_hi in (("show_vgs.txt", "show_vgs_high.txt"), ("show_vgs_high.txt", "show_vgs.txt")):
+            with self.subTest(low=vgs_lo):
+                self.make(670e3, 1340e3, vgs_lo=vgs_lo, vgs_hi=vgs_hi)
+                figures = self.figures(self.run_cli("ac").stdout)
+                self.assertAlmostEqual(figures["vgs_max_v"], 3.05, delta=1e-9)
+                self.assertAlmostEqual(figures["vgd_max_v"], 3.15, delta=1e-9)
+
     def test_largest_gate_source_of_either_sign(self):
-        self.make(670e3, 1340e3)
+        self.make(670e3, 1340e3, vgs_hi="show_vgs.txt")
         figures = self.figures(self.run_cli("ac").stdout)
         self.assertAlmostEqual(figures["vgs_max_v"], 2.75, delta=1e-9)
 
     def test_largest_gate_drain_paired_by_column(self):
         # x1: 0.85 - (-2.3) = 3.15 V, larger than x4's -1.2 - 1.9 = -3.1 V and x3's -2.25 V
-        self.make(670e3, 1340e3)
+        self.make(670e3, 1340e3, vgs_hi="show_vgs.txt")
         figures = self.figures(self.run_cli("ac").stdout)
         self.assertAlmostEqual(figures["vgd_max_v"], 3.15, delta=1e-9)
 
     def test_vgs_without_vds_fails(self):
-        self.make(670e3, 1340e3)
-        shutil.copy(os.path.join(CASES, "show_vgs_no_vds.txt"), os.path.join(self.folder, "ac_vgs.txt"))
-        result = self.run_cli("ac")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
+        for band in ("lo", "hi"):
+            with self.subTest(band=band):
+                self.make(670e3, 1340e3)
+                shutil.copy(os.path.join(CASES, "show_vgs_no_vds.txt"), os.path.join(self.folder, f"ac_vgs_{band}.txt"))
+                result = self.run_cli("ac")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
 
     def test_ranges_not_swapped(self):
         self.make(700e3, 1300e3)
@@ -126,16 +154,53 @@ class Ac(Folder):
         self.assertAlmostEqual(figures["fc_hi_khz"], 1300, delta=4)
         self.assertLess(figures["fc_lo_khz"], figures["fc_hi_khz"])
 
-    def test_operating_point_off_the_powered_state_fails(self):
-        self.make(670e3, 1340e3, drift=5e-3)
+    def test_operating_point_check_is_the_worse_range_in_both_orders(self):
+        for drift_lo, drift_hi in ((1.0e-3, 1.5e-3), (1.5e-3, 1.0e-3), (-1.5e-3, 1.0e-3)):
+            with self.subTest(low=drift_lo, high=drift_hi):
+                self.make(670e3, 1340e3, drift_lo=drift_lo, drift_hi=drift_hi)
+                figures = self.figures(self.run_cli("ac").stdout)
+                self.assertAlmostEqual(figures["op_check_mv"], 1.5, delta=1e-6)
+
+    def test_operating_point_off_the_settled_state_fails(self):
+        for drift_lo, drift_hi in ((5e-3, 0.0), (0.0, 5e-3), (0.0, -5e-3)):
+            with self.subTest(low=drift_lo, high=drift_hi):
+                self.make(670e3, 1340e3, drift_lo=drift_lo, drift_hi=drift_hi)
+                result = self.run_cli("ac")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
+
+    def test_range_not_switched_fails(self):
+        self.make(670e3, 1340e3, switched=False)
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("RANGE", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_range_high_before_the_edge_fails(self):
+        self.make(670e3, 1340e3)
+        table = post.read_table(self.folder, "ac_tran_hi.txt")
+        table["v(range)"] = [3.3, 3.3]
+        write_table(self.folder, "ac_tran_hi.txt", table)
         result = self.run_cli("ac")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
-    def test_missing_vgs_listing_fails(self):
+    def test_range_high_in_the_low_operating_point_fails(self):
         self.make(670e3, 1340e3)
-        os.remove(os.path.join(self.folder, "ac_vgs.txt"))
+        table = post.read_table(self.folder, "ac_op_lo.txt")
+        table["v(range)"] = [3.3]
+        write_table(self.folder, "ac_op_lo.txt", table)
         self.assertNotEqual(self.run_cli("ac").returncode, 0)
+
+    def test_missing_files_fail(self):
+        for name in ("ac_vgs_lo.txt", "ac_vgs_hi.txt", "ac_tran_hi.txt", "ac_op_hi.txt", "ac_op_lo.txt"):
+            with self.subTest(name=name):
+                self.make(670e3, 1340e3)
+                os.remove(os.path.join(self.folder, name))
+                result = self.run_cli("ac")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("missing", result.stderr)
+                self.assertEqual(result.stdout, "")
 
     def test_missing_table_fails(self):
         result = self.run_cli("ac")

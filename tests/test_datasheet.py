@@ -274,6 +274,78 @@ class Records(Folder):
         self.assertEqual(list(datasheet.read_records(self.folder, CORNERS)), [("tt", "lo")])
 
 
+class DesignRows(Folder):
+    def test_rows_of_the_configuration(self):
+        rows = datasheet.read_design_rows(datasheet.DESIGN_ROWS["rebrin"])
+        limits = {row["figure"]: (row.get("min"), row.get("max")) for row in rows}
+        self.assertEqual(limits["intgain.cancel_lo_pct"], (50, 75))
+        self.assertEqual(limits["ac.delta_hi_v"], (0.6, 0.95))
+        self.assertEqual(limits["ac.vgd_max_v"], (None, 3.3))
+
+    def test_a_design_row_passes_the_cross_check_only_when_read(self):
+        rows = datasheet.read_design_rows(datasheet.DESIGN_ROWS["rebrin"])
+        self.run_folder("ac", "tt", "vgd_max_v = 2.6674\n")
+        write(os.path.join(self.folder, "spec", "values.csv"),
+              "row,where,value,unit,netlist\ngate_drain,tt,2.6674,V,schematic\n")
+        datasheet.cross_check(self.source(), CrossCheck.ROWS + rows, CORNERS)
+        with self.assertRaises(DatasheetError):
+            datasheet.cross_check(self.source(), CrossCheck.ROWS, CORNERS)
+
+    def test_garbled_rows_fail(self):
+        path = os.path.join(self.folder, "config.toml")
+        for text in ('[[spec]]\nname = "a"\nfigure = "ac.delta_lo_v"\nmin = 0.6\n',
+                     '[[spec]]\nname = "a"\nfigure = "delta_lo_v"\nmin = 0.6\nabout = "x"\n',
+                     '[[spec]]\nname = "a"\nfigure = "ac.delta_lo_v"\nabout = "x"\n'):
+            write(path, text)
+            with self.subTest(text=text), self.assertRaises(DatasheetError):
+                datasheet.read_design_rows(path)
+        with self.assertRaises(DatasheetError):
+            datasheet.read_design_rows(os.path.join(self.folder, "absent.toml"))
+
+
+class Spread(Folder):
+    """The lone integrator's spread under the integrator gain rows (make intgain-spread)."""
+
+    def make(self, count=40, unbalanced=(), tipped=()):
+        for k in range(1, count + 1):
+            if k in unbalanced:
+                log = "post.py intgain: the integrator sits -129.7 mV off the filter's node level\n"
+            else:
+                low = 0 if k in tipped else (38.0 if k == 5 else 56.0 if k == 9 else 45.0)
+                log = ("post.py intgain: on_lo: the output does not return to idle after a step\n" if k in tipped
+                       else "") + f"gain_lo_db = {low}\ngain_hi_db = 50\n"
+            folder = self.run_folder("intgain", f"tt_sample_{k}", log, cells=EXTRACTED_CELLS)
+            write(os.path.join(folder, "intgain_ac.txt"),
+                  "re_on_lo im_on_lo re_on_hi im_on_hi re_off_lo im_off_lo re_off_hi im_off_hi\n"
+                  "-316 0 -316 0 -140 0 -140 0\n")
+        return datasheet.Spread(self.folder, "X1", 40)
+
+    def test_known_spread_beside_the_row(self):
+        spread = self.make(unbalanced=(1, 2, 3), tipped=(4,))
+        line = datasheet.spread_line(spread, "lo", "dB", {}, "rebrin:int_gain_lo")
+        fields = [field.strip() for field in line.split("|")]
+        self.assertEqual(fields[4:7], ["38", "45.11", "56"])
+        self.assertIn("3 of 40 samples hold no balanced state alone and 1 more tip", fields[9])
+        self.assertEqual(fields[8], "X1")
+
+    def test_absent_run_is_not_run_and_a_gap(self):
+        spread = datasheet.Spread(os.path.join(self.folder, "absent"), "X1", 40)
+        gaps = {}
+        line = datasheet.spread_line(spread, "hi", "dB", gaps, "rebrin:int_gain_hi")
+        self.assertEqual(line.count(datasheet.NOT_RUN), 4)
+        self.assertTrue(gaps)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(DatasheetError):
+            self.make(count=39)
+
+    def test_schematic_samples_fail(self):
+        self.make()
+        write(os.path.join(self.folder, "spec", "intgain", "tt_sample_7", "cells.spice"), SCHEMATIC_CELLS)
+        with self.assertRaises(DatasheetError):
+            datasheet.Spread(self.folder, "X1", 40)
+
+
 class Area(unittest.TestCase):
     def test_area_or_its_absence(self):
         gaps = {}
@@ -312,7 +384,7 @@ class Generated(unittest.TestCase):
             absent = os.path.join(folder, "absent")
             status = datasheet.main(["datasheet.py", "--schematic", absent, "--schematic-int2", absent,
                                      "--extracted", absent, "--extracted-int2", absent, "--records", absent,
-                                     "--out", folder])
+                                     "--spread", absent, "--out", folder])
             self.assertEqual(status, 0)
             with open(os.path.join(folder, "datasheet.md")) as handle:
                 text = handle.read()
@@ -321,6 +393,12 @@ class Generated(unittest.TestCase):
                 with open(os.path.join(ROOT, "signoff", f"{config}.limits.toml"), "rb") as handle:
                     for row in tomllib.load(handle)["spec"]:
                         self.assertIn(f"`{config}:{row['name']}`", text)
+            for row in datasheet.read_design_rows(datasheet.DESIGN_ROWS["rebrin"]):
+                self.assertIn(f"`rebrin:{row['name']}`", text[text.index("## Design rows"):])
+            for name in ("int_gain_lo", "int_gain_hi", "int2_gain_lo"):
+                row = text[text.index(f"`{name.startswith('int2') and 'int2' or 'rebrin'}:{name}`"):]
+                self.assertIn("judged without mismatch", row.splitlines()[0])
+                self.assertIn("extracted nrl_int alone, mismatch", row.splitlines()[2])
             table = text[text.index("## Specification"):text.index("## Further figures")]
             for line in table.splitlines():
                 if line.startswith("| `"):

@@ -12,8 +12,10 @@ is printed as such, never as a number. A garbled log, table or values.csv stops 
 message and exit status 1.
 """
 import argparse
+import contextlib
 import csv
 import hashlib
+import io
 import json
 import math
 import os
@@ -25,11 +27,12 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from post import BenchError, read_table  # noqa: E402
+from post import SPREAD_SAMPLES, BenchError, intgain_spread, read_table  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
 LIMITS = {"rebrin": os.path.join(ROOT, "signoff", "rebrin.limits.toml"),
           "int2": os.path.join(ROOT, "signoff", "int2.limits.toml")}
+DESIGN_ROWS = {"rebrin": os.path.join(ROOT, "signoff", "rebrin.toml")}
 TYPICAL = "tt"
 DRAWN = ("nrl_int", "int2")
 
@@ -418,6 +421,18 @@ def read_limits(path):
     return corners, rows
 
 
+def read_design_rows(path):
+    """The project's own [[spec]] rows of a configuration, beside the rows of the limits file it includes."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if "." not in row.get("figure", "") or ("min" not in row and "max" not in row) or "about" not in row:
+            raise DatasheetError(f"{path}: row {row.get('name')} has no BENCH.FIGURE, no limit or no about")
+    return rows
+
+
 def table(lines):
     header = "| Parameter | Limit | Netlist | Min | Typ (tt) | Max | Unit | Run | Status |"
     return "\n".join([header, "|---|---|---|---|---|---|---|---|---|"] + lines)
@@ -430,8 +445,14 @@ def table_line(parameter, limit, netlist, summary, unit, run, status):
 
 MODEL_COLUMN = {"ac.fc_lo_khz": "model.fc_model_khz"}
 
+# integrator gain rows, judged without mismatch: the range of the same integrator alone over the
+# mismatch samples of make intgain-spread (int2 holds the same nrl_int, and C2 plays no part at DC)
+MISMATCH_SPREAD = {"intgain.gain_lo_db": "lo", "intgain.gain_hi_db": "hi", "int2gain.gain_lo_db": "lo"}
+SPREAD_NOTE = ("; judged without mismatch, since a lone integrator's gain is set by mismatch: see the line "
+               "below it")
 
-def spec_lines(config, rows, corners, schematic, extracted, gaps):
+
+def spec_lines(config, rows, corners, schematic, extracted, gaps, spread=None):
     lines = []
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
@@ -441,6 +462,8 @@ def spec_lines(config, rows, corners, schematic, extracted, gaps):
         parameter = f"`{config}:{row['name']}` {row['about']}"
         if samples:
             parameter += f" (min and max over {samples} mismatch samples, typ without mismatch)"
+        if row["figure"] in MISMATCH_SPREAD:
+            parameter += SPREAD_NOTE
         columns = []
         if bench == "model":
             columns.append(("model against extracted", extracted))
@@ -458,7 +481,51 @@ def spec_lines(config, rows, corners, schematic, extracted, gaps):
             status = summary.status_everywhere() or gap_text(summary.gaps, list(summary.readings))
             note_gaps(gaps, extracted, f"{config}:{row['name']} (model)", summary)
             lines.append(table_line("", "–", "model", summary, unit, extracted.key, status))
+        if row["figure"] in MISMATCH_SPREAD and spread is not None:
+            lines.append(spread_line(spread, MISMATCH_SPREAD[row["figure"]], unit, gaps, f"{config}:{row['name']}"))
     return lines
+
+
+class Spread:
+    """The figures of post.py intgain_spread over one make intgain-spread run, or why there are none."""
+
+    BENCH = "intgain"
+
+    def __init__(self, folder, key, samples):
+        self.source = Source(folder, "extracted", key)
+        self.key = key
+        self.figures = None
+        self.status = NOT_RUN
+        if not self.source.run:
+            return
+        # each sample's cells must be the extracted nrl_int, as for any extracted run
+        for n in range(1, samples + 1):
+            self.source.log(self.BENCH, f"{TYPICAL}_sample_{n}")
+        quiet = io.StringIO()
+        try:
+            with contextlib.redirect_stderr(quiet):
+                self.figures = dict(intgain_spread(os.path.join(self.source.spec, self.BENCH)))
+        except BenchError as error:
+            raise DatasheetError(f"{self.source.spec}: {error}")
+        self.status = ""
+
+
+def spread_line(spread, band, unit, gaps, name):
+    netlist = "extracted nrl_int alone, mismatch"
+    if spread.figures is None:
+        gaps.setdefault((netlist, spread.key), []).append(f"{name} (alone, mismatch): {spread.status}")
+        return (f"|  | – | {netlist} | {spread.status} | {spread.status} | {spread.status} | {unit} | "
+                f"{spread.key} | {spread.status} |")
+    figures = spread.figures
+    samples = int(figures["samples"])
+    unbalanced = int(figures["unbalanced"])
+    tipped = int(figures[f"tipped_{band}"])
+    words = (f"not a limit: {unbalanced} of {samples} samples hold no balanced state alone and {tipped} more "
+             f"tip; the others are Min to Max, mean in Typ")
+    if f"gain_{band}_min_db" not in figures:
+        return f"|  | – | {netlist} | – | – | – | {unit} | {spread.key} | {words} |"
+    return (f"|  | – | {netlist} | {fmt(figures[f'gain_{band}_min_db'])} | {fmt(figures[f'gain_{band}_mean_db'])} | "
+            f"{fmt(figures[f'gain_{band}_max_db'])} | {unit} | {spread.key} | {words} |")
 
 
 # further figures: (parameter, BENCH.FIGURE, unit)
@@ -473,8 +540,6 @@ FURTHER = [
     ("Idle supply current, high range (ac bench)", "ac.idd_hi_ua", "uA"),
     ("Integrator DC gain with the NRL off, low range", "intgain.gain_off_lo_db", "dB"),
     ("Integrator DC gain with the NRL off, high range", "intgain.gain_off_hi_db", "dB"),
-    ("Share of the residual conductance that the NRL cancels, low range", "intgain.cancel_lo_pct", "%"),
-    ("Share of the residual conductance that the NRL cancels, high range", "intgain.cancel_hi_pct", "%"),
 ]
 
 
@@ -996,6 +1061,7 @@ def main(argv):
     parser.add_argument("--extracted", default="build/signoff/rebrin")
     parser.add_argument("--extracted-int2", default="build/signoff/int2")
     parser.add_argument("--records", default="build/model_records")
+    parser.add_argument("--spread", default="build/intgain_spread")
     parser.add_argument("--plots", choices=("extracted", "schematic"), default="extracted")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv[1:])
@@ -1008,22 +1074,25 @@ def main(argv):
         int2_corners, int2_rows = read_limits(LIMITS["int2"])
         if int2_corners != corners:
             raise DatasheetError("the two limits files have different corners")
+        design_rows = read_design_rows(DESIGN_ROWS["rebrin"])
         schematic = Source(path(args.schematic), "schematic", "S1")
         schematic_int2 = Source(path(args.schematic_int2), "schematic", "S2")
         extracted = Source(path(args.extracted), "extracted", "E1")
         extracted_int2 = Source(path(args.extracted_int2), "extracted", "E2")
         sources = {s.key: s for s in (schematic, schematic_int2, extracted, extracted_int2)}
-        for source, rows in ((schematic, rebrin_rows), (extracted, rebrin_rows),
+        for source, rows in ((schematic, rebrin_rows + design_rows), (extracted, rebrin_rows + design_rows),
                              (schematic_int2, int2_rows), (extracted_int2, int2_rows)):
             cross_check(source, rows, corners)
+        spread = Spread(path(args.spread), "X1", SPREAD_SAMPLES)
         records = read_records(path(args.records), corners)
         report = read_report(extracted.folder)
         report_int2 = read_report(extracted_int2.folder)
         commit = commit_text()
 
         gaps = {}
-        spec = spec_lines("rebrin", rebrin_rows, corners, schematic, extracted, gaps)
-        spec += spec_lines("int2", int2_rows, corners, schematic_int2, extracted_int2, gaps)
+        spec = spec_lines("rebrin", rebrin_rows, corners, schematic, extracted, gaps, spread)
+        spec += spec_lines("int2", int2_rows, corners, schematic_int2, extracted_int2, gaps, spread)
+        design = spec_lines("rebrin", design_rows, corners, schematic, extracted, gaps)
         further = further_lines(corners, schematic, extracted, gaps)
         further += record_lines(records, corners, gaps, "M1", path(args.records))
         further += area_lines(report_int2, "E2", gaps)
@@ -1040,8 +1109,11 @@ def main(argv):
             "E1": "`make test`, `signoff run signoff/rebrin.toml` (every row, corners and mismatch; the model bench "
                   "runs here)",
             "E2": "`make test`, `signoff run signoff/int2.toml` (DRC, LVS, extraction, int2_gain_lo)",
+            "X1": "`make intgain-spread` (signoff sim of intgain alone at tt, 40 fixed-seed mismatch samples; "
+                  "`post.py intgain_spread`)",
         }
-        given = {"S1": "schematic", "S2": "schematic_int2", "E1": "extracted", "E2": "extracted_int2"}
+        given = {"S1": "schematic", "S2": "schematic_int2", "E1": "extracted", "E2": "extracted_int2",
+                 "X1": "spread"}
         for key, option in given.items():
             if getattr(args, option) != parser.get_default(option):
                 described[key] = f"the run given as --{option.replace('_', '-')}"
@@ -1052,6 +1124,7 @@ def main(argv):
             ("E2", described["E2"], "extracted int2; drawn", [extracted_int2.folder], report_int2, [extracted_int2]),
             ("M1", "`make model-records` (model/rebrin.sv with the parameters of run E1)", "model",
              [path(args.records)], None, []),
+            ("X1", described["X1"], "extracted nrl_int alone, mismatch", [spread.source.folder], None, [spread.source]),
         ]
         diagram, pins = readme_parts(os.path.join(ROOT, "README.md"))
         with open(TEMPLATE) as handle:
@@ -1063,13 +1136,15 @@ def main(argv):
             "pins": pins,
             "runs": runs_text(runs, commit),
             "spec_table": table(spec),
+            "design_table": table(design),
             "figures_table": table(further),
             "plots": plot_text,
             "gaps": gaps_text(gaps, sources),
         })
         inputs = ("tools/datasheet_template.md, README.md, signoff/rebrin.limits.toml, signoff/int2.limits.toml, "
                   + ", ".join(os.path.relpath(p, ROOT) for p in (schematic.folder, schematic_int2.folder, extracted.folder,
-                                                                  extracted_int2.folder, path(args.records))))
+                                                                  extracted_int2.folder, path(args.records),
+                                                                  path(args.spread))))
         header = (f"<!-- Generated by tools/datasheet.py from {inputs} (commit {commit}). "
                   "Do not edit by hand: edit the template or the design and generate it again. -->\n")
         os.makedirs(out, exist_ok=True)

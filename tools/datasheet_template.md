@@ -40,7 +40,7 @@ share of the input current that the mixer's own 200 kohm takes.
 |---|---|
 | supply VDD - VSS | 3.0 to 3.6 V |
 | temperature | -20 to 85 C |
-| reference | 1 uA into IREF, present whenever VDD is up |
+| reference | 1 uA into IREF, at most 20 us after VDD is up (see below) |
 | RANGE | static CMOS level in the VDD domain; low for 700 kHz, high for 1.4 MHz |
 | source | the mixer, 200 kohm across INP and INN and 1 pF from each pin to VSS |
 | load | the ADC input, 10 kohm (rppd) from each of OUTP and OUTN to VDD |
@@ -50,9 +50,12 @@ The five locked corners are tt (3.3 V, 27 C), ss at 3.0 V with worst-case passiv
 and ff at 3.6 V with best-case passives at -20 and 85 C. The benches feed the filter exactly as the
 table says, with the supply ramped through 1 ohm in 10 us and RANGE driven through 1 kohm.
 
-IREF must be present whenever VDD is up. Without it the bias collapses and, at 3.6 V, some gates sit
-above the kit's 3.3 V gate rating (iref_off bench of `make crossings`,
-extracted).
+The no_latch rows show that the filter starts without a latch when IREF comes 20 us after the
+supply. While IREF is absent the bias collapses, and at 3.6 V some gates sit above the kit's 3.3 V
+gate rating: 3.43 V gate-source at ff_cold and 3.45 V gate-drain at ff_hot (iref_off bench,
+`make crossings` of c4168c9, extracted). That state is not rated, so IREF should arrive with the
+supply; a power-down input that parks every gate within the rating is planned with the tuning
+loop.
 
 ## Runs
 
@@ -75,12 +78,29 @@ failed)" means that the simulation ran but stopped before its figures were print
 under a cutoff row is the model's own cutoff, and row model_cutoff compares it with the extracted
 filter at each corner.
 
+The integrator gain rows (int_gain_lo, int_gain_hi and int2_gain_lo) are figures without mismatch,
+as the specification gives them. A lone integrator's DC gain on a real chip is set by mismatch, not
+by the NRL: the gm mismatch of its diode and cross devices is several times the conductance that
+the NRL leaves, so alone it may hold no balanced state at all. The line under each of these rows is
+the same integrator alone over 40 fixed-seed mismatch samples at tt (run X1, doc/crossings.md). In
+the filter int1 and int3 are held by their own terminations and int2 by the ladder, and rows
+settle_mc and no_latch_mc show every sample working.
+
 {{spec_table}}
+
+## Design rows
+
+These rows are the design's own limits, judged in the same runs beside the specification's. They
+hold the NRL's cancellation and the V_C budget that sets it, and the kit's 3.3 V sg13_hv gate
+rating, which the design holds for gate to drain as well.
+
+{{design_table}}
 
 ## Further figures
 
-These figures are printed by the same benches and runs, and are not limits of the specification.
-The integrator's DC gain with the NRL is in rows int_gain_lo and int_gain_hi above. Group delay comes
+These figures are printed by the same benches and runs, and are not limits. The integrator's DC
+gain with the NRL is in rows int_gain_lo and int_gain_hi above, and the share of the residual that
+the NRL cancels is in the design rows. Group delay comes
 from the model records, the model run with the parameters of the extracted blocks at each corner.
 
 {{figures_table}}
@@ -100,8 +120,10 @@ be driven by a current source such as the passive mixer. The ladder is sized wit
 200 kohm as part of the input termination, so another source resistance changes the passband gain
 and the shape of the response.
 
-RANGE is meant to be static. Every figure is for RANGE held through the run, and a change of RANGE
-while the filter works has not been simulated.
+RANGE is meant to be static. The ac bench raises it once, with no input signal, from the low
+range's operating point through 1 kohm with a 10 ns edge, and the filter settles to the high range's
+operating point (op_check_mv). A change of RANGE while a signal passes, or from high to low, has not
+been simulated.
 
 The no_latch rows show that no integrator latches at power-up, with IREF present at once or 20 us
 after the supply, nor after a 1 uA step.

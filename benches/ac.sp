@@ -35,9 +35,10 @@ set wr_vecnames
 option method=gear reltol=1e-4
 
 * low range: power-up state, for the operating point check; the 1 pS shunts only speed up the
-* matrix while the supply is low, and are taken off again before the operating point
+* matrix while the supply is low, and are taken off again before the operating point. Steps of
+* at most 0.2 us: with 0.5 us, 13 of 40 mismatch samples stopped on a too small timestep on the ramp
 option rshunt=1e12
-tran 0.5u 120u
+tran 0.2u 120u
 option rshunt=1e30
 wrdata ac_tran_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 

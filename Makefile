@@ -69,7 +69,8 @@ intgain-spread: layout
 model-records:
 	python3 tools/model_records.py --runs build/signoff/rebrin/spec/model --out build/model_records --doc doc/model_records.md
 
-# the datasheet's tables and plots from the last make test, make schematic and make model-records
+# the datasheet's tables and plots from the last make test, make schematic, make model-records and
+# make intgain-spread
 datasheet:
 	python3 tools/datasheet.py
 

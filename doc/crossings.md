@@ -8,7 +8,8 @@ ran, and whether the integrators were the extracted nrl_int and int2 or the sche
     make crossings        # commit c4168c9, 2026-12-23
 
 `make crossings` runs ac, intgain and step once at each crossing of crossings/rebrin.toml, with the
-extracted nrl_int and int2 (bias_tree, vc_gen and out_stage are not drawn and run as schematics);
+extracted nrl_int and int2 (bias_tree, vc_gen and out_stage are not drawn and run as schematics;
+the ac bench of that commit held two filters, one in each range);
 the nrl bench at the five locked corners and the crossings on the schematic (it reads devices by
 their schematic names); and iref_off, the filter powered without its reference, on the extracted
 cells. The crossings are the corners that the specification's ranges allow beyond the locked ones
@@ -44,7 +45,8 @@ cutoff stays inside 490 to 910 kHz (568.1 to 773.4 kHz), the ratio inside 1.90 t
 attenuation at 3 fc above 24 dB, the integrator's gain above 40 dB (49.25 dB at least), 1% settling
 under 5 us, no latch, and the supply current under 700 uA (that row is specified at typical only;
 the figures at the crossings are information). The NRL cancels 53.6 to 70.0% of the residual at
-the crossings, inside the 50 to 75% that the plan asks at the locked corners. Between 3.0 and 3.6 V
+the crossings, inside the 50 to 75% that the design rows nrl_cancel_lo and nrl_cancel_hi ask at the
+locked corners. Between 3.0 and 3.6 V
 at typical the cutoff moves from 666.6 to 674.2 kHz (+1.1%), through the NRL loads' current, which
 follows VDD.
 
@@ -90,7 +92,10 @@ The supply at 3.6 V (3.3 V at tt) and no current into IREF:
 The SG13G2 Process Specification (sections 2.4 and 2.5, on the HV NMOS and HV PMOS devices) rates
 sg13_hv at 3.3 V gate to source. With the reference absent at 3.6 V, gate to source reaches 3.43 V
 at ff_cold and gate to drain 3.45 V at ff_hot, 0.13 and 0.15 V over that 3.3 V; in operation they
-stay at 2.84 V at most (ac). Listed in signoff/pending (gate_drain_stress).
+stay at 2.84 V at most (ac at ff_cold, `make test` of 733192c, extracted). Listed in
+signoff/pending (gate_drain_stress). The step bench powers filter b for 20 us before its reference
+arrives, which at 3.6 V is this state; the off state planned for the tuning loop (PD in bias_tree)
+is to hold every gate within 3.3 V there.
 
 ### Failures at the crossings, and their fixes
 
@@ -101,8 +106,9 @@ for the second both pass, and the locked corners read the same (doc/failures.md)
 the one after that fix. ff_cold_wcs differs from the locked ff_cold only in its passives, which an
 `at =` on a row cannot reach, so the case stays a crossing here and not a row of signoff/rebrin.toml.
 The step bench of that run still gave filter b its reference with a 0.1 us edge; at tt and ff_cold
-on the schematic (`make schematic`) that edge later stopped the run on 'timestep too small', and the
-edge is now 1 us (doc/failures.md).
+on the schematic (`make schematic` of 95d7a5a) that edge later stopped the run on 'timestep too
+small'. The edge became 1 us at 95d7a5a, which still stopped ff_cold, and 5 us at 733192c
+(doc/failures.md).
 
 ## The lone integrator over 40 mismatch samples
 
@@ -137,6 +143,7 @@ spread from 37.7 to 54.0 dB.
 
 In the filter none of this shows: int1 and int3 are terminated by their own pairs and the ladder
 holds int2, and over the same 40 seeds at typical no sample latches (row no_latch_mc, 0 in every
-sample) and every sample settles within 2.25 to 2.31 us (row settle_mc), extracted, in `make test`.
+sample) and every sample settles within 2.25 to 2.31 us (row settle_mc), extracted, in `make test`
+of 733192c.
 The integrator gain rows are judged at the corners without mismatch, as the specification writes
-them.
+them; the README and the datasheet say so beside the rows and give this spread with them.

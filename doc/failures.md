@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry is a failure met while the circuit and its benches were built, with its cause and the fix
-now in the project.
+now in the project. Its figures are from the runs of the work recorded with the commit that the entry
+names, on the cells of that time: schematic until nrl_int and int2 were drawn (7fb53da), and with
+the drawn cells extracted from then on unless the entry says schematic. Figures before c4168c9
+precede the re-centred ladder.
 
 ## Cascoded cross device left a residual conductance of 1 uS
 
@@ -11,14 +14,15 @@ VDS = 0.41 V while the diode sat at VDS = VGS = 0.85 V, so channel-length modula
 device 1.4% less current and gm than the diode. That gm difference (0.97 uS) acts as a conductance on
 the node, four times the diode's gds. The cross device now has its drain on the node, at the diode's
 VDS, so the two gm match and the residual is the two devices' gds (0.47 uS). The plain gain is 43 dB
-at typical.
+at typical (schematic, 9c41705).
 
 ## Off twins loaded the node more than on ones
 
 In low range the twins' drains fall to 0 V, so the twins sit in triode with more gate capacitance than
 in saturation. Each integrator node carried 68 fF more in low range, which raised the cutoff ratio by
-0.4%. A MOS capacitor on each node (nrl_int) and on each gate of the output stage, its source and drain
-on RNGB, now inverts only in high range and matches the two ranges within 1 fF.
+0.4% (at typical, schematic, 9c41705). A MOS capacitor on each node (nrl_int) and on each gate of the
+output stage, its source and drain on RNGB, now inverts only in high range and matches the two ranges
+within 1 fF.
 
 ## The RANGE keeper made the operating point hard to find
 
@@ -31,19 +35,20 @@ NMOS against a weak, long PMOS pull-up, with no loop; it draws under 1 uA only w
 
 Even without the keeper, ngspice's Newton, gmin and source stepping do not always converge on the
 whole filter. Its last fallback, a 10 us transient, then returned a state with every integrator node
-near 9 mV, and the AC analysis ran on it without an error. Every bench that needs an operating point
-now takes it from a transient from rest at full supply (`optran 0 0 0 0.2u 60u 0`, 40 us in
-intgain), and the ac bench checks that point against the state its own supply-ramp power-up reaches
-(within 2 mV; 0.1 uV at typical).
+near 9 mV, and the AC analysis ran on it without an error (schematic, 9c41705). Every bench
+that needs an operating point now takes it from a transient from rest at full supply (then
+`optran 0 0 0 0.2u 60u 0`, 40 us in intgain; 50 ns steps over 20 us since the entries below), and
+the ac bench checks that point against the state its own supply-ramp power-up reaches (within 2 mV;
+0.1 uV at typical then).
 
 ## Mismatch offset read as a latch
 
 The step bench first called a filter latched when its idle output exceeded 1 uA. Mismatch sample 25
 at typical has an idle output offset of 1.13 uA with every integrator within 9 mV of balance, which
-is a healthy filter: over 40 samples the offset has a standard deviation of 0.37 uA. A latched
-integrator drives its nodes hundreds of millivolts apart and saturates the 20 uA output, so the
-criterion is now 50 mV on any integrator's state or 5 uA on the output, and the largest idle offset
-is printed as idle_out_ua.
+is a healthy filter: over 40 samples the offset has a standard deviation of 0.37 uA (step, 40
+samples at tt, schematic, 9c41705). A latched integrator drives its nodes hundreds of millivolts
+apart and saturates the 20 uA output, so the criterion is now 50 mV on any integrator's state or
+5 uA on the output, and the largest idle offset is printed as idle_out_ua.
 
 ## The integrator gain bench sat off the filter's bias
 
@@ -53,12 +58,14 @@ that also carry the NRL loads' current. The driving pairs are now gated by a dri
 terminated by its own two output pairs, whose nodes are loaded exactly as a filter node is. The bench
 prints the integrator's offset from the driver's node and fails beyond 5 mV. With the whole filter in
 the same deck, the driver's node and the filter's int2 node agreed within 25 uV at ss_cold; the
-filter was then taken out of the bench, which it slowed from 26 s to 60 s.
+filter was then taken out of the bench, which it slowed from 26 s to 60 s (intgain, schematic,
+a652ec7).
 
 ## Slow matrix factoring at the cold corner
 
 At ss_cold the power-up transients of ac and step took 89 s and 118 s, against 20 s and 34 s at
-typical, with the same number of time points: SPARSE spent ten times longer factoring the matrix.
+typical, with the same number of time points: SPARSE spent ten times longer factoring the matrix
+(ac and step at ss_cold and tt, schematic, a652ec7).
 While the supply is low, and at -20 C with almost no leakage, the inner nodes of switched-off twins
 and of unbiased blocks have no conductance to anything. A 1 pS shunt from every node to ground
 (`option rshunt=1e12`, 3 ppm of an integrator node's conductance) brings both under 35 s with the
@@ -74,13 +81,14 @@ source on the same net and the main output pairs drove the next integrator's nod
 the twins were cascoded. Every figure until then, and both design reviews, ran on that circuit. LVS
 of the first drawn nrl_int, which draws the cascode, reported the port O1P two source/drain
 terminals short of the schematic. The inner nodes are now `c1` and `c2`. At typical the cutoff moved
-from 670.7 to 666.0 kHz and the cutoff ratio from 2.019 to 2.029 on the schematic.
+from 670.7 to 666.0 kHz and the cutoff ratio from 2.019 to 2.029 (ac at tt, schematic, 7fb53da,
+before the ladder was re-centred).
 
 ## Layout wiring taken before the rows had their heights
 
 The first draw of nrl_int took device terminals before the rows had their final heights, so every
 wire stub started from row height zero and metal1 stubs of different rows overlapped: over a hundred
-DRC errors and shorts in LVS. tools/layout.py now works out the track spans first and takes the
+DRC errors and shorts in LVS (`signoff run signoff/int2.toml --only drawn`, 7fb53da). tools/layout.py now works out the track spans first and takes the
 terminals again from the placed rows.
 
 ## PMOS islands too far from a well tie
@@ -93,19 +101,22 @@ placed symmetrically about the array's axis.
 
 With five diode-connected load replicas in vc_gen, VDD - V_C was 0.45 (ss_cold) to 0.66 V (ff_hot)
 and the NRL lifted the integrator's DC gain from 42.3 to 46.1 dB at ff_hot: 35% of the residual
-conductance cancelled at the weakest corner, 42% at the strongest. Every row passed, so no row
+conductance cancelled at the weakest corner, 42% at the strongest (ac and intgain at the five
+corners, `signoff run` of 2af6ffa, schematic). Every row passed, so no row
 flagged it. Stronger loads would have overrun the load-current budget and starved vc_gen's follower;
 the knob is VDD - V_C, which weakens the V_C-fed twin and adds no load current. Three attempts in
-vc_gen, read at tt: two stacks gave VDD - V_C = 1.04 V, three stacks 0.79 V, four stacks 0.64 V.
-Three stacks give 0.68 (ss_cold) to 0.93 V (ff_hot) and cancel 53.6 to 70.0% of the residual
-(intgain, extracted and schematic, every corner, both ranges); two stacks would exceed the 75%
-ceiling at ss_cold, four leave ff_hot under 50%.
+vc_gen, read at tt: two stacks gave VDD - V_C = 1.04 V, three stacks 0.79 V, four stacks 0.64 V
+(ac at tt, schematic, 7fb53da). Three stacks give 0.68 (ss_cold) to 0.93 V (ff_hot) and cancel
+53.5 to 70.1% of the residual over the five corners and both ranges (ac and intgain, `make test`
+of 733192c, extracted; 53.5 to 70.2% in `make schematic` of the same commit); two stacks would
+exceed the 75% ceiling at ss_cold, four leave ff_hot under 50%. Design rows nrl_cancel_lo,
+nrl_cancel_hi, vc_delta_lo and vc_delta_hi now judge both at every corner.
 
 ## The gain bench read 0.3 dB low through its own V_C generator
 
 The rebuilt intgain first gave the integrator under test a vc_gen of its own, while in the filter one
 vc_gen feeds three integrators. With a lighter load the follower sat at another point and V_C moved,
-enough to read the integrator 0.3 dB low. The drivers D and E now share the first bias with the
+enough to read the integrator 0.3 dB low (intgain, c4168c9). The drivers D and E now share the first bias with the
 integrator under test (benches/gainrig.spice), so its vc_gen feeds three integrators as in the filter.
 
 ## Too many integrators on one bias would not find an operating point
@@ -143,41 +154,44 @@ on its nodes into more than its whole swing; in the filter the terminations and 
 intgain now nulls that current: a first operating point with a 1 kohm strap across the integrator's
 nodes measures it, a constant current source then carries it and the strap is lifted (1 fS), so the
 gain is measured about the balanced state. At the nominal corners the figures did not move (tt
-51.395 dB before and after, extracted).
+51.395 dB before and after, intgain at tt, extracted, c4168c9).
 
 ## The ac bench's operating point failed at fast transistors with slow passives
 
 At the crossing ff_cold_wcs (ff, 3.6 V, -20 C, wcs passives) the ac bench's operating-point
 transient, `optran` with 0.2 us steps over 60 us, stopped with 'timestep too small', and the nrl
 bench's supply ramp with 0.5 us steps did too. 0.1 us or 0.05 us steps pass there, 0.2 us over
-120 us does not. ac now takes 50 ns steps over 20 us, as the gain benches do, and nrl 0.2 us steps;
-at the five locked corners the figures are the same as before (tt 659.52 kHz either way, extracted).
-After the ladder was re-centred, the thd bench's operating-point transient, still at 0.2 us
-steps, stopped the same way at ss_cold and ff_cold in `make test`; thd and dr now take the same
-50 ns steps over 20 us, and thd reads -73.5 to -76.4 dB at the five corners (extracted).
+120 us does not (`make crossings` of 209745f). ac now takes 50 ns steps over 20 us, as the gain
+benches do, and nrl 0.2 us steps; at the five locked corners the figures are the same as before
+(tt 659.52 kHz either way, ac, extracted, c4168c9 before the ladder was re-centred). After the
+ladder was re-centred, the thd bench's operating-point transient, still at 0.2 us steps, stopped the
+same way at ss_cold and ff_cold in `make test`; thd and dr now take the same 50 ns steps over 20 us,
+and thd reads -73.5 to -76.4 dB at the five corners (`make test` of 733192c, extracted).
 
 ## The extracted cutoff sat 1.6% under its target
 
 After nrl_int and int2 were drawn, the low-range cutoff at typical on the extracted cells was
 659.5 kHz, 1.6% under the 670 kHz that tools/ladder.py had set on the schematic, and the response at
-2 fc was 0.55 dB off the Butterworth shape: the drawn nodes carry more capacitance than the
-estimated wire loads. `make ladder-extracted` first failed because tools/ladder.py handed ngspice a
+2 fc was 0.55 dB off the Butterworth shape (ac at tt, extracted, 7fb53da): the drawn nodes carry
+more capacitance than the estimated wire loads. `make ladder-extracted` first failed because tools/ladder.py handed ngspice a
 relative path from its temporary folder; with that fixed it moved C1 from 52.30 to 53.36 um, C2
-from 49.35 to 48.99 um and C3 from 49.10 to 46.58 um, for 670.0 kHz at typical (ac, extracted).
+from 49.35 to 48.99 um and C3 from 49.10 to 46.58 um, for 670.0 kHz at typical (ac at tt,
+extracted, c4168c9).
 
 ## The step bench's late reference stopped the schematic run
 
-`make schematic` stopped the step bench at tt and ff_cold with 'timestep too small' about 2 us
-after filter b's reference came on, while the extracted cells ran through. The reference rose from
+`make schematic` of 95d7a5a stopped the step bench at tt and ff_cold with 'timestep too small'
+about 2 us after filter b's reference came on, while the extracted cells ran through. The reference rose from
 0 to 1 uA in 0.1 us at 30 us. A 1 us edge mended tt but not ff_cold; a 5 us edge, 20 ns in place
 of 50 ns as the largest time step, or a 10 pS in place of a 1 pS shunt each mend ff_cold. The bench
 keeps its 50 ns, which the 40 mismatch samples pay for, and takes the 5 us edge, which is still a
-reference that arrives 20 us after the supply (tt: settle 2.26 us, 317.0 uA either way).
+reference that arrives 20 us after the supply (step at tt with the 5 us edge, 733192c: settle
+2.27 us and 317.0 uA, schematic and extracted alike).
 
 ## The NRL loads draw more than 3% of the node's current at 3.6 V
 
-The cross loads and their diode twins draw 4.71% of the node's 40 uA at ff_cold (nrl, schematic),
-against the plan's 3% at 3.6 V. Cause: the cross load's gate sits on the node at about 0.85 V and
+The cross loads and their diode twins draw 4.71% of the node's 40 uA at ff_cold (nrl, schematic,
+`make crossings` of c4168c9), against the plan's 3% at 3.6 V. Cause: the cross load's gate sits on the node at about 0.85 V and
 its source on VDD, so at 3.6 V it runs 2.09 V over threshold, and a strong-inversion device gives
 only gm/I = 2/V_ov. The net negative conductance is about beta x (VDD - V_C), the current about
 beta/2 x (V_ov^2 + (V_ov - (VDD - V_C))^2), so at equal cancellation a weaker load needs a larger
@@ -193,5 +207,26 @@ third 0.3/10 um device in series in every load stack, twin stack and vc_gen repl
 
 No stack count meets the cancellation window, the 3% and the 0.6 to 0.95 V budget together, because
 the replica's VDD - V_C spreads 1.3 to 1.4x over the corners while the load share needs the most at
-ff_cold. The cells keep two devices a stack and three replica stacks (53.6 to 70.1% cancelled,
-4.71% at ff_cold); the share stays listed in signoff/pending (nrl_load_current).
+ff_cold. The cells keep two devices a stack and three replica stacks (53.5 to 70.1% cancelled,
+`make test` of 733192c, extracted; 4.71% at ff_cold); the share stays listed in signoff/pending
+(nrl_load_current).
+
+## The high range's operating point was taken in the low range
+
+The first one-filter ac bench, before c3399a3, kept the supply level as a vector of the power-up
+transient's plot and used it to raise RANGE after the low-range AC. By then another plot was
+current, so ngspice reported '&supply: no such variable', left RANGE low and went on: the second
+operating point and AC were the low range's again (ac at tt, extracted). signoff voided the run on
+that error. The level is now kept in a control variable, and post.py checks RANGE against VDD at the
+end of each range's transient and in each operating point, so that such a run fails even without
+an error message (tests/test_post.py, Ac.test_range_not_switched_fails).
+
+## One filter's power-up stopped on a too small timestep
+
+With one filter in place of two, the ac bench's power-up transient, still at 0.5 us steps, stopped
+with 'timestep too small' at node vdd 6.9 us into the supply ramp (VDD near 2.3 V) in 13 of 40
+mismatch samples at typical (`signoff sim signoff/rebrin.toml ac --corner tt --samples 40` at
+c3399a3, extracted); the two-filter bench had passed all 40 with the same steps. The transients
+alone, rerun with 0.2 us steps, passed in all 40 samples and at tt, ss_cold and ff_cold, as did
+0.1 us steps, the shunts off, or a tighter charge tolerance in the failing sample. The power-up now
+takes 0.2 us steps; the three corners ran in 154 s of CPU in place of 257 s with 0.5 us steps.

@@ -4,15 +4,21 @@ Design review
 The plan was reviewed before design against the specification and its locked rows, by hand
 calculation and without simulation (findings R1 to R10). A second reading of the plan and the
 specification added the cases S1 to S4. A second review, after the first version of the filter, added
-R11 to R16 on the NRL's share and the drawn int2. The table gives each failing case, its severity,
-the fix now in the design or the reason for none, and the bench, row or run that covers it. Findings
-of the design runs that stand as records, with no row of their own, follow the table.
+R11 to R16 on the NRL's share and the drawn int2. A third review, after the specification was built,
+added R17 to R21 on the benches, rows and records of the built filter, and R22 to R26 on the tuning
+loop of the plan; R22 to R26 concern blocks not built yet, so their last column names the bench
+that is to cover them. The table gives each failing case, its severity, the fix now in the design or
+the reason for none, and the bench, row or run that covers it. Findings of the design runs that
+stand as records, with no row of their own, follow the table.
 
 Figures marked *extracted* are from ``make test`` (``signoff run signoff/rebrin.toml`` and
-``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit 733192c, with nrl_int and int2 on their C-only extracted netlists, at the
+``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit 733192c, with nrl_int and
+int2 on their C-only extracted netlists and bias_tree, vc_gen and out_stage as schematics, at the
 five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C with slow passives; ff 3.6 V -20/85 C with fast
-passives). Figures marked *crossings* are from ``make crossings`` (doc/crossings.md), and *spread*
-from ``make intgain-spread``. Figures marked *schematic* come from a bench run with ``--schematic``.
+passives). Figures marked *crossings* are from ``make crossings`` and *spread* from
+``make intgain-spread``, both at commit c4168c9 (doc/crossings.md): the crossings' ac, intgain,
+step and iref_off extracted, their nrl bench schematic. Other figures name their run where they
+stand.
 
 .. list-table::
    :header-rows: 1
@@ -38,20 +44,22 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - high
      - VDD - VC is an overdrive difference from three diode-connected load replicas and a follower:
        0.68 (ss_cold) to 0.93 V (ff_hot) in the filter (ac, extracted). The VC-fed load sits in its own n-well and keeps
-       0.63 V of overdrive at ss_cold, 3.0 V (nrl, schematic), 0.57 V at ss_hot.
+       0.63 V of overdrive at ss_cold, 3.0 V (nrl, crossings, schematic), 0.57 V at ss_hot.
      - step and intgain at ss_cold (rows no_latch, int_gain_lo, int_gain_hi); ac prints delta_lo_v
-       and delta_hi_v; nrl prints the loads' overdrive and saturation at every corner and crossing
+       and delta_hi_v, judged by the design rows vc_delta_lo and vc_delta_hi (R20); nrl prints the loads' overdrive and saturation at every corner and crossing
        (doc/crossings.md).
    * - R3
      - The typical cutoff window that centres the corners is narrow; a 10 Mohm IREF shunt from VDD
        moved the cutoff with supply.
      - high
-     - In an ngspice operating point of the unit device (12/4 um at 10 uA) gm is 0.875 (ss_hot) to
-       1.11 (ff_cold) of typical; with MIM +-10% that leaves 616 to 737 kHz at typical. Target
-       670 kHz, sized by tools/ladder.py with all parasitics and the mixer. The IREF bench shunt is
-       100 Mohm to VSS.
-     - ac at every corner (rows function_typ, cutoff_lo): 532.9 kHz at ss_hot to 829.8 kHz at ff_cold, 670.0 kHz at typical (extracted); 559.0 kHz
-       (ff_hot_wcs) to 761.5 kHz (ss_cold_bcs) at the crossings.
+     - A sizing estimate, made on the schematic before the ladder was sized and not kept as a run:
+       in an ngspice operating point of the unit device alone (12/4 um at 10 uA) gm is 0.875
+       (ss_hot) to 1.11 (ff_cold) of typical, which with MIM +-10% leaves 616 to 737 kHz at typical.
+       Target 670 kHz, sized by tools/ladder.py with all parasitics and the mixer, on the extracted
+       integrators since c4168c9. The IREF bench shunt is 100 Mohm to VSS.
+     - ac at every corner (rows function_typ, cutoff_lo): 532.9 kHz at ss_hot to 829.8 kHz at
+       ff_cold, 670.0 kHz at typical (extracted); 568.1 kHz (ff_hot_wcs) to 773.4 kHz
+       (ss_cold_bcs) at the crossings.
    * - R4
      - Range twins switched onto the nodes add 2.6 to 3.8% of capacitance in high range and move the
        cutoff ratio to 1.96.
@@ -59,7 +67,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - Twins keep their gates on the nodes and are switched at their drains or cascodes; a MOS
        capacitor on RNGB matches the off twins' triode capacitance, equal within 1 fF.
      - ac at every corner (row cutoff_ratio, 2.019 to 2.021 extracted) and 40 samples (row
-       cutoff_ratio_mc, 1.991 to 2.046).
+       cutoff_ratio_mc, 1.991 to 2.046 extracted, from two filters a sample until R19).
    * - R5
      - The mixer's 200 kohm, left out of the source termination, costs 2 to 2.8% of cutoff and moves
        the ratio.
@@ -72,10 +80,10 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        cutoff with supply.
      - medium
      - Loads are two 0.3/10 um devices in series. They draw 2.5% of the node's current at typical and
-       4.7% at ff_cold (nrl, schematic), above the plan's 3% at 3.6 V: not fixed, listed in
-       signoff/pending (nrl_load_current). The cutoff moves 1.2% between 3.0 and 3.6 V at typical
-       (656.0 and 663.7 kHz, crossings, extracted), and the window absorbs the fast corner (829.8 kHz at
-       ff_cold against 910).
+       4.7% at ff_cold (nrl, crossings, schematic), above the plan's 3% at 3.6 V: not fixed, listed in
+       signoff/pending (nrl_load_current). The cutoff moves 1.1% between 3.0 and 3.6 V at typical
+       (666.6 kHz at tt_3v0 and 674.2 kHz at tt_3v6, crossings, extracted), and the window absorbs
+       the fast corner (829.8 kHz at ff_cold against 910, extracted).
      - ac at the fast and slow corners (row cutoff_lo); nrl prints load_share_pct; ac at tt_3v0 and
        tt_3v6 in make crossings.
    * - R7
@@ -91,7 +99,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - RANGE reaches only a pass device whose gate is the reduced rail VH (three PMOS diodes, 2.4 to
        2.9 V); every switch gate swings 0 to VH.
      - ac prints vgs_max_v, the largest gate-source magnitude of every device in both ranges, at
-       every corner.
+       every corner, judged by the design row gate_source (R20).
    * - R9
      - Four unit devices and the 40 uA source give more output noise than the 2.5 nA budget.
      - low
@@ -108,8 +116,11 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - high
      - Each node of the integrator under test gets two unit pairs gated by a driver integrator
        terminated by its own two pairs, whose nodes carry a filter node's load; the bench prints the
-       integrator's offset from the driver's node and fails beyond 5 mV (2.0 mV low range, 1.0 mV
-       high range at typical when first built; 42.17 (ff_hot) to 43.62 dB (ss_cold)SET now).
+       integrator's offset from the driver's node and fails beyond 5 mV. When first built it read
+       2.0 mV (low range) and 1.0 mV (high range) at typical (``signoff run`` of 6708561,
+       schematic). Since the bench nulls the integrator's offset current (c4168c9) it reads
+       0.004 (ss_hot) to 0.078 mV (ff_cold) in both ranges (``make signoff`` of d6fddb5, whose
+       cells and intgain bench are those of 733192c, extracted).
      - intgain (node_offset_lo_mv, node_offset_hi_mv).
    * - S2
      - A latching integrator shows settled transient gains of the right sign from both steps, and a
@@ -125,15 +136,15 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - medium
      - The 1 uA is the Norton source current: +1 uA into INP, -1 uA out of INN, so I(INP) - I(INN)
        is 2 uA and I(OUTP) - I(OUTN) is 2 x 2g/(2g + g_m), about 1.87 uA; the first version read 1.81 uA
-       at typical through its shorted output cascodes, this one 1.860 uA (step, extracted). step and thd fail outside 1.6
-       to 2.1 uA.
+       at typical through its shorted output cascodes, this one 1.860 uA (step_out_ua at tt,
+       extracted). step and thd fail outside 1.6 to 2.1 uA.
      - step (step_out_ua), thd (out_peak_ua).
    * - S4
      - Drawing nrl_int alone leaves C2 (most of int2's area), its plate parasitics and wiring out of
        DRC, LVS and extraction.
      - medium
      - int2 is one cell (cells/int2.spice): nrl_int and C2 as four cap_cmim units in a 2x2 common
-       centroid, drawn by tools/layout.py (184.8 x 163.9 um) with nrl_int placed inside it, so
+       centroid, drawn by tools/layout.py (184.8 x 163.2 um, ``make layout``) with nrl_int placed inside it, so
        int1 and int3 use the same extracted nrl_int.
      - signoff/int2.toml (drc, lvs, extraction; row int2_gain_lo, 49.15 (ff_hot) to 53.98 dB (ss_cold)) and every row of
        signoff/rebrin.toml on the extracted cells; layout fault twin_cross_gate_own_node fails lvs.
@@ -144,15 +155,16 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - intgain holds idle and each level 60 us, over 5 tau at ss_cold (A = 500 at 54 dB gives
        11.5 us), with 2 us steps on the plateaus; the idle level is as long, since the extracted
        integrator leaves the operating-point transient off balance. Runtime 290 to 350 s a corner
-       with the extracted cells in ``make test``, over the plan's 60 s; accepted, since intgain runs
-       once a corner, beside the other corners and benches.
+       with the extracted cells in ``make test`` of 733192c, over the plan's 60 s; accepted, since
+       intgain runs once a corner, beside the other corners and benches.
      - intgain at ss_cold (53.99 / 54.12 dB low / high range, extracted), and every corner.
    * - R12
      - With C2 inside int2, int2's time constant is about 0.48 us x A (134 to 290 us); 30 us
        levels would read 14 dB low.
      - medium
      - int2gain: one low-range rig, levels of 1 ms (4.1 tau at ss_cold), 2 us steps on the
-       plateaus; the int2 spec takes 80 s for its five corners side by side (``make test``). The layout fault fails lvs before any
+       plateaus; the int2 spec takes 80 s for its five corners side by side (``make test`` of
+       733192c). The layout fault fails lvs before any
        bench runs, so it adds no int2gain runs.
      - int2gain at every corner (row int2_gain_lo, 49.15 (ff_hot) to 53.98 dB (ss_cold), extracted); CI time: the whole of .ci/run took 26.7 minutes on 8 cores from a clean clone of 733192c.
    * - R13
@@ -163,7 +175,7 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - VDD - VC is the knob: three replica stacks in vc_gen in place of five (two gave 1.04 V at
        typical, four 0.64 V), for 0.68 (ss_cold) to 0.93 V (ff_hot) over the corners; the load devices are unchanged. The
        VC-fed twin keeps 0.57 V of overdrive at least (ss_hot) and the follower 3.5 uA at least
-       (ff_cold, low range) (nrl, schematic). The load current is what it was (4.7% at ff_cold),
+       (ff_cold, low range) (nrl, crossings, schematic). The load current is what it was (4.7% at ff_cold),
        listed as unmet against the 3% budget; three attempts with weaker loads (doc/failures.md)
        met the 3% only with VDD - VC over budget and the cancellation outside 50 to 75%.
      - nrl at every corner and crossing (doc/crossings.md); ac prints delta_lo_v and delta_hi_v.
@@ -174,7 +186,8 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
      - Three replica stacks (R13). intgain prints cancel_lo_pct and cancel_hi_pct, 100 x (1 -
        10^(-(G_on - G_off)/20)), tested on a known answer (tests/test_post.py, Cancellation):
        53.6 (ff_cold) to 69.7% (ss_cold) in the low range, 53.5 to 70.1% in the high range (extracted), inside 50 to 75% at every corner; 53.6 to 70.0% at the crossings.
-     - intgain at every corner; make crossings.
+     - intgain at every corner, judged by the design rows nrl_cancel_lo and nrl_cancel_hi (R20);
+       make crossings.
    * - R15
      - At 3.6 V the off twin cascodes of out_stage saw 3.42 V gate to drain, and the VBNC branch
        3.57 V with IREF absent; R8 covered gate to source only.
@@ -185,9 +198,12 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        NMOS switches under them turn the twins off, and nrl_int's twin switches sit under guard
        devices gated at VH; the largest gate-drain voltage in operation is 2.84 V (ff_cold) (ac, extracted).
        With IREF absent at 3.6 V gate to drain reaches 3.45 V (ff_hot) and gate to source 3.43 V
-       (ff_cold), 0.15 and 0.13 V over (iref_off, extracted, make crossings): not fixed, since the reference is present in every specified
-       operating state; recorded in signoff/pending (gate_drain_stress).
-     - ac prints vgd_max_v at every corner; iref_off in make crossings.
+       (ff_cold), 0.15 and 0.13 V over (iref_off, crossings, extracted). Not fixed in the cells.
+       The first reason given, that the reference is present in every specified operating state,
+       does not hold (R21); the off state of R22 is the fix, and until it lands the case stays in
+       signoff/pending (gate_drain_stress).
+     - ac prints vgs_max_v and vgd_max_v at every corner, judged by the design rows gate_source and
+       gate_drain (R20); iref_off in make crossings; bench off (R21, R22).
    * - R16
      - intgain drove and loaded the integrator through bench copies of its output pair and next
        node, so a resize of nrl_int or its extracted netlist did not reach them.
@@ -196,6 +212,110 @@ from ``make intgain-spread``. Figures marked *schematic* come from a bench run w
        loads it with a real nrl_int next stage and a common-mode return; int2gain uses the same rig
        around int2. With the extracted cells every one of them runs extracted.
      - intgain, int2gain.
+   * - R17
+     - Alone, an integrator's gain is decided by mismatch: the gm mismatch of its diode and cross
+       devices (about 1%, 0.7 uS) is close to four times the 0.19 uS that the NRL leaves on the node.
+       Over 40 samples at typical 21 lone integrators hold no balanced state, 3 more tip, and the
+       rest reach 37.7 dB at least, while rows int_gain_lo and int_gain_hi, without mismatch, read
+       over 49 dB.
+     - medium
+     - None in the circuit: bringing that mismatch down to a third of the residual would take about
+       100 times the device area. The README and the datasheet state that the integrator gain rows
+       are figures without mismatch and give the lone integrator's spread beside them (the
+       datasheet's line under each row, run X1). In the filter the terminations and the ladder
+       hold every integrator.
+     - ``make intgain-spread`` (spread, extracted: 21 unbalanced, low range 3 tipped and 37.7 to
+       54.0 dB); rows settle_mc and no_latch_mc over 40 samples; the master's period with a leaky or
+       negative node in ``make tune-spread`` (R24).
+   * - R18
+     - The fault out_stage_on_int2 fails model_cutoff only because the transistor filter's cutoff
+       moves; the model's block runs rebuild each node in a rig and never see the top's wiring.
+     - low
+     - None. Comparing the model with the transistor filter is meant to catch a slip in the top's
+       wiring, and the fault moves the model bench's own figure past its limit, which is what the
+       fault is there to show.
+     - [[fault]] out_stage_on_int2 (spec:model_cutoff) in ``signoff run signoff/rebrin.toml``.
+   * - R19
+     - The ac bench held two filters, one in each range, so under mismatch each sample's cutoff
+       ratio was the high-range cutoff of one chip over the low-range cutoff of another.
+     - medium
+     - benches/ac.sp runs one filter in both ranges: power-up in the low range, the operating
+       point by a transient from rest checked against the power-up state, AC; then RANGE raised
+       through its 1 kohm with a 10 ns edge, the high range's operating point from a transient
+       checked against the state that the edge settles to, and a second AC. Every printed figure
+       keeps its name and meaning; the gate voltages are the larger of the two ranges'.
+     - ac at every corner (cutoff_ratio) and over 40 samples (cutoff_ratio_mc); tests/test_post.py
+       (Ac). At tt, ss_cold and ff_cold (``signoff sim signoff/rebrin.toml ac --samples 0`` at
+       0ad2f27, extracted) the cutoffs and ratios agree with the two-filter bench within 0.002%.
+       Over 40 samples at tt (``signoff sim signoff/rebrin.toml ac --corner tt --samples 40`` at
+       0ad2f27, extracted) the ratio spans 2.0111 to 2.0305 (sigma 0.0044), against 1.9915 to
+       2.0465 (sigma 0.0138) with two filters a sample (``make signoff`` of d6fddb5, extracted).
+   * - R20
+     - The fix of R14 was printed but judged by no row: five replica stacks again (35 to 42%
+       cancelled), or a VDD - V_C outside 0.6 to 0.95 V, would pass every row.
+     - medium
+     - The design's own rows in signoff/rebrin.toml, at every corner: nrl_cancel_lo and
+       nrl_cancel_hi (intgain, 50 to 75%), vc_delta_lo and vc_delta_hi (ac, 0.6 to 0.95 V), and
+       gate_source and gate_drain (ac, at most 3.3 V, the kit's sg13_hv gate rating, held for gate
+       to drain as well; R8, R15).
+     - intgain and ac at every corner; ``signoff validate signoff/rebrin.toml``. Last figures
+       (extracted): 53.5 to 70.1% cancelled, VDD - V_C 0.682 to 0.927 V, gate-source 2.83 V and
+       gate-drain 2.84 V at most.
+   * - R21
+     - The reason once given for leaving the gate stress without IREF (R15), that the reference is
+       present in every specified state, is contradicted by the step bench: filter b runs 20 us at
+       full supply before its reference arrives, and at 3.6 V that collapse gives 3.43 V
+       gate-source (ff_cold) and 3.45 V gate-drain (ff_hot) in iref_off. The records also quoted
+       figures from before the ladder was re-centred (R3, R6) and contradicted each other.
+     - medium
+     - The off state (R22): with PD high bias_tree parks every bias line and integrator node within
+       3.3 V at 3.6 V and draws at most 1 uA, the filter takes PD as its power-down pin, and IREF
+       absent with PD low must meet the same ratings. Its figures will come from bench off. Every
+       figure in this table, the README, doc/crossings.md and doc/failures.md now names its run.
+     - bench off at the ff corners, and at every corner with its rows; iref_off in make crossings.
+   * - R22
+     - Stopping the master by taking away its reference repeats the collapse that iref_off measured
+       (3.43 V and 3.45 V at ff, 3.6 V), and the master is stopped 98% of the time, so every
+       untrimmed bench would hold it in that state.
+     - high
+     - bias_tree gains PD, which parks every line and node at a defined level within the 3.3 V
+       rating at 3.6 V and draws at most 1 uA, and starts from there without a latch; the master is
+       switched by it (PD = not TEN), and the filter gets the same input as its power-down pin.
+     - bench off at every corner, its figures as rows.
+   * - R23
+     - The master's copies of the filter's cells draw 113 uA before its comparator, over the 110 uA
+       budget; at ss_hot, locked near s = 1.58, filter and master together draw 682 uA before the
+       comparator, and 758 uA at s = 1.75.
+     - medium
+     - The master is budgeted 150 uA at the reset code, and the tuned-current row is the average of
+       filter and master over a 2 ms tracking interval, with the peak during acquisition printed.
+     - bench tune at ss_hot (the tuned-current row); bench master.
+   * - R24
+     - A linear DAC with s(32) = 1 and s(63) = 1.75 steps the cutoff by 1.9% near the ff_cold lock
+       code and 6.3% at code 0, and the two bias copies add 2.5% (3 sigma) between master and
+       filter; the accuracy budget, summed properly, comes to 6.1%.
+     - medium
+     - DAC law s(c) = 0.71 + 0.01706 c with reset code 17 (at most 1.45% a step); the reference
+       devices of both bias trees at four times today's area in one common-centroid array; the
+       DAC's two outputs interleaved; each master node carrying two incoming unit pairs' current.
+       Fixed parts added and random parts as squares give 4.1%.
+     - bench master at every corner; ``make tune-spread`` over 40 samples.
+   * - R25
+     - A latch-type level shifter has no defined output while VDDD is absent or before RST_N, so the
+       code can sit at 0 (275 kHz at tt) or 63 (1.16 MHz at ff_cold) and TEN can start the master;
+       HOLD during the search would hold a trial code up to 16% off for a whole packet.
+     - medium
+     - The shifters give code 17, TEN low and PD low while VDDD is absent; HOLD or EN low before
+       lock returns the code to 17, and the search starts again when both allow it.
+     - bench off with VDDD absent; bench logic with HOLD, EN and RST_N in every order.
+   * - R26
+     - A 16 MHz analog clock puts four breakpoints in every cycle, about 100,000 time points over
+       250 us for some 480 devices, close to 12 minutes a corner at the step bench's cost a point.
+     - medium
+     - The controller's clock is a digital source inside XSPICE; the span is about 150 us (5 us of
+       reset, acquisition, one update at a 10 us bench interval), timed on a 20 us slice at ss_cold
+       before it is fixed; the loop's mismatch samples run outside CI.
+     - the CI time of the first passing run with bench tune.
 
 Findings recorded without a row
 -------------------------------
@@ -203,21 +323,24 @@ Findings recorded without a row
 - Output stage gain. The first output stage's x2 mirror read about 2% low; that was the output
   cascodes shorted by a node name (doc/failures.md). Now the output stage's transconductance is
   1.002 times twice the unit pair's at typical (model bench, k_out 69.07 uS against g 34.47 uS,
-  extracted), and the 1 uA step gives 1.860 uA against the 1.867 uA of 2 x 2g/(2g + g_m) (step,
-  extracted).
+  both per volt of the differential node voltage, so g is half the unit device's gm of about
+  70 uS; extracted, at tt in ``make test`` of 733192c), and the 1 uA step gives 1.860 uA against
+  the 1.867 uA of 2 x 2g/(2g + g_m) with g the unit device's gm (step at tt, same run).
 - Impact ionisation. The kit's PSP models carry the cascodes' drain-to-body current (about 23 nA
   at 2.7 to 3.0 V of VDS at typical); every figure in this table is simulated with it, so the
   gains and cutoffs include its effect on the output resistance.
 - Supply without IREF. With the reference absent the filter draws 5.8 uA at typical and 9.8 uA at
-  ff_cold (iref_off, extracted, make crossings): the NRL cross loads conduct from VDD to the
-  collapsed nodes.
+  ff_cold (iref_off, crossings, extracted): the NRL cross loads conduct from VDD to the collapsed
+  nodes.
 - VDD - VC above the first plan's 0.2 to 0.5 V. The plan now budgets 0.6 to 0.95 V (R13); the
-  filter spans 0.68 (ss_cold) to 0.93 V (ff_hot) (ac, extracted) and 0.68 to 0.93 V over the crossings (nrl, schematic).
+  filter spans 0.68 (ss_cold) to 0.93 V (ff_hot) (ac, extracted) and 0.68 to 0.93 V over the
+  crossings (nrl, crossings, schematic). Design rows vc_delta_lo and vc_delta_hi judge it (R20).
 - NRL load current. The loads draw up to 4.7% of the node's current at 3.6 V (ff_cold; 3.3 to
-  3.5% at the other 3.6 V corners and crossings; nrl, schematic), against the plan's 3%. The share
-  follows the cross devices' overdrive, 1.6 to 2.2 V at 3.6 V; a weaker load with a larger
+  3.5% at the other 3.6 V corners and crossings; nrl, crossings, schematic), against the plan's 3%.
+  The share follows the cross devices' overdrive, 1.9 to 2.2 V at 3.6 V; a weaker load with a larger
   VDD - VC would keep the cancellation but needs about 1.05 V at ff_cold, past the 0.95 V budget.
-  Listed in signoff/pending (nrl_load_current) with its figure.
+  Three attempts with weaker loads are in doc/failures.md. Listed in signoff/pending
+  (nrl_load_current) with its figure.
 - Crossings. At the crossings of doc/crossings.md every row that ac, intgain and step judge holds
   (extracted). At ff_cold_wcs the operating-point transients of ac and nrl first stopped on a too
   small timestep; with shorter steps they pass, and thd and dr take the same steps after thd failed

@@ -1,46 +1,98 @@
-.subckt bias_tree VDD VSS IREF RANGE VBP VBPC VBNC IVC RNG RNGB VH
+.subckt bias_tree VDD VSS VL IREF RANGE PD VDDI VBP VBPC VBNC IVC RNG RNGB VH
 
 * reference, self-cascoded
-XMR0 nr0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 um2 for matching
-XMR1 IREF IREF nr0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ wide, holds XMR0 near saturation
+* the reference devices of both trees (the filter's and the master's) and their mirrors form one
+* common-centroid array; each is four times the first cut's area at the same W/L
+XMR0 nr0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 160 um2 for matching
+XMR1 IREF IREF nr0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ wide, holds XMR0 near saturation
+
+* mirror gate: IREF while on, VSS while off
+XMGP IREF ON IRG VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no dc
+XMGN IRG OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * 10 uA sink for vbp
-XMS0 ns0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 reference units
-XMS1 VBP IREF ns0 VSS sg13_hv_nmos w=20u l=2u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMS0 ns0 IRG VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 reference units
+XMS1 VBP IRG ns0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=10 as=10.2p ad=7.6p ps=61.36u pd=41.52u
 
 * 5 uA sink for vbpc
-XMT0 nt0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMT1 VBPC IREF nt0 VSS sg13_hv_nmos w=20u l=2u ng=2 m=5 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMT0 nt0 IRG VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT1 VBPC IRG nt0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=5 as=10.2p ad=7.6p ps=61.36u pd=41.52u
 
 * 1 uA sink for vc_gen
-XMU0 nu0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU1 IVC IREF nu0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ works down to 0.3 V
+XMU0 nu0 IRG VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMU1 IVC IRG nu0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ works down to 0.3 V
+
+* enable
+* OFF is high while PD is high or IREF is absent: its 1 uA sink, gated by IREF itself and by
+* PD, is the only pull-down against a weak pull-up from VDD, whose cascode at VL keeps OFF
+* within the VL domain. Nothing draws current while OFF is high
+XMI0 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI1 PDB PD VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEU ne0 VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.1 uA at most
+XMEC ne0 VL OFF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEK OFF ON VL VL sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, 0.2 uA
+XMES OFF PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK1 ne1 IREF nk0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ one reference unit
+XMK0 nk0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMO0 ON OFF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO1 ON OFF VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* header, VDD to VDDI: 20 to 30 mV at 1 mA
+XMH VDDI GA VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=52.8p ad=51p ps=645.2u pd=634.4u
+
+* header gate, a latch on VDD set by ON and OFF
+* each side pulls down through a cascode at VL and a diode, so neither gate goes lower than one
+* threshold over VSS: the header and the latch stay within 3.3 V of VDD at 3.6 V. The weak
+* pull-ups hold that level where VDD - VL turns them on; at 3.0 V the rating has room without them.
+* The on side is slow: the header turns on over a few us, not with an inrush of tens of mA
+XMAP GA GB VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBP GB GA VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMAU GA VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBU GB VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMAC GA VL na1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAD na1 na1 na2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS na2 ON VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ soft start: a few uA into the header's gate
+XMBC GB VL nb1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBD nb1 nb1 nb2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS nb2 OFF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VDDI while off: a diode holds it a threshold over VSS, so that the off header sees no more than
+* 3.3 V from gate to drain. Its current comes from a weak pmos that stops once VDDI is up
+XMJI VDDI VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMJD VDDI VDDI nj1 VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJS nj1 OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbp, one integrator source
-XMP0 np0 VBP VDD VDD sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ the unit source itself
-XMP1 VBP VBPC np0 VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ the unit cascode itself
+XMP0 np0 VBP VDDI VDDI sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ the unit source itself
+XMP1 VBP VBPC np0 VDDI sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ the unit cascode itself
 
 * vbpc
-XRP VDD nq0 VSS rppd w=0.5u l=27.7u b=9 $ 144 kohm, 0.72 V of unit source vsd at 5 uA
-XMQ0 VBPC VBPC nq0 VDD sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half cascode at half current
+XRP VDDI nq0 VSS rppd w=0.5u l=27.7u b=9 $ 144 kohm, 0.72 V of unit source vsd at 5 uA
+XMQ0 VBPC VBPC nq0 VDDI sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half cascode at half current
 
 * vbnc
-XMV0 nv0 VBP VDD VDD sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half unit source, 5 uA
+* off, it is held at VL for the output stage's cascodes, whose drains stay at VDD, and its diode
+* is cut from VSS. XMV0 and XMV1 sit in the VDD well: in one at VDDI, the parked VBNC would forward
+* bias XMV1's drain
+XMV0 nv0 VBP VDDI VDD sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half unit source, 5 uA
 XMV1 VBNC VBPC nv0 VDD sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMV2 VBNC VBNC nv2 VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half nmos cascode at half current
-XRN nv2 VSS VSS rppd w=0.5u l=27.5u b=5 $ 85 kohm, 0.43 V of unit nmos vds at 5 uA
+XMVS nv2 ON nv3 VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ under 5 mV
+XRN nv3 VSS VSS rppd w=0.5u l=27.5u b=5 $ 85 kohm, 0.43 V of unit nmos vds at 5 uA
+XMVP VBNC ON VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* logic rail
+* logic rail for the range switches
 * fed from vbp so that it collapses without IREF, three diodes keep it under 3 V
-XMH0 VH VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA
+XMH0 VH VBP VDDI VDDI sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA
 XMH1 nh1 nh1 VH VH sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMH2 nh2 nh2 nh1 nh1 sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMH3 VSS VSS nh2 nh2 sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * range input
-* RANGE reaches a gate only through the pass device, whose gate sits at VH
-XML0 RANGE VH nf VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nf rises only to VH less a threshold, so the first stage is an nmos against a weak pull-up
+* RANGE reaches a gate only through the pass device, whose gate sits at VL, which stays up when
+* VH collapses, so that a RANGE at VDD never sees a gate at VSS
+XML0 RANGE VL nf VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* nf rises only to VL less a threshold, so the first stage is an nmos against a weak pull-up
 * rather than an inverter; no keeper, whose loop made the operating point hard to find
 XML2 nfb nf VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML1 nl VSS VH VH sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 1 uA, only while RANGE = 1
@@ -61,4 +113,9 @@ XC4 VH VSS cparasitic c=30f
 XC5 nf VSS cparasitic c=10f
 XC7 nl VSS cparasitic c=5f
 XC6 nfb VSS cparasitic c=20f
-.ends
+XC8 IRG VSS cparasitic c=50f
+XC9 OFF VSS cparasitic c=10f
+XC10 GA VSS cparasitic c=50f
+XC12 GB VSS cparasitic c=10f
+XC11 ON VSS cparasitic c=20f
+.ends bias_tree

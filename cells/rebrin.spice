@@ -1,13 +1,38 @@
-.subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN
-* bias and vc
-xbias VDD VSS IREF RANGE VBP VBPC VBNC IVC RNG RNGB VH bias_tree
-xvc VDD VSS IVC RNG RNGB VC vc_gen
+.subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN VDDD PD TEN TOSC T5 T4 T3 T2 T1 T0
+* always-on logic rail and the 1.2 V interface
+* lvl_up DEF at VL makes an output high while VDDD is absent: T4 and T0, for the reset code 17
+xvl VDD VSS VL vl_gen
+xdet VDDD VSS VL ABS vddd_det
+xupd VDDD VSS VL ABS VSS PD PDL lvl_up
+xuten VDDD VSS VL ABS VSS TEN TENL lvl_up
+xut5 VDDD VSS VL ABS VSS T5 T5L lvl_up
+xut4 VDDD VSS VL ABS VL T4 T4L lvl_up
+xut3 VDDD VSS VL ABS VSS T3 T3L lvl_up
+xut2 VDDD VSS VL ABS VSS T2 T2L lvl_up
+xut1 VDDD VSS VL ABS VSS T1 T1L lvl_up
+xut0 VDDD VSS VL ABS VL T0 T0L lvl_up
+xdosc VDDD VSS VSS TOSC lvl_dn
+
+* interim: the tuning dac and the master are not in this top yet. IREF feeds the bias tree
+* directly, the shifted TEN and code drive only a stand-in for their gates, and the
+* oscillator's output is tied low
+xlten TENL VSS cap_cmim w=5.8u l=5.8u $ 50 fF
+xlt5 T5L VSS cap_cmim w=5.8u l=5.8u
+xlt4 T4L VSS cap_cmim w=5.8u l=5.8u
+xlt3 T3L VSS cap_cmim w=5.8u l=5.8u
+xlt2 T2L VSS cap_cmim w=5.8u l=5.8u
+xlt1 T1L VSS cap_cmim w=5.8u l=5.8u
+xlt0 T0L VSS cap_cmim w=5.8u l=5.8u
+
+* bias and vc; the integrators and vc_gen run from the bias tree's switched supply VDDI
+xbias VDD VSS VL IREF RANGE PDL VDDI VBP VBPC VBNC IVC RNG RNGB VH bias_tree
+xvc VDDI VSS IVC RNG RNGB VC vc_gen
 
 * leapfrog of the ladder
 * straight pairs (p onto p) subtract, crossed pairs add
-xi1 VDD VSS INP INN INP INN X2N X2P VC VBP VBPC VBNC RNG RNGB VH nrl_int
-xi2 VDD VSS X2P X2N INP INN X3N X3P VC VBP VBPC VBNC RNG RNGB VH int2
-xi3 VDD VSS X3P X3N X2P X2N X3P X3N VC VBP VBPC VBNC RNG RNGB VH nrl_int
+xi1 VDDI VSS INP INN INP INN X2N X2P VC VBP VBPC VBNC RNG RNGB VH nrl_int
+xi2 VDDI VSS X2P X2N INP INN X3N X3P VC VBP VBPC VBNC RNG RNGB VH int2
+xi3 VDDI VSS X3P X3N X2P X2N X3P X3N VC VBP VBPC VBNC RNG RNGB VH nrl_int
 xout VDD VSS X3P X3N VBNC RNG RNGB OUTP OUTN out_stage
 
 * ladder capacitors, floating, units alternated so each node gets one plate of each kind
@@ -29,4 +54,8 @@ xwbpc VBPC VSS cparasitic c=100f
 xwbnc VBNC VSS cparasitic c=100f
 xwvc VC VSS cparasitic c=100f
 xwvh VH VSS cparasitic c=100f
+xwvddi VDDI VSS cparasitic c=200f
+xwvl VL VSS cparasitic c=200f
+xwabs ABS VSS cparasitic c=100f
+xwpd PDL VSS cparasitic c=50f
 .ends rebrin

@@ -1,5 +1,6 @@
 * rebrin ac: low- and high-range response of the whole filter
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 * supply ramps up, then holds; both filters share it
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -23,7 +24,8 @@ xrp_lo vdd_lo op_lo 0 rppd w=1u l=38.65u
 xrn_lo vdd_lo on_lo 0 rppd w=1u l=38.65u
 vop_lo op_lo outp_lo 0
 von_lo on_lo outn_lo 0
-xlo vdd_lo 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
+xlo vdd_lo 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo vddd_lo pd_lo ten_lo tosc_lo t5_lo t4_lo t3_lo t2_lo t1_lo t0_lo rebrin
+xlg_lo vddd_lo pd_lo ten_lo tosc_lo t5_lo t4_lo t3_lo t2_lo t1_lo t0_lo logic_ties
 
 * high range
 iref_hi vdd_hi iref_hi 1u
@@ -39,7 +41,8 @@ xrp_hi vdd_hi op_hi 0 rppd w=1u l=38.65u
 xrn_hi vdd_hi on_hi 0 rppd w=1u l=38.65u
 vop_hi op_hi outp_hi 0
 von_hi on_hi outn_hi 0
-xhi vdd_hi 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
+xhi vdd_hi 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi vddd_hi pd_hi ten_hi tosc_hi t5_hi t4_hi t3_hi t2_hi t1_hi t0_hi rebrin
+xlg_hi vddd_hi pd_hi ten_hi tosc_hi t5_hi t4_hi t3_hi t2_hi t1_hi t0_hi logic_ties
 
 .save v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n)
 .save v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)
@@ -49,7 +52,8 @@ xhi vdd_hi 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* chgtol: the bias tree's enable and header made the default stop on a too small timestep
+option method=gear reltol=1e-4 chgtol=1e-16
 
 * power-up state, for the operating point check; the 1 pS shunts only speed up the matrix
 * while the supply is low, and are taken off again before the operating point

@@ -7,6 +7,7 @@
 .csparam stop={idle+4*level}
 * signoff/int2.toml holds int2 and nrl_int only: the bias blocks come as schematics from here
 .include cells/bias_tree.spice
+.include cells/vl_gen.spice
 .include cells/vc_gen.spice
 .include benches/gainrig.spice
 
@@ -15,10 +16,10 @@ rsup sup VDD 1
 vrange src 0 0
 rrange src range 1k
 
-xb1 VDD range vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 vc1 bias
-xb2 VDD range vbp2 vbpc2 vbnc2 rng2 rngb2 vh2 vc2 bias
-xdut VDD 0 xp xn o1p o1n rx rx vc1 vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 int2
-xrig VDD vc1 vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 vc2 vbp2 vbpc2 vbnc2 rng2 rngb2 vh2 xp xn o1p o1n rx gainrig
+xb1 VDD range vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 vc1 vddi1 bias
+xb2 VDD range vbp2 vbpc2 vbnc2 rng2 rngb2 vh2 vc2 vddi2 bias
+xdut vddi1 0 xp xn o1p o1n rx rx vc1 vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 int2
+xrig vddi1 vc1 vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 vc2 vbp2 vbpc2 vbnc2 rng2 rngb2 vh2 xp xn o1p o1n rx vddi2 gainrig
 
 .save i(v.xrig.vinp) i(v.xrig.vinn) i(v.xrig.vo1p) i(v.xrig.vo1n)
 .save v(xp) v(xn) v(xrig.dp) v(xrig.dn)

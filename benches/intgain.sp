@@ -15,36 +15,36 @@ vrange_lo src_lo 0 0
 rrange_lo src_lo range_lo 1k
 
 * nrl on: vc from vc_gen
-xb1_on_lo VDD range_lo vbp1_on_lo vbpc1_on_lo vbnc1_on_lo rng1_on_lo rngb1_on_lo vh1_on_lo vc1_on_lo bias
-xb2_on_lo VDD range_lo vbp2_on_lo vbpc2_on_lo vbnc2_on_lo rng2_on_lo rngb2_on_lo vh2_on_lo vc2_on_lo bias
-xdut_on_lo VDD 0 xp_on_lo xn_on_lo o1p_on_lo o1n_on_lo rx_on_lo rx_on_lo
+xb1_on_lo VDD range_lo vbp1_on_lo vbpc1_on_lo vbnc1_on_lo rng1_on_lo rngb1_on_lo vh1_on_lo vc1_on_lo vddi1_on_lo bias
+xb2_on_lo VDD range_lo vbp2_on_lo vbpc2_on_lo vbnc2_on_lo rng2_on_lo rngb2_on_lo vh2_on_lo vc2_on_lo vddi2_on_lo bias
+xdut_on_lo vddi1_on_lo 0 xp_on_lo xn_on_lo o1p_on_lo o1n_on_lo rx_on_lo rx_on_lo
 + vc1_on_lo vbp1_on_lo vbpc1_on_lo vbnc1_on_lo rng1_on_lo rngb1_on_lo vh1_on_lo nrl_int
-xon_lo VDD vc1_on_lo vbp1_on_lo vbpc1_on_lo vbnc1_on_lo rng1_on_lo rngb1_on_lo vh1_on_lo
+xon_lo vddi1_on_lo vc1_on_lo vbp1_on_lo vbpc1_on_lo vbnc1_on_lo rng1_on_lo rngb1_on_lo vh1_on_lo
 + vc2_on_lo vbp2_on_lo vbpc2_on_lo vbnc2_on_lo rng2_on_lo rngb2_on_lo vh2_on_lo
-+ xp_on_lo xn_on_lo o1p_on_lo o1n_on_lo rx_on_lo gainrig
++ xp_on_lo xn_on_lo o1p_on_lo o1n_on_lo rx_on_lo vddi2_on_lo gainrig
 
-xb1_on_hi VDD range_hi vbp1_on_hi vbpc1_on_hi vbnc1_on_hi rng1_on_hi rngb1_on_hi vh1_on_hi vc1_on_hi bias
-xb2_on_hi VDD range_hi vbp2_on_hi vbpc2_on_hi vbnc2_on_hi rng2_on_hi rngb2_on_hi vh2_on_hi vc2_on_hi bias
-xdut_on_hi VDD 0 xp_on_hi xn_on_hi o1p_on_hi o1n_on_hi rx_on_hi rx_on_hi
+xb1_on_hi VDD range_hi vbp1_on_hi vbpc1_on_hi vbnc1_on_hi rng1_on_hi rngb1_on_hi vh1_on_hi vc1_on_hi vddi1_on_hi bias
+xb2_on_hi VDD range_hi vbp2_on_hi vbpc2_on_hi vbnc2_on_hi rng2_on_hi rngb2_on_hi vh2_on_hi vc2_on_hi vddi2_on_hi bias
+xdut_on_hi vddi1_on_hi 0 xp_on_hi xn_on_hi o1p_on_hi o1n_on_hi rx_on_hi rx_on_hi
 + vc1_on_hi vbp1_on_hi vbpc1_on_hi vbnc1_on_hi rng1_on_hi rngb1_on_hi vh1_on_hi nrl_int
-xon_hi VDD vc1_on_hi vbp1_on_hi vbpc1_on_hi vbnc1_on_hi rng1_on_hi rngb1_on_hi vh1_on_hi
+xon_hi vddi1_on_hi vc1_on_hi vbp1_on_hi vbpc1_on_hi vbnc1_on_hi rng1_on_hi rngb1_on_hi vh1_on_hi
 + vc2_on_hi vbp2_on_hi vbpc2_on_hi vbnc2_on_hi rng2_on_hi rngb2_on_hi vh2_on_hi
-+ xp_on_hi xn_on_hi o1p_on_hi o1n_on_hi rx_on_hi gainrig
++ xp_on_hi xn_on_hi o1p_on_hi o1n_on_hi rx_on_hi vddi2_on_hi gainrig
 
-* nrl off: vc at vdd, one bias for all five integrators
-xb_off_lo VDD range_lo vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo vc_off_lo bias
-xdut_off_lo VDD 0 xp_off_lo xn_off_lo o1p_off_lo o1n_off_lo rx_off_lo rx_off_lo
-+ VDD vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo nrl_int
-xoff_lo VDD VDD vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo
-+ VDD vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo
-+ xp_off_lo xn_off_lo o1p_off_lo o1n_off_lo rx_off_lo gainrig
+* nrl off: vc at the switched supply, one bias for all five integrators
+xb_off_lo VDD range_lo vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo vc_off_lo vddi_off_lo bias
+xdut_off_lo vddi_off_lo 0 xp_off_lo xn_off_lo o1p_off_lo o1n_off_lo rx_off_lo rx_off_lo
++ vddi_off_lo vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo nrl_int
+xoff_lo vddi_off_lo vddi_off_lo vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo
++ vddi_off_lo vbp_off_lo vbpc_off_lo vbnc_off_lo rng_off_lo rngb_off_lo vh_off_lo
++ xp_off_lo xn_off_lo o1p_off_lo o1n_off_lo rx_off_lo vddi_off_lo gainrig
 
-xb_off_hi VDD range_hi vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi vc_off_hi bias
-xdut_off_hi VDD 0 xp_off_hi xn_off_hi o1p_off_hi o1n_off_hi rx_off_hi rx_off_hi
-+ VDD vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi nrl_int
-xoff_hi VDD VDD vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi
-+ VDD vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi
-+ xp_off_hi xn_off_hi o1p_off_hi o1n_off_hi rx_off_hi gainrig
+xb_off_hi VDD range_hi vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi vc_off_hi vddi_off_hi bias
+xdut_off_hi vddi_off_hi 0 xp_off_hi xn_off_hi o1p_off_hi o1n_off_hi rx_off_hi rx_off_hi
++ vddi_off_hi vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi nrl_int
+xoff_hi vddi_off_hi vddi_off_hi vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi
++ vddi_off_hi vbp_off_hi vbpc_off_hi vbnc_off_hi rng_off_hi rngb_off_hi vh_off_hi
++ xp_off_hi xn_off_hi o1p_off_hi o1n_off_hi rx_off_hi vddi_off_hi gainrig
 
 * offset null. a lone integrator with 50 dB of gain turns a mismatch current of tens of nA into a
 * saturated output pair. a 1 kohm strap across its nodes takes that current in a first operating
@@ -74,7 +74,8 @@ inull_off_hi xp_off_hi xn_off_hi dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* chgtol: the bias tree's enable and header made the default stop on a too small timestep
+option method=gear reltol=1e-4 chgtol=1e-16
 * operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps: with 0.1 to 0.5 us
 * the transient operating point stops on a too small timestep at some corners

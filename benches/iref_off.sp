@@ -1,5 +1,6 @@
 * rebrin iref_off: the filter powered with its reference absent, low range
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 vsup sup 0 {vdd}
 rsup sup VDD 1
@@ -12,7 +13,8 @@ cmixp INP 0 1p
 cmixn INN 0 1p
 xrp VDD OUTP 0 rppd w=1u l=38.65u
 xrn VDD OUTN 0 rppd w=1u l=38.65u
-xdut VDD 0 iref RANGE INP INN OUTP OUTN rebrin
+xdut VDD 0 iref RANGE INP INN OUTP OUTN vddd_dut pd_dut ten_dut tosc_dut t5_dut t4_dut t3_dut t2_dut t1_dut t0_dut rebrin
+xlg_dut vddd_dut pd_dut ten_dut tosc_dut t5_dut t4_dut t3_dut t2_dut t1_dut t0_dut logic_ties
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * rebrin nrl: operating point of the negative-resistance loads and of vc_gen, both ranges
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 * supply ramps up, then holds; both filters share it
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -16,7 +17,8 @@ cmixp_lo inp_lo 0 1p
 cmixn_lo inn_lo 0 1p
 xrp_lo VDD outp_lo 0 rppd w=1u l=38.65u
 xrn_lo VDD outn_lo 0 rppd w=1u l=38.65u
-xlo VDD 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
+xlo VDD 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo vddd_lo pd_lo ten_lo tosc_lo t5_lo t4_lo t3_lo t2_lo t1_lo t0_lo rebrin
+xlg_lo vddd_lo pd_lo ten_lo tosc_lo t5_lo t4_lo t3_lo t2_lo t1_lo t0_lo logic_ties
 
 * high range
 iref_hi VDD iref_hi 1u
@@ -29,7 +31,8 @@ cmixp_hi inp_hi 0 1p
 cmixn_hi inn_hi 0 1p
 xrp_hi VDD outp_hi 0 rppd w=1u l=38.65u
 xrn_hi VDD outn_hi 0 rppd w=1u l=38.65u
-xhi VDD 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
+xhi VDD 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi vddd_hi pd_hi ten_hi tosc_hi t5_hi t4_hi t3_hi t2_hi t1_hi t0_hi rebrin
+xlg_hi vddd_hi pd_hi ten_hi tosc_hi t5_hi t4_hi t3_hi t2_hi t1_hi t0_hi logic_ties
 
 .save v(VDD) v(xlo.vc) v(xhi.vc) v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n)
 .save v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)

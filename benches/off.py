@@ -97,7 +97,8 @@ def deck(header, netlist, devices):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "option method=gear reltol=1e-4",
+        "* chgtol: with the default the power-down transitions stopped on a too small timestep",
+        "option method=gear reltol=1e-4 chgtol=1e-16",
         "* 1 pS from every node to ground: nodes left without a path while off slow the matrix",
         "option rshunt=1e12",
         f"tran 50n {STOP}u 0 0.2u",
@@ -139,7 +140,7 @@ def figures(devices, columns):
 
     def supply(window):
         # the sense sources carry current from the bench into the pins
-        return -(mean("i(vsense)", window) + mean("i(vsensed)", window))
+        return mean("i(vsense)", window) + mean("i(vsensed)", window)
 
     stress = gate_stress(devices, columns)
 

@@ -1,5 +1,6 @@
 * rebrin step: power-up in both orders, idle current, a 1 uA step and its settling
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 * filter a: iref present from the start
 vsup_a sup_a 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -19,7 +20,8 @@ xrp_a vdd_a op_a 0 rppd w=1u l=38.65u
 xrn_a vdd_a on_a 0 rppd w=1u l=38.65u
 vop_a op_a outp_a 0
 von_a on_a outn_a 0
-xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a rebrin
+xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a vddd_a pd_a ten_a tosc_a t5_a t4_a t3_a t2_a t1_a t0_a rebrin
+xlg_a vddd_a pd_a ten_a tosc_a t5_a t4_a t3_a t2_a t1_a t0_a logic_ties
 
 * filter b: iref 20 us after the supply is up, rising over 5 us: with a 0.1 us edge the schematic's
 * start-up stopped on a too small timestep at tt and ff_cold, with 1 us at ff_cold
@@ -38,7 +40,8 @@ xrp_b vdd_b op_b 0 rppd w=1u l=38.65u
 xrn_b vdd_b on_b 0 rppd w=1u l=38.65u
 vop_b op_b outp_b 0
 von_b on_b outn_b 0
-xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b rebrin
+xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b rebrin
+xlg_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b logic_ties
 
 .save i(vsup_a) i(vin_a) i(vop_a) i(von_a) i(vop_b) i(von_b)
 .save v(inp_a) v(inn_a) v(xa.x2p) v(xa.x2n) v(xa.x3p) v(xa.x3n)
@@ -48,7 +51,8 @@ xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b rebrin
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* chgtol: the bias tree's enable and header made the default stop on a too small timestep
+option method=gear reltol=1e-4 chgtol=1e-16
 * 1 pS from every node to ground: while the supply is low, nodes with no current path
 * make the matrix nearly singular and its factoring ten times slower
 option rshunt=1e12

@@ -1,5 +1,6 @@
 * rebrin thd: 1 uA-peak norton input at 200 kHz, low range, steady state
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 vsup sup 0 {vdd}
 rsup sup VDD 1
@@ -17,7 +18,8 @@ xrp VDD op 0 rppd w=1u l=38.65u
 xrn VDD on 0 rppd w=1u l=38.65u
 vop op OUTP 0
 von on OUTN 0
-xdut VDD 0 iref RANGE INP INN OUTP OUTN rebrin
+xdut VDD 0 iref RANGE INP INN OUTP OUTN vddd_dut pd_dut ten_dut tosc_dut t5_dut t4_dut t3_dut t2_dut t1_dut t0_dut rebrin
+xlg_dut vddd_dut pd_dut ten_dut tosc_dut t5_dut t4_dut t3_dut t2_dut t1_dut t0_dut logic_ties
 
 .save i(vop) i(von)
 
@@ -25,7 +27,8 @@ xdut VDD 0 iref RANGE INP INN OUTP OUTN rebrin
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* chgtol: the bias tree's enable and header made the default stop on a too small timestep
+option method=gear reltol=1e-4 chgtol=1e-16
 * operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps, as in ac and the gain benches:
 * with 0.2 us thd stopped on a too small timestep at ss_cold and ff_cold on the extracted cells

@@ -6,29 +6,33 @@
 XMR0 nr0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 160 um2 for matching
 XMR1 IREF IREF nr0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ wide, holds XMR0 near saturation
 
-* mirror gate: IREF while on, VSS while off
-XMGP IREF ON IRG VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no dc
-XMGN IRG OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
+* sinks, each cut from its line while off by a pmos switch, whose gate OFF is at 0 while on.
+* the mirror gates stay on IREF: switching them dumped their charge on the IREF pin, whose dip
+* read as a lost reference and turned the tree off and on again
 * 10 uA sink for vbp
-XMS0 ns0 IRG VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 reference units
-XMS1 VBP IRG ns0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=10 as=10.2p ad=7.6p ps=61.36u pd=41.52u
+XMS0 ns0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 reference units
+XMS1 ns1 IREF ns0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=10 as=10.2p ad=7.6p ps=61.36u pd=41.52u
+XMSW ns1 OFF VBP VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 5 uA sink for vbpc
-XMT0 nt0 IRG VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT1 VBPC IRG nt0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=5 as=10.2p ad=7.6p ps=61.36u pd=41.52u
+XMT0 nt0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT1 nt1 IREF nt0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=5 as=10.2p ad=7.6p ps=61.36u pd=41.52u
+XMTW nt1 OFF VBPC VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 1 uA sink for vc_gen
-XMU0 nu0 IRG VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMU1 IVC IRG nu0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ works down to 0.3 V
+XMU0 nu0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMU1 nu1 IREF nu0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ works down to 0.3 V
+XMUW nu1 OFF IVC VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * enable
 * OFF is high while PD is high or IREF is absent: its 1 uA sink, gated by IREF itself and by
 * PD, is the only pull-down against a weak pull-up from VDD, whose cascode at VL keeps OFF
-* within the VL domain. Nothing draws current while OFF is high
+* within the VL domain. The pull-up's gate is the header's, so that it works at any VDD - VL and
+* stops once the header is off; the keeper then holds OFF, and nothing draws current
 XMI0 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1 PDB PD VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMEU ne0 VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.1 uA at most
+XMEU ne2 GA VDD VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.2 to 0.3 uA
+XMEP ne0 VL ne2 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps XMEU's drain near VL
 XMEC ne0 VL OFF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMEK OFF ON VL VL sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, 0.2 uA
 XMES OFF PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -57,9 +61,11 @@ XMBD nb1 nb1 nb2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMBS nb2 OFF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VDDI while off: a diode holds it a threshold over VSS, so that the off header sees no more than
-* 3.3 V from gate to drain. Its current comes from a weak pmos that stops once VDDI is up
+* 3.3 V from gate to drain. Its current comes from a weak pmos that stops once VDDI is up, and a
+* cascode at VL keeps the diode within the rating while VDDI is at VDD
 XMJI VDDI VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMJD VDDI VDDI nj1 VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJC VDDI VL nj0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMJD nj0 nj0 nj1 VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMJS nj1 OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbp, one integrator source
@@ -113,7 +119,6 @@ XC4 VH VSS cparasitic c=30f
 XC5 nf VSS cparasitic c=10f
 XC7 nl VSS cparasitic c=5f
 XC6 nfb VSS cparasitic c=20f
-XC8 IRG VSS cparasitic c=50f
 XC9 OFF VSS cparasitic c=10f
 XC10 GA VSS cparasitic c=50f
 XC12 GB VSS cparasitic c=10f

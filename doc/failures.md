@@ -195,3 +195,53 @@ No stack count meets the cancellation window, the 3% and the 0.6 to 0.95 V budge
 the replica's VDD - V_C spreads 1.3 to 1.4x over the corners while the load share needs the most at
 ff_cold. The cells keep two devices a stack and three replica stacks (53.6 to 70.1% cancelled,
 4.71% at ff_cold); the share stays listed in signoff/pending (nrl_load_current).
+
+## A shifter's default reset starved the logic rail
+
+The first lvl_up reset its latch to the default with a stack that conducts only while VDDD is
+absent (a gate at VL over a diode to VDDD), fighting the latch's own pmos. VL is a current-fed rail
+(vl_gen's 80 nA at first), and while VDDD ramped down the stack drew more than that through the
+latch's pmos before the latch turned, so VL fell to about 1.1 V and both sides stopped in between
+(scratch run, tt, 3.6 V). The stack also cannot pull its node below one diode drop, under the
+threshold of the inverter reading it. The detection moved to one cell, vddd_det, a latch whose
+pull-ups are about 70 nA each, buffered to a sharp ABS that resets every shifter with a strong nmos;
+the rail's branch went to 160 nA and its decoupling to 2 pF.
+
+## Slow edges inside the shifters drew through current from VL
+
+An output inverter driven from the latch node, which rises at the latch pmos' pace, drew enough
+through current on each falling edge to pull VL down by 0.3 V, and the detector's first buffer
+stage did the same when ABS moved (scratch runs, every corner). Both now have a long first stage,
+and the detector's is starved to tens of nA.
+
+## Long pmos chains and very long devices stopped the transient
+
+Pull-ups made of ten 0.3/50 pmos in series drove their inner nodes to -3.4 V whenever the chain
+was off or hung from an undriven node, and single 0.3/500 and 0.3/100 devices stopped the transient
+on a too small timestep at their drains. The weak pull-ups are now five 0.3/20 devices with their
+gates at VSS, on VL, so that every inner node is driven, under a small switch.
+
+## Switching the mirror gates toggled the bias tree
+
+The first bias_tree disconnected its sinks by switching their common gate between IREF and VSS.
+Reconnecting about 8 pF of mirror gates to the IREF pin pulled the pin down until the 1 uA refilled
+them, the enable read that dip as a lost reference, and the tree turned off and on again for 30 us
+after PD fell and after IREF returned, with VL pulled to 1.3 V (off bench, tt, schematic blocks).
+The gates now stay on IREF and each sink is cut from its line by a pmos switch at its drain.
+
+## The parked VBNC forward-biased a drain
+
+With VBNC held at VL while off, the vbnc source XMV1, whose well was at VDDI, had its drain 1 V above
+its well, and VL fell to 1.27 V. XMV0 and XMV1 now sit in the VDD well.
+
+## The header's gate pull-up had no overdrive at 3.0 V
+
+The header's gate was first pulled up by a pmos with its gate at VL. At ss_cold and 3.0 V, VL is
+2.64 V, which leaves that pmos 0.36 V and no current, so the header would not turn off. The gate is
+now a latch on VDD, set from ON and OFF through cascodes at VL, each side clamped one diode over VSS.
+
+## The power-down transitions stopped on a too small timestep
+
+The off bench stopped at PD's falling edge (and with trapezoidal integration at its rising edge)
+with 'timestep too small', at 0.05, 0.1 and 0.2 us steps, with and without the 1 pS shunts, and
+with itl4 = 50. chgtol = 1e-16 passes every transition; the off bench then takes about 200 s at tt.

@@ -27,12 +27,12 @@ XMUW nu1 OFF IVC VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * enable
 * OFF is high while PD is high or IREF is absent: its 1 uA sink, gated by IREF itself and by
 * PD, is the only pull-down against a weak pull-up from VDD, whose cascode at VL keeps OFF
-* within the VL domain. The pull-up's gate is the header's, so that it works at any VDD - VL and
-* stops once the header is off; the keeper then holds OFF, and nothing draws current
+* within the VL domain. The pull-up's gate is the on level of the header's gate, one diode over
+* VSS, so that it works at any VDD - VL; once off, it only lifts its own drain to VDD, and the
+* keeper holds OFF, so nothing draws current
 XMI0 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1 PDB PD VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMEU ne2 GA VDD VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.2 to 0.3 uA
-XMEP ne0 VL ne2 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps XMEU's drain near VL
+XMEU ne0 na1 VDD VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.2 to 0.3 uA
 XMEC ne0 VL OFF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMEK OFF ON VL VL sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, 0.2 uA
 XMES OFF PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -52,8 +52,7 @@ xlg_hi vddd_hi pd_hi ten_hi tosc_hi t5_hi t4_hi t3_hi t2_hi t1_hi t0_hi logic_ti
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* chgtol: the bias tree's enable and header made the default stop on a too small timestep
-option method=gear reltol=1e-4 chgtol=1e-16
+option method=gear reltol=1e-4
 
 * power-up state, for the operating point check; the 1 pS shunts only speed up the matrix
 * while the supply is low, and are taken off again before the operating point

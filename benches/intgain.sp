@@ -74,8 +74,7 @@ inull_off_hi xp_off_hi xn_off_hi dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* chgtol: the bias tree's enable and header made the default stop on a too small timestep
-option method=gear reltol=1e-4 chgtol=1e-16
+option method=gear reltol=1e-4
 * operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps: with 0.1 to 0.5 us
 * the transient operating point stops on a too small timestep at some corners

@@ -8,6 +8,7 @@ $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. One transient of one filter:
     60 us           PD rises; held to 160 us
     160 us          PD falls; the filter restarts
     240 us          RANGE falls to low range
+    245 us          code 46 on T5..T0, every bit the other way; read back at 250 to 260 us
     260 to 270 us   VDDD ramps to 0; the shifters' outputs are read at the end of its absence
     320 to 330 us   VDDD ramps back
     350 to 351 us   IREF falls to 0; absent to 450 us, back over 5 us
@@ -25,8 +26,8 @@ import sys
 import time as clock
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from off_measure import (OffError, balanced, code_value, flatten_mos, gate_stress, logic_level,  # noqa: E402
-                         read_raw, read_subcircuits, window_mean)
+from off_measure import (OffError, balanced, code_value, crossing_time, flatten_mos, gate_stress,  # noqa: E402
+                         logic_level, read_raw, read_subcircuits, window_mean)
 from post import IDLE_OUT_A, IDLE_STATE_V  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -38,17 +39,37 @@ PINS = ["vddp", "0", "iref", "range", "inp", "inn", "outp", "outn", "vdddp", "pd
 # timing, us
 PD_UP, PD_DOWN = 60, 160
 RANGE_DOWN = 240
+CODE_SWITCH = 245
 VDDD_DOWN, VDDD_UP, VDDD_RAMP = 260, 320, 10
 IREF_DOWN, IREF_UP = 350, 450
 STOP = 530
 IDLE_WINDOWS = ((45, 60), (225, 240), (510, 530))   # normal, after PD, after IREF
 PD_WINDOW = (PD_DOWN - 20, PD_DOWN)
 ABSENT_WINDOW = (VDDD_UP - 10, VDDD_UP)
+FOLLOW_WINDOW = (VDDD_DOWN - 10, VDDD_DOWN)
 IREF_WINDOW = (IREF_UP - 20, IREF_UP)
 
 # shifter outputs inside the top, most significant first, and their defaults
 CODE_NETS = ["t5l", "t4l", "t3l", "t2l", "t1l", "t0l"]
 DEFAULT_CODE = 17
+# the code on T5..T0 before VDDD goes away: every bit the other way, so the defaults have work to do
+OTHER_CODE = 46
+CODE_PINS = ["t5", "t4", "t3", "t2", "t1", "t0"]
+
+
+def bits_of(code):
+    return [int(c) for c in f"{code:06b}"]
+
+
+def code_source(pin, reset, other):
+    """A T pin as the controller drives it: the reset bit from power-up, the other code from
+    CODE_SWITCH, both at VDDD's level, so falling and rising with VDDD itself."""
+    us = "u"
+    high = "{vddd}"
+    points = ["0 0", f"10{us} {high if reset else 0}", f"{CODE_SWITCH}{us} {high if reset else 0}",
+              f"{CODE_SWITCH}.01{us} {high if other else 0}", f"{VDDD_DOWN}{us} {high if other else 0}",
+              f"{VDDD_DOWN + VDDD_RAMP}{us} 0", f"{VDDD_UP}{us} 0", f"{VDDD_UP + VDDD_RAMP}{us} {high if reset else 0}"]
+    return [f"v{pin} s{pin} 0 pwl({' '.join(points)})", f"r{pin} s{pin} {pin} 1k"]
 
 
 def deck(header, netlist, devices):
@@ -74,12 +95,10 @@ def deck(header, netlist, devices):
         f"vpd spd 0 pwl(0 0 {PD_UP}{us} 0 {PD_UP}.01{us} {{vddd}} {PD_DOWN}{us} {{vddd}} {PD_DOWN}.01{us} 0)",
         "rpd spd pd 1k",
         "rten ten 0 1k",
-        "rt5 t5 0 1k",
-        "rt4 ssd t4 1k",
-        "rt3 t3 0 1k",
-        "rt2 t2 0 1k",
-        "rt1 t1 0 1k",
-        "rt0 ssd t0 1k",
+    ]
+    for pin, reset, other in zip(CODE_PINS, bits_of(DEFAULT_CODE), bits_of(OTHER_CODE)):
+        lines += code_source(pin, reset, other)
+    lines += [
         "xtosc tosc 0 cparasitic c=10f",
         "rmix inp inn 200k",
         "cmixp inp 0 1p",
@@ -97,10 +116,13 @@ def deck(header, netlist, devices):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "* chgtol: with the default the power-down transitions stopped on a too small timestep",
-        "option method=gear reltol=1e-4 chgtol=1e-16",
-        "* 1 pS from every node to ground: nodes left without a path while off slow the matrix",
-        "option rshunt=1e12",
+        "* trtol=1: with the default 7 the steps taken across the bias tree's PD edges grew too large",
+        "* and the transient stopped on a too small timestep just after them",
+        "option method=gear reltol=1e-4 trtol=1",
+        "* 100 pS from every node to ground: nodes that the off state leaves without a dc path made",
+        "* the transient stop on a too small timestep as PD fell, with 1 pS. About 1000 nodes at under",
+        "* 1 V add at most about 0.1 uA to the off current, which is read as it is",
+        "option rshunt=1e10",
         f"tran 50n {STOP}u 0 0.2u",
         "write off.raw",
         ".endc",
@@ -153,21 +175,36 @@ def figures(devices, columns):
         if not balanced(states, output, IDLE_STATE_V, IDLE_OUT_A):
             latched = 1
 
+    follow_rail = mean(node("vl"), FOLLOW_WINDOW)
+    followed = [logic_level(mean(node(net), FOLLOW_WINDOW), follow_rail, net) for net in CODE_NETS]
+    follow_errors = sum(a != b for a, b in zip(followed, bits_of(OTHER_CODE)))
+    delay = 0.0
+    start = (CODE_SWITCH - 1) * 1e-6
+    vddd_level = mean("v(vddd)", (CODE_SWITCH - 5, CODE_SWITCH))
+    for pin, net in zip(CODE_PINS, CODE_NETS):
+        edge_in = crossing_time(time, columns[f"v({pin})"], vddd_level / 2, start)
+        edge_out = crossing_time(time, columns[node(net)], follow_rail / 2, start)
+        delay = max(delay, edge_out - edge_in)
+
     rail = mean(node("vl"), ABSENT_WINDOW)
     bits = [logic_level(mean(node(net), ABSENT_WINDOW), rail, net) for net in CODE_NETS]
     code = code_value(bits)
     ten = logic_level(mean(node("tenl"), ABSENT_WINDOW), rail, "tenl")
     pd = logic_level(mean(node("pdl"), ABSENT_WINDOW), rail, "pdl")
-    errors = sum(a != b for a, b in zip(bits, [int(c) for c in f"{DEFAULT_CODE:06b}"])) + ten + pd
+    errors = sum(a != b for a, b in zip(bits, bits_of(DEFAULT_CODE))) + ten + pd
 
     return [
         ("vgs_max_v", stress["vgs"][0]),
         ("vgd_max_v", stress["vgd"][0]),
         ("idd_off_ua", supply(PD_WINDOW) * 1e6),
+        ("out_off_ua", (mean("i(vop)", PD_WINDOW) + mean("i(von)", PD_WINDOW)) * 1e6),
         ("idd_iref_off_ua", supply(IREF_WINDOW) * 1e6),
         ("idd_on_ua", supply(IDLE_WINDOWS[0]) * 1e6),
         ("latched", latched),
         ("default_code", code),
+        ("follow_code", code_value(followed)),
+        ("follow_errors", follow_errors),
+        ("shift_delay_ns", delay * 1e9),
         ("ten_absent", ten),
         ("pd_absent", pd),
         ("absent_errors", errors),
@@ -204,8 +241,9 @@ def main():
     except OffError as error:
         sys.stderr.write(f"off.py: {error}\n")
         return 1
-    sys.stderr.write(f"off.py: {len(devices)} devices; largest vgs on {stress['vgs'][1]}, vgd on "
-                     f"{stress['vgd'][1]}; {clock.time() - started:.0f} s\n")
+    at = {kind: columns["time"][stress[kind][2]] * 1e6 for kind in ("vgs", "vgd")}
+    sys.stderr.write(f"off.py: {len(devices)} devices; largest vgs on {stress['vgs'][1]} at {at['vgs']:.2f} us, "
+                     f"vgd on {stress['vgd'][1]} at {at['vgd']:.2f} us; {clock.time() - started:.0f} s\n")
     for name, value in results:
         print(f"{name} = {value:.6g}")
     return 0

@@ -166,27 +166,27 @@ def voltage(columns, node):
 
 
 def largest_difference(a, b):
-    """Largest |a - b| over time; None stands for ground."""
+    """Largest |a - b| over time and the index where it falls; None stands for ground."""
     if a is None and b is None:
-        return 0.0
+        return 0.0, 0
     if a is None:
-        return max(abs(x) for x in b)
-    if b is None:
-        return max(abs(x) for x in a)
-    return max(abs(x - y) for x, y in zip(a, b))
+        a, b = b, a
+    differences = [abs(x) for x in a] if b is None else [abs(x - y) for x, y in zip(a, b)]
+    index = max(range(len(differences)), key=differences.__getitem__)
+    return differences[index], index
 
 
 def gate_stress(devices, columns):
-    """Largest |vgs| and |vgd| of every device over the record, with the device that sets each."""
-    worst = {"vgs": (0.0, ""), "vgd": (0.0, "")}
+    """Largest |vgs| and |vgd| of every device over the record: (value, device, sample index)."""
+    worst = {"vgs": (0.0, "", 0), "vgd": (0.0, "", 0)}
     cache = {}
     for path, drain, gate, source in devices:
         for kind, other in (("vgs", source), ("vgd", drain)):
             pair = (gate, other) if gate <= other else (other, gate)
             if pair not in cache:
                 cache[pair] = largest_difference(voltage(columns, pair[0]), voltage(columns, pair[1]))
-            if cache[pair] > worst[kind][0]:
-                worst[kind] = (cache[pair], path)
+            if cache[pair][0] > worst[kind][0]:
+                worst[kind] = (cache[pair][0], path, cache[pair][1])
     return worst
 
 
@@ -197,6 +197,20 @@ def window_mean(time, values, start, stop):
     if not picked:
         raise OffError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
     return sum(picked) / len(picked)
+
+
+def crossing_time(time, values, level, after):
+    """First time after 'after' at which values cross level, in either direction, interpolated."""
+    for i in range(1, len(time)):
+        if time[i] <= after:
+            continue
+        a, b = values[i - 1] - level, values[i] - level
+        if a * b > 0 or a == b:
+            continue
+        at = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b)
+        if at > after:
+            return at
+    raise OffError(f"no crossing of {level:.3f} V after {after * 1e6:g} us")
 
 
 def logic_level(level, rail, name):

@@ -51,8 +51,7 @@ xlg_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b logic_ties
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* chgtol: the bias tree's enable and header made the default stop on a too small timestep
-option method=gear reltol=1e-4 chgtol=1e-16
+option method=gear reltol=1e-4
 * 1 pS from every node to ground: while the supply is low, nodes with no current path
 * make the matrix nearly singular and its factoring ten times slower
 option rshunt=1e12

@@ -25,40 +25,36 @@ XMU1 nu1 IREF nu0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd
 XMUW nu1 OFF IVC VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * enable
-* OFF is high while PD is high or IREF is absent: its 1 uA sink, gated by IREF itself and by
-* PD, is the only pull-down against a weak pull-up from VDD, whose cascode at VL keeps OFF
-* within the VL domain. The pull-up's gate is the on level of the header's gate, one diode over
-* VSS, so that it works at any VDD - VL; once off, it only lifts its own drain to VDD, and the
-* keeper holds OFF, so nothing draws current
+* REFN is pulled down by one reference unit while PD is low and up from VDD by a weak pmos,
+* gated at VL one nmos threshold under VDD, whose cascode at VL keeps REFN within the VL domain, so ON needs both PD low and IREF present.
+* No latch: a lost reference or PD turns the tree off by the same path
 XMI0 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1 PDB PD VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMEU ne0 na1 VDD VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.2 to 0.3 uA
-XMEC ne0 VL OFF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMEK OFF ON VL VL sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, 0.2 uA
-XMES OFF PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEU ne0 VL VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 20 to 100 nA
+XMEC ne0 VL REFN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMES REFN PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK1 ne1 IREF nk0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ one reference unit
 XMK0 nk0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMO0 ON OFF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMO1 ON OFF VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* REFN's high level is VL less a threshold: the long pmos keeps the through current small there
+XMO0 ON REFN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO1 ON REFN VL VL sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMO2 OFF ON VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO3 OFF ON VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * header, VDD to VDDI: 20 to 30 mV at 1 mA
 XMH VDDI GA VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=52.8p ad=51p ps=645.2u pd=634.4u
 
-* header gate, a latch on VDD set by ON and OFF
-* each side pulls down through a cascode at VL and a diode, so neither gate goes lower than one
-* threshold over VSS: the header and the latch stay within 3.3 V of VDD at 3.6 V. The weak
-* pull-ups hold that level where VDD - VL turns them on; at 3.0 V the rating has room without them.
-* The on side is slow: the header turns on over a few us, not with an inrush of tens of mA
-XMAP GA GB VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMBP GB GA VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMAU GA VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMBU GB VL VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* header gate
+* on: two reference units pull GA down through a cascode at VL and a diode, which holds it a
+* threshold over VSS, so the header sees at most VDD less that across gate and source. Off: a weak
+* pmos gated at VL lifts GA to VDD in tens of us and then carries nothing. Two units against its
+* 0.1 to 0.7 uA turn the header on over a few us, so VDDI ramps like a supply
+XMAU GA VL VDD VDD sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.1 to 0.7 uA
 XMAC GA VL na1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAD na1 na1 na2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAS na2 ON VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ soft start: a few uA into the header's gate
-XMBC GB VL nb1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBD nb1 nb1 nb2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBS nb2 OFF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS na2 ON na3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA1 na3 IREF na4 VSS sg13_hv_nmos w=40u l=4u ng=4 m=2 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ two reference units
+XMA0 na4 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * VDDI while off: a diode holds it a threshold over VSS, so that the off header sees no more than
 * 3.3 V from gate to drain. Its current comes from a weak pmos that stops once VDDI is up, and a
@@ -77,19 +73,21 @@ XRP VDDI nq0 VSS rppd w=0.5u l=27.7u b=9 $ 144 kohm, 0.72 V of unit source vsd a
 XMQ0 VBPC VBPC nq0 VDDI sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half cascode at half current
 
 * vbnc
-* off, it is held at VL for the output stage's cascodes, whose drains stay at VDD, and its diode
-* is cut from VSS. XMV0 and XMV1 sit in the VDD well: in one at VDDI, the parked VBNC would forward
-* bias XMV1's drain
+* off, it is held a threshold under VL for the output stage's cascodes, whose drains stay at VDD,
+* and its diode is cut from VSS. XMV0 and XMV1 sit in the VDD well: in one at VDDI, the parked VBNC
+* would forward bias XMV1's drain. Parked at VL itself, VBNC turned them on backwards and fed the
+* collapsed VDDI through them, microamperes at ff
 XMV0 nv0 VBP VDDI VDD sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half unit source, 5 uA
 XMV1 VBNC VBPC nv0 VDD sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMV2 VBNC VBNC nv2 VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half nmos cascode at half current
 XMVS nv2 ON nv3 VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ under 5 mV
 XRN nv3 VSS VSS rppd w=0.5u l=27.5u b=5 $ 85 kohm, 0.43 V of unit nmos vds at 5 uA
-XMVP VBNC ON VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVP VL OFF VBNC VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * logic rail for the range switches
-* fed from vbp so that it collapses without IREF, three diodes keep it under 3 V
-XMH0 VH VBP VDDI VDDI sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA
+* fed from VDDI, so that it collapses with it; a long feed gated at na1 bounds its current, so VH
+* cannot overshoot while VDDI comes up ahead of the bias lines
+XMH0 VH na1 VDDI VDDI sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1 to 2 uA, as the first cut
 XMH1 nh1 nh1 VH VH sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMH2 nh2 nh2 nh1 nh1 sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMH3 VSS VSS nh2 nh2 sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -121,6 +119,6 @@ XC7 nl VSS cparasitic c=5f
 XC6 nfb VSS cparasitic c=20f
 XC9 OFF VSS cparasitic c=10f
 XC10 GA VSS cparasitic c=50f
-XC12 GB VSS cparasitic c=10f
+XC12 REFN VSS cparasitic c=10f
 XC11 ON VSS cparasitic c=20f
 .ends bias_tree

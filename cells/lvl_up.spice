@@ -5,10 +5,10 @@ XMI0 inb IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMI1 inb IN VDDD VDDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide: 0.2 V of overdrive at 1.08 V, ss
 
 * latch on VL
-* long pmos, about 0.7 uA: the inputs see 1.08 V against the full VL, and a slow input
-* (an input tied to VDDD while it ramps) fights it from VL until the latch turns
-XMPA na nb VL VL sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPB nb na VL VL sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* narrow pmos, 4 to 16 uA, which the inputs beat at 1.08 V by four times. A long one had so much
+* gate that its turn-on dragged na 0.3 V under VSS, and the transient stopped there
+XMPA na nb VL VL sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPB nb na VL VL sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNA na IN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNB nb inb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -21,7 +21,7 @@ XMS0 defb DEF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 XMS1 defb DEF VL VL sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output, follows IN
-* na rises at the latch pmos' pace: a long first stage keeps the through current off VL
+* na rises at the latch pmos' pace: a long first stage keeps the through current small
 XMO0 o1 na VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO1 o1 na VL VL sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO2 o2 o1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

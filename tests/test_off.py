@@ -90,6 +90,7 @@ class Stress(unittest.TestCase):
         worst = off.gate_stress([("m1", "d", "g", "s")], self.COLUMNS)
         self.assertAlmostEqual(worst["vgs"][0], 3.1)
         self.assertAlmostEqual(worst["vgd"][0], 2.0)
+        self.assertEqual((worst["vgs"][2], worst["vgd"][2]), (1, 0))
 
     def test_worst_in_either_order(self):
         small = ("m2", "h", "h", "0")      # vgs 1.0, vgd 0
@@ -124,6 +125,24 @@ class States(unittest.TestCase):
         self.assertTrue(off.balanced([0.01, -0.02, 0.0], 1e-6, 0.05, 5e-6))
         self.assertFalse(off.balanced([0.01, -0.2, 0.0], 1e-6, 0.05, 5e-6))
         self.assertFalse(off.balanced([0.01, 0.02, 0.0], -6e-6, 0.05, 5e-6))
+
+
+class Crossing(unittest.TestCase):
+    time = [k * 1e-9 for k in range(11)]
+
+    def test_rising_known_answer(self):
+        ramp = [0.2 * k for k in range(11)]
+        self.assertAlmostEqual(off.crossing_time(self.time, ramp, 1.0, 0.0), 5e-9, delta=1e-12)
+
+    def test_falling_and_the_start(self):
+        fall = [2.0 - 0.2 * k for k in range(11)]
+        self.assertAlmostEqual(off.crossing_time(self.time, fall, 0.5, 0.0), 7.5e-9, delta=1e-12)
+        steps = [0, 2, 2, 0, 0, 2, 2, 2, 2, 2, 2]
+        self.assertAlmostEqual(off.crossing_time(self.time, steps, 1.0, 3e-9), 4.5e-9, delta=1e-12)
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(off.OffError):
+            off.crossing_time(self.time, [0.1] * 11, 1.0, 0.0)
 
 
 class Command(unittest.TestCase):

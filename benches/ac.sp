@@ -1,5 +1,6 @@
 * rebrin ac: low- and high-range response of one filter
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 * supply ramps up, then holds
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -23,7 +24,8 @@ xrp vdd_f op 0 rppd w=1u l=38.65u
 xrn vdd_f on 0 rppd w=1u l=38.65u
 vop op outp 0
 von on outn 0
-xf vdd_f 0 iref range inp inn outp outn rebrin
+xf vdd_f 0 iref range inp inn outp outn vddd pd ten tosc t5 t4 t3 t2 t1 t0 rebrin
+xlg vddd pd ten tosc t5 t4 t3 t2 t1 t0 logic_ties
 
 .save v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 .save i(vop) i(von) i(vsen)

@@ -1,5 +1,6 @@
 * rebrin thd: 1 uA-peak norton input at 200 kHz, low range, steady state
 .include cells/rebrin.spice
+.include benches/logic_ties.spice
 
 vsup sup 0 {vdd}
 rsup sup VDD 1
@@ -17,7 +18,8 @@ xrp VDD op 0 rppd w=1u l=38.65u
 xrn VDD on 0 rppd w=1u l=38.65u
 vop op OUTP 0
 von on OUTN 0
-xdut VDD 0 iref RANGE INP INN OUTP OUTN rebrin
+xdut VDD 0 iref RANGE INP INN OUTP OUTN vddd_dut pd_dut ten_dut tosc_dut t5_dut t4_dut t3_dut t2_dut t1_dut t0_dut rebrin
+xlg_dut vddd_dut pd_dut ten_dut tosc_dut t5_dut t4_dut t3_dut t2_dut t1_dut t0_dut logic_ties
 
 .save i(vop) i(von)
 

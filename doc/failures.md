@@ -230,3 +230,60 @@ c3399a3, extracted); the two-filter bench had passed all 40 with the same steps.
 alone, rerun with 0.2 us steps, passed in all 40 samples and at tt, ss_cold and ff_cold, as did
 0.1 us steps, the shunts off, or a tighter charge tolerance in the failing sample. The power-up now
 takes 0.2 us steps; the three corners ran in 154 s of CPU in place of 257 s with 0.5 us steps.
+
+## The first logic rail and power-down logic would not simulate
+
+The first always-on rail for the VDD-domain logic (VL) was a weak-inversion beta multiplier of
+80 nA with a start-up circuit, and the first power-down logic held its enable in a latch with 70 nA
+keepers and drove the header's gate from a second latch on VDD. Every bench of the whole filter
+then needed chgtol = 1e-16 to pass its transients; the operating-point transient of ac took three
+times as long as before, intgain's did not finish in 14 minutes, and the off bench still stopped on
+a too small timestep at PD's edges at some corners. VL could source only its 160 nA, so each edge
+of a level shifter pulled it down by 0.15 V and more. VL is now one nmos diode under VDD (vl_gen),
+which sources whatever an edge asks; the enable is a reference unit against a weak pull-up from
+VDD, with no latch; the header's gate is pulled down by two reference units through a clamp diode
+and up by a weak pmos gated at VL, so a lost reference and PD turn the tree off by the same path.
+No bench needs chgtol now (off bench, ac, step and intgain at tt; off at the five corners).
+
+## The first shifter reset and detector loaded the logic rail
+
+The first lvl_up reset its latch to the default through a stack that conducts while VDDD is absent
+(a gate at VL over a diode to VDDD). It conducts whenever VL exceeds VDDD by two thresholds, which
+VL's spread over the corners reaches, and the first detector built on the same device loaded VL by
+about 0.3 uA while PD was high (off bench, tt). ABS now comes from vddd_det, where VDDD itself pulls
+a node down against a single long pmos from VL (50 to 150 nA) and two inverters buffer it.
+
+## A series pair of long pmos let its middle node float
+
+vddd_det's first pull-up was two 0.3/80 pmos in series with their gates at VSS. While VL was still
+under a threshold at power-up both were off, and the node between them reached -5.2 V in the off
+bench at tt, which the gate-stress figure read as 5.17 V. One 0.3/100 device now stands for the pair.
+
+## Long latch pmos dragged the shifter's node under VSS
+
+lvl_up's latch first had 0.3/20 pmos. When the latch turned, the gate charge of the long device that
+turned on pulled the node it drives 0.3 V under VSS, and the off bench stopped on a too small
+timestep 0.1 us after PD fell (ss_cold and ff corners). The latch pmos are now 0.3/2, which the
+1.08 V inputs still beat by four times; the shifter's delay fell from 60 to 180 ns to 6 to 14 ns.
+
+## The parked VBNC fed the collapsed supply backwards
+
+Off, VBNC was first held at VL. The vbnc source XMV0 and its cascode XMV1 then conducted backwards
+from VBNC into the collapsed VDDI, and the filter drew 1.4 to 5.5 uA with PD high (off bench, five
+corners). VBNC is now parked by an nmos from VL gated by OFF, a threshold under VL, where XMV0 and
+XMV1, whose well is at VDD, stay off; the off current is 0.37 to 1.08 uA.
+
+## Sinks switched at their gates toggled the bias tree
+
+The first power-down disconnected the mirror sinks by switching their common gate between IREF and
+VSS. Reconnecting about 8 pF of gates to the IREF pin pulled the pin down until the 1 uA refilled
+them, the enable read the dip as a lost reference, and the tree turned off and on again for 30 us
+after PD fell (off bench, tt). The gates now stay on IREF and each sink is cut from its line by a
+pmos switch at its drain.
+
+## VH overshot when the filter came back on
+
+VH's feed was gated by VBP, which sits near VSS while the tree is off. When PD fell, VDDI rose ahead
+of the bias lines, the feed ran fully on, and VH with RNG reached 3.37 V at ff_hot, over the rating
+(off bench). The feed is now a long device gated from the header-gate clamp, whose current is
+bounded whatever VBP does.

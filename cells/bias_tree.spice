@@ -2,26 +2,28 @@
 
 * reference, self-cascoded
 * the reference devices of both trees (the filter's and the master's) and their mirrors form one
-* common-centroid array; each is four times the first cut's area at the same W/L
+* common-centroid array; each lower device is four times the first cut's area at the same W/L.
+* The upper, cascode halves keep their first size: their mismatch barely reaches the current, and
+* four times their gate would have added 20 pF more to IREF
 XMR0 nr0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 160 um2 for matching
-XMR1 IREF IREF nr0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ wide, holds XMR0 near saturation
+XMR1 IREF IREF nr0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ wide, holds XMR0 near saturation
 
 * sinks, each cut from its line while off by a pmos switch, whose gate OFF is at 0 while on.
 * the mirror gates stay on IREF: switching them dumped their charge on the IREF pin, whose dip
 * read as a lost reference and turned the tree off and on again
 * 10 uA sink for vbp
 XMS0 ns0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 reference units
-XMS1 ns1 IREF ns0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=10 as=10.2p ad=7.6p ps=61.36u pd=41.52u
+XMS1 ns1 IREF ns0 VSS sg13_hv_nmos w=20u l=2u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMSW ns1 OFF VBP VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 5 uA sink for vbpc
 XMT0 nt0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT1 nt1 IREF nt0 VSS sg13_hv_nmos w=40u l=4u ng=4 m=5 as=10.2p ad=7.6p ps=61.36u pd=41.52u
+XMT1 nt1 IREF nt0 VSS sg13_hv_nmos w=20u l=2u ng=2 m=5 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMTW nt1 OFF VBPC VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 1 uA sink for vc_gen
 XMU0 nu0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMU1 nu1 IREF nu0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ works down to 0.3 V
+XMU1 nu1 IREF nu0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ works down to 0.3 V
 XMUW nu1 OFF IVC VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * enable
@@ -33,7 +35,7 @@ XMI1 PDB PD VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMEU ne0 VL VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 20 to 100 nA
 XMEC ne0 VL REFN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMES REFN PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMK1 ne1 IREF nk0 VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ one reference unit
+XMK1 ne1 IREF nk0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one reference unit
 XMK0 nk0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * REFN's high level is VL less a threshold: the long pmos keeps the through current small there
 XMO0 ON REFN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -53,7 +55,7 @@ XMAU GA VL VDD VDD sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMAC GA VL na1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAD na1 na1 na2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAS na2 ON na3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA1 na3 IREF na4 VSS sg13_hv_nmos w=40u l=4u ng=4 m=2 as=10.2p ad=7.6p ps=61.36u pd=41.52u $ two reference units
+XMA1 na3 IREF na4 VSS sg13_hv_nmos w=20u l=2u ng=2 m=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ two reference units
 XMA0 na4 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * VDDI while off: a diode holds it a threshold over VSS, so that the off header sees no more than

@@ -1,4 +1,5 @@
 * rebrin dr: output noise to the cutoff from .noise, and the largest input meeting -40 dB thd
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 
 vsup sup 0 {vdd}
@@ -17,7 +18,20 @@ xrp VDD op 0 rppd w=1u l=38.65u
 xrn VDD on 0 rppd w=1u l=38.65u
 vop op OUTP 0
 von on OUTN 0
-xdut VDD 0 iref RANGE INP INN OUTP OUTN rebrin
+* tuning interface of the interim top (no level shifters yet, so the pins take the 0..VL
+* swing): code 17, TEN and PD low, each through 1 kohm
+vlog vlog 0 2.2
+rt5 t5 0 1k
+rt4 vlog t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 vlog t0 1k
+rten ten 0 1k
+rpd pd 0 1k
+ctosc tosc 0 10f
+vddd vddd 0 {vddd}
+xdut VDD 0 iref RANGE INP INN OUTP OUTN vddd pd ten tosc t5 t4 t3 t2 t1 t0 rebrin
 * output current as a voltage, 1 V per A, for .noise
 hp sense mid vop 1
 hn mid 0 von -1

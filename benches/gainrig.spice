@@ -13,7 +13,8 @@ cmixn n 0 1p
 iref VDD iref 1u
 riref iref 0 100meg
 ciref iref 0 0.2p
-xtree VDD 0 iref RANGE VBP VBPC VBNC ivc RNG RNGB VH bias_tree
+* VL joins VH, PD is low and VDDI stays unused while bias_tree is the interim one
+xtree VDD 0 VH iref RANGE 0 vddi VBP VBPC VBNC ivc RNG RNGB VH bias_tree
 xvc VDD 0 ivc RNG RNGB VC vc_gen
 .ends bias
 

@@ -32,6 +32,7 @@ from post import BenchError, column, crossing, lowpass, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
+MASTER = os.path.join(ROOT, "cells", "tune_osc.spice")
 MODEL = [os.path.join(ROOT, "model", "tb_rebrin.sv"), os.path.join(ROOT, "model", "rebrin.sv")]
 
 R_MIX = 200e3            # the mixer's resistance across the input pins (specification)
@@ -172,6 +173,7 @@ def filter_deck(header, netlist):
         "* rebrin model: the transistor filter's low-range response",
         f".include {header}",
         f".include {netlist}",
+        f".include {MASTER}",
         f".include {TOP}",
         "vsup VDD 0 {vdd}",
         "iref VDD iref 1u",
@@ -187,7 +189,19 @@ def filter_deck(header, netlist):
         "xrn VDD on 0 rppd w=1u l=38.65u",
         "vop op outp 0",
         "von on outn 0",
-        "xf VDD 0 iref range inp inn outp outn rebrin",
+        "* the interim top's tuning pins on the 0..VL swing: code 17, TEN and PD low",
+        "vlog vlog 0 2.2",
+        "rt5 t5 0 1k",
+        "rt4 vlog t4 1k",
+        "rt3 t3 0 1k",
+        "rt2 t2 0 1k",
+        "rt1 t1 0 1k",
+        "rt0 vlog t0 1k",
+        "rten ten 0 1k",
+        "rpd pd 0 1k",
+        "ctosc tosc 0 10f",
+        "vddd vddd 0 {vddd}",
+        "xf VDD 0 iref range inp inn outp outn vddd pd ten tosc t5 t4 t3 t2 t1 t0 rebrin",
         ".save i(vop) i(von)",
         ".control",
         *PREAMBLE,

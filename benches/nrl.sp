@@ -1,4 +1,5 @@
 * rebrin nrl: operating point of the negative-resistance loads and of vc_gen, both ranges
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 
 * supply ramps up, then holds; both filters share it
@@ -16,7 +17,20 @@ cmixp_lo inp_lo 0 1p
 cmixn_lo inn_lo 0 1p
 xrp_lo VDD outp_lo 0 rppd w=1u l=38.65u
 xrn_lo VDD outn_lo 0 rppd w=1u l=38.65u
-xlo VDD 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo rebrin
+* tuning interface of the interim top (no level shifters yet, so the pins take the 0..VL
+* swing): code 17, TEN and PD low, each through 1 kohm
+vlog_lo vlog_lo 0 2.2
+rt5_lo t5_lo 0 1k
+rt4_lo vlog_lo t4_lo 1k
+rt3_lo t3_lo 0 1k
+rt2_lo t2_lo 0 1k
+rt1_lo t1_lo 0 1k
+rt0_lo vlog_lo t0_lo 1k
+rten_lo ten_lo 0 1k
+rpd_lo pd_lo 0 1k
+ctosc_lo tosc_lo 0 10f
+vddd_lo vddd_lo 0 {vddd}
+xlo VDD 0 iref_lo range_lo inp_lo inn_lo outp_lo outn_lo vddd_lo pd_lo ten_lo tosc_lo t5_lo t4_lo t3_lo t2_lo t1_lo t0_lo rebrin
 
 * high range
 iref_hi VDD iref_hi 1u
@@ -29,7 +43,20 @@ cmixp_hi inp_hi 0 1p
 cmixn_hi inn_hi 0 1p
 xrp_hi VDD outp_hi 0 rppd w=1u l=38.65u
 xrn_hi VDD outn_hi 0 rppd w=1u l=38.65u
-xhi VDD 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi rebrin
+* tuning interface of the interim top (no level shifters yet, so the pins take the 0..VL
+* swing): code 17, TEN and PD low, each through 1 kohm
+vlog_hi vlog_hi 0 2.2
+rt5_hi t5_hi 0 1k
+rt4_hi vlog_hi t4_hi 1k
+rt3_hi t3_hi 0 1k
+rt2_hi t2_hi 0 1k
+rt1_hi t1_hi 0 1k
+rt0_hi vlog_hi t0_hi 1k
+rten_hi ten_hi 0 1k
+rpd_hi pd_hi 0 1k
+ctosc_hi tosc_hi 0 10f
+vddd_hi vddd_hi 0 {vddd}
+xhi VDD 0 iref_hi range_hi inp_hi inn_hi outp_hi outn_hi vddd_hi pd_hi ten_hi tosc_hi t5_hi t4_hi t3_hi t2_hi t1_hi t0_hi rebrin
 
 .save v(VDD) v(xlo.vc) v(xhi.vc) v(inp_lo) v(inn_lo) v(xlo.x2p) v(xlo.x2n) v(xlo.x3p) v(xlo.x3n)
 .save v(inp_hi) v(inn_hi) v(xhi.x2p) v(xhi.x2n) v(xhi.x3p) v(xhi.x3n)

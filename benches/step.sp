@@ -1,4 +1,5 @@
 * rebrin step: power-up in both orders, idle current, a 1 uA step and its settling
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 
 * filter a: iref present from the start
@@ -19,7 +20,20 @@ xrp_a vdd_a op_a 0 rppd w=1u l=38.65u
 xrn_a vdd_a on_a 0 rppd w=1u l=38.65u
 vop_a op_a outp_a 0
 von_a on_a outn_a 0
-xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a rebrin
+* tuning interface of the interim top (no level shifters yet, so the pins take the 0..VL
+* swing): code 17, TEN and PD low, each through 1 kohm
+vlog_a vlog_a 0 2.2
+rt5_a t5_a 0 1k
+rt4_a vlog_a t4_a 1k
+rt3_a t3_a 0 1k
+rt2_a t2_a 0 1k
+rt1_a t1_a 0 1k
+rt0_a vlog_a t0_a 1k
+rten_a ten_a 0 1k
+rpd_a pd_a 0 1k
+ctosc_a tosc_a 0 10f
+vddd_a vddd_a 0 {vddd}
+xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a vddd_a pd_a ten_a tosc_a t5_a t4_a t3_a t2_a t1_a t0_a rebrin
 
 * filter b: iref 20 us after the supply is up, rising over 5 us: with a 0.1 us edge the schematic's
 * start-up stopped on a too small timestep at tt and ff_cold, with 1 us at ff_cold
@@ -38,7 +52,20 @@ xrp_b vdd_b op_b 0 rppd w=1u l=38.65u
 xrn_b vdd_b on_b 0 rppd w=1u l=38.65u
 vop_b op_b outp_b 0
 von_b on_b outn_b 0
-xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b rebrin
+* tuning interface of the interim top (no level shifters yet, so the pins take the 0..VL
+* swing): code 17, TEN and PD low, each through 1 kohm
+vlog_b vlog_b 0 2.2
+rt5_b t5_b 0 1k
+rt4_b vlog_b t4_b 1k
+rt3_b t3_b 0 1k
+rt2_b t2_b 0 1k
+rt1_b t1_b 0 1k
+rt0_b vlog_b t0_b 1k
+rten_b ten_b 0 1k
+rpd_b pd_b 0 1k
+ctosc_b tosc_b 0 10f
+vddd_b vddd_b 0 {vddd}
+xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b rebrin
 
 .save i(vsup_a) i(vin_a) i(vop_a) i(von_a) i(vop_b) i(von_b)
 .save v(inp_a) v(inn_a) v(xa.x2p) v(xa.x2n) v(xa.x3p) v(xa.x3n)

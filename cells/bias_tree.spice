@@ -1,4 +1,6 @@
-.subckt bias_tree VDD VSS IREF RANGE VBP VBPC VBNC IVC RNG RNGB VH
+.subckt bias_tree VDD VSS VL IREF RANGE PD VDDI VBP VBPC VBNC IVC RNG RNGB VH
+* interim: no power-down yet, so PD and VL are unused and VDDI is VDD itself
+vddi VDD VDDI 0
 
 * reference, self-cascoded
 XMR0 nr0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 um2 for matching

@@ -98,7 +98,18 @@ xrp VDD op 0 rppd w=1u l=38.65u
 xrn VDD on 0 rppd w=1u l=38.65u
 vop op OUTP 0
 von on OUTN 0
-xdut VDD 0 IREF RANGE INP INN OUTP OUTN rebrin
+vlog vlog 0 2.2
+rt5 t5 0 1k
+rt4 vlog t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 vlog t0 1k
+rten ten 0 1k
+rpd pd 0 1k
+ctosc tosc 0 10f
+vddd vddd 0 1.2
+xdut VDD 0 IREF RANGE INP INN OUTP OUTN vddd pd ten tosc t5 t4 t3 t2 t1 t0 rebrin
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -164,7 +175,7 @@ def main():
     parser.add_argument("--fc", type=float, default=670e3, help="target low-range cutoff in Hz")
     parser.add_argument("--corner", default="tt,27,3.3", help="process,temp,vdd")
     parser.add_argument("--include", action="append", default=[], help="extra netlist to include first")
-    parser.add_argument("--leaves", default="bias_tree,vc_gen,nrl_int,out_stage", help="leaf cells to include")
+    parser.add_argument("--leaves", default="bias_tree,vc_gen,nrl_int,out_stage,tune_dac,vl_gen,tune_osc", help="leaf cells to include")
     parser.add_argument("--extracted", default="", help="folder of the extracted nrl_int.spice and int2.spice")
     parser.add_argument("--steps", type=int, default=8)
     parser.add_argument("--write", action="store_true")

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Bench master: the master oscillator's period P and the filter's cutoff fc at codes 17, 0 and 63.
+
+Run by signoff as a command bench (signoff/rebrin.toml, bench master) at each corner, one sample:
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST hold the corner and the blocks (nrl_int extracted), $SIGNOFF_DIR
+is the run folder. Two decks run in turn, both on these blocks:
+
+1. benches/master_osc.sp: tune_dac and tune_osc, TEN raised at 0.5 us, the code stepped 17, 0, 63.
+   Per code: P, the comparator's delay t_d from P and the delay-free period P0 (master_figures), the
+   DAC's s from its output currents over its input current, the master's supply current.
+2. benches/master_ac.sp: the whole top, TEN low, the filter's low-range response at the same codes,
+   each from a new operating point by a transient from rest.
+
+The loop counts clock cycles over P, so P fc must not move with code or corner. The figure judged is
+product_dev_pct, the largest deviation of P fc over the three codes from PRODUCT_TT, the value at tt
+and code 17. td_share_pct is 4 t_d / P at code 17, td_shift_pct its departure from TD_SHARE_TT.
+Exits non-zero when a simulation fails or a figure cannot be read.
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from post import BenchError, column, lowpass, read_table  # noqa: E402
+import master_figures as mf  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = ("master_osc", "master_ac")
+
+# P fc and 4 t_d / P (in %) at tt and code 17: `signoff sim signoff/rebrin.toml master --corner tt
+# --samples 0`, extracted nrl_int, on the cells of the commit that set these values; a change of the
+# master, the dac or the filter calls for that run again
+PRODUCT_TT = 2.3381
+TD_SHARE_TT = 0.67214
+
+# master_osc.sp timing: (start, stop, settling) of each code's window, in s
+WINDOWS = {17: (0.5e-6, 12e-6, 4.0e-6), 0: (12e-6, 25e-6, 1.5e-6), 63: (25e-6, 33e-6, 1.5e-6)}
+
+
+def deck_text(name, header, netlist):
+    """The deck with the corner and the blocks included and its own includes made absolute."""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
+        lines = handle.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(cells/\S+)\s*$", line, re.I)
+        out.append(f".include {os.path.join(ROOT, match.group(1))}" if match else line)
+    return "\n".join(out) + "\n"
+
+
+def spice(folder, name, deck):
+    """Run one deck in the folder; any ngspice error, or a failed run, fails the bench."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, name + ".log")
+    try:
+        with open(log, "w") as handle:
+            ran = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed")
+    with open(log, errors="replace") as handle:
+        errors = [line.strip() for line in handle if re.search(r"\berror\b|timestep too small", line, re.I)]
+    if ran.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice: {errors[0] if errors else f'exit {ran.returncode}'}; see {log}")
+
+
+def oscillator(folder):
+    """P, P0, the threshold, s, IREFM over IREFT and the master's supply current at each code."""
+    table = read_table(folder, "master_osc.txt")
+    name = "master_osc.txt"
+    time = column(table, "time", name)
+    if time[-1] < WINDOWS[63][1] - 1e-8:
+        raise BenchError(f"the transient ends at {time[-1] * 1e6:.2f} us")
+    osc, v, sensed = (column(table, key, name) for key in ("v(OSC)", "v", "sensed"))
+    iin, ireft, irefm, iramp, ithr, idd = (column(table, key, name) for key in
+                                           ("iin", "ireft", "irefm", "iramp", "ithr", "idd_osc"))
+    found = {}
+    for code, (start, stop, settle) in WINDOWS.items():
+        found[code] = mf.period_and_delay(time, osc, v, sensed, start, stop, settle)
+        window = (start + settle, stop)
+        reference = mf.window_mean(time, iin, *window)
+        t = mf.window_mean(time, ireft, *window)
+        m = mf.window_mean(time, irefm, *window)
+        ramp = mf.window_mean(time, iramp, *window)
+        threshold = mf.window_mean(time, ithr, *window)
+        found[code].update({"s": t / reference, "track": m / t - 1, "idd": mf.window_mean(time, idd, *window),
+                            "m": threshold / ramp, "cm": ramp / found[code]["slope"],
+                            "g": threshold / found[code]["vth"]})
+    return found
+
+
+def cutoffs(folder):
+    found = {}
+    for code in WINDOWS:
+        name = f"master_ac_{code}.txt"
+        table = read_table(folder, name)
+        found[code] = lowpass(column(table, "frequency", name), column(table, "mag", name))[0]
+    return found
+
+
+def figures(osc, fc, product_tt, td_share_tt):
+    out = []
+    products = {}
+    for code in (17, 0, 63):
+        products[code] = osc[code]["p"] * fc[code]
+        out += [(f"p{code}_us", osc[code]["p"] * 1e6), (f"fc{code}_khz", fc[code] / 1e3),
+                (f"product{code}", products[code]), (f"s{code}", osc[code]["s"])]
+    td = (osc[17]["p"] - osc[17]["p0"]) / 4
+    share = 100 * 4 * td / osc[17]["p"]
+    out += [
+        ("td_ns", td * 1e9),
+        ("td_share_pct", share),
+        ("vth_mv", osc[17]["vth"] * 1e3),
+        ("m_ratio", osc[17]["m"]),
+        ("cm_pf", osc[17]["cm"] * 1e12),
+        ("g_us", osc[17]["g"] * 1e6),
+        ("idd_master_ua", osc[17]["idd"] * 1e6),
+        ("irefm_track_pct", 100 * max(abs(osc[c]["track"]) for c in osc)),
+    ]
+    if product_tt is not None:
+        out.append(("product_dev_pct", mf.worst_deviation(list(products.values()), product_tt)[0]))
+    if td_share_tt is not None:
+        out.append(("td_shift_pct", abs(share - td_share_tt)))
+    return out
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    try:
+        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+            if not os.path.isfile(path):
+                raise BenchError(f"{name} names no file ('{path}')")
+        for name in DECKS:
+            spice(folder, name, deck_text(name, header, netlist))
+        found = figures(oscillator(folder), cutoffs(folder), PRODUCT_TT, TD_SHARE_TT)
+    except BenchError as error:
+        sys.stderr.write(f"master.py: {error}\n")
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 CONFIG := signoff/rebrin.toml
 CONFIGS := signoff/rebrin.toml signoff/int2.toml
-BENCHES := ac intgain step thd dr model
+BENCHES := ac intgain step thd dr model dac master
 PYTHON_EXE ?= python3
 
 .PHONY: all typical schematic test unit signoff ladder ladder-extracted layout layout-png clean

@@ -195,3 +195,88 @@ No stack count meets the cancellation window, the 3% and the 0.6 to 0.95 V budge
 the replica's VDD - V_C spreads 1.3 to 1.4x over the corners while the load share needs the most at
 ff_cold. The cells keep two devices a stack and three replica stacks (53.6 to 70.1% cancelled,
 4.71% at ff_cold); the share stays listed in signoff/pending (nrl_load_current).
+
+## A VL glitch moved both DAC outputs by 6%
+
+The first tune_dac had a dummy switch gated by VL in its reference diode and a VL-gated pass switch
+between the reference and the array's gate line. Every edge of the master's output drew charge from
+VL, and the gate capacitance of those switches coupled the glitch into the 6 pF gate line, where a
+2 mV step is 5% of a unit's current in weak inversion: IREFT and IREFM moved together by up to 6%
+at each edge (master_osc, tt). No switch or logic line touches the gate line now: power-down opens
+the array under its cascode (XSWP, 2u/0.45u, so that little of VL reaches the cascode's source) and the
+dummy switches are gone, their drop being microvolts. The outputs' ripple fell to 0.2%, and the
+master's VL latch was made to draw no static current (next note).
+
+## The master's output latch loaded VL with a crowbar current
+
+The OSC latch first had 0.3u/10u pull-ups, so its falling node crossed the output inverter's
+threshold slowly and the inverter drew about 30 uA for 50 ns at each edge; with the interim VL's
+1 Mohm source VL sagged by 150 mV each time. Pull-ups of 0.5u/1u against 2u/0.5u pull-downs make the
+edges fast, and VL now holds a 2 pF capacitor in the interim vl_gen. A VL built for a few hundred nA
+needs such a reservoir too.
+
+## The DAC's cascode gate left the PMOS mirror in triode
+
+The output mirror's cascode gate came first from two diodes fed a fixed 0.2 uA. The mirror's
+overdrive grows 1.6 times from code 0 to code 63 and with slow process, so at ss and code 63 the
+diode XPD had less drain voltage than overdrive, and one of the two diode stacks, whose well sat at
+VDD, pulled the gate so low that the cascodes left saturation. The gate now comes from a diode at four
+times XPD's density fed a quarter of the DAC's own sum (XPBM), so it follows the code and the
+corner: XPD keeps about its overdrive of drain voltage everywhere.
+
+## The bench's IREF source lost 1.3% into its own resistance
+
+The master bench read s(17) = 0.987 against 1.0007 in a bench with no shunt. The DAC's input sits at
+1.3 V (its reference is a cascoded diode), and the bench's 100 Mohm source resistance takes 13 nA of
+the 1 uA. The DAC was right; the benches now divide the outputs by the current that enters the IREF
+pin (sense source vin), and s(17) reads 0.9997 to 1.0005 over the corners (dac).
+
+## The master stopped on a too small timestep at its flips
+
+The master's transient stopped with 'timestep too small' at comparator flips, at random points that
+moved with every change of step size, output step or option, and blamed a high-impedance node (the
+reference node, or VDD through its 1 ohm). Gear of either order, trap, KLU, relaxed tolerances and
+larger shunts did not cure it; the cells' devices have no voltage limiting in their compiled model,
+and a large step into a fast regenerative edge did not converge. Three changes in the circuit cured it
+at the five corners, each found by removing parts of the cell: 10 fF on the output latch's nodes
+(with 3 fF the latch's own flip failed), 10 fF on R, RB and the steering sources, and bleeds in
+stages 2 and 3, whose cross-coupled loads otherwise let a node float to VDD (ff_cold). The bench
+also limits the step to 2 ns; with 3 ns ff_cold still failed. The master bench therefore takes about
+3 minutes a corner.
+
+## The master's ramp and threshold first came from NMOS sinks
+
+The first master sank I_R and M I_R through NMOS units of 320 um2 each, for M's matching. Their
+gate line carried 4.5 pF and was charged by 1 uA, so after TEN the master needed 8 us before its
+second period was right. PMOS units from the bias tree's own VBP and VBPC, steered by PMOS pairs
+whose sources sit near 1 V, need no line of their own and match better for their area (the kit's
+PMOS mismatch coefficient is 4.5 against 7 mV um); the master now oscillates 2 us after TEN
+(the bias tree's start) and its second period is settled.
+
+## The comparator first spent 40 ns in its last stage
+
+With a cross-coupled latch on R and RB, large steering devices and 1 uA into 40 fF, R and RB took
+30 ns to cross after the chain had decided (t_d 43 ns, 4 t_d / P about 5%). A diode-loaded fold with
+small steering devices, stage-2 and stage-3 loads with a 0.5 cross ratio and the common-gate input
+that keeps the o1 pins' 35 fF off the gain nodes bring t_d to 5.6 to 6.5 ns (0.59 to 0.83% of P).
+A latch at R and RB is not needed for the thresholds' accuracy: against the latch version the period
+changed by 0.08% more than four times the change of delay.
+
+## P fc moved 1.6% with the corner
+
+With a threshold of 2 uA (v swinging +-28 mV) P fc was 1.65% low at ss_hot and 1.56% high at ff_cold
+against tt, code 17, and with the codes' own spread (the mixer's fixed conductance against a scaled
+g, -0.3 to +0.5% at tt) ss_hot at code 0 reached -2.07%, past the 2% budget. Three attempts:
+
+| attempt | change | ss_hot, code 0 | ff_cold, code 63 |
+|---|---|---|---|
+| 1 | the master's VC loaded like the filter's (four dummy nrl twin stacks), VC then 36 mV lower, as the filter's | no change in P (0.02%) | not run |
+| 2 | threshold and ramp halved (+-14 mV) | -3.0% | not run |
+| 3 | threshold and ramp 1.5 and then 2 times (+-42, +-56 mV) | -1.71%, -1.74% | +1.73% |
+
+The filter's g falls a little faster than the master's with slow process and heat (the model bench's
+block runs on the filter before the tuning blocks give -13.2% at ss_hot against tt, the master
+bench -12.5%, both extracted); the master's output pair compresses
+more at a larger swing, and more so when hot, which lengthens its period where the filter is slow.
+Attempt 1 was taken out again. The master keeps the 4 uA threshold (+-56 mV): 1.74% at ss_hot and
+1.73% at ff_cold are the worst over the three codes (master, every corner, extracted).

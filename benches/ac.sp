@@ -1,4 +1,5 @@
 * rebrin ac: low- and high-range response of one filter
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 

@@ -1,4 +1,5 @@
 * rebrin dr: output noise to the cutoff from .noise, and the largest input meeting -40 dB thd
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 

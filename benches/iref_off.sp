@@ -1,4 +1,5 @@
 * rebrin iref_off: the filter powered with its reference absent, low range
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 

@@ -2,7 +2,6 @@
 .include cells/tune_osc.spice
 .include cells/rebrin.spice
 
-.param vhi=2.2
 vsup sup 0 {vdd}
 rsup sup VDD 1
 iref VDD irs 1u
@@ -19,21 +18,22 @@ xrp VDD op 0 rppd w=1u l=38.65u
 xrn VDD on 0 rppd w=1u l=38.65u
 vop op OUTP 0
 von on OUTN 0
-ctosc TOSC 0 10f
+xtosc TOSC 0 cparasitic c=10f
 xdut VDD 0 iref RANGE INP INN OUTP OUTN VDDD PD TEN TOSC T5 T4 T3 T2 T1 T0 rebrin
-vddd VDDD 0 {vddd}
+vddd sddd 0 {vddd}
+rddd sddd VDDD 1
 
-* logic on the 0..VL swing through 1 kohm; TEN and PD low, the code set by the control lines
+* logic at VDDD through 1 kohm; TEN and PD low, the code set by the control lines
 vten ten_s 0 0
 rten ten_s TEN 1k
 vpd pd_s 0 0
 rpd pd_s PD 1k
 vt5 t5_s 0 0
-vt4 t4_s 0 {vhi}
+vt4 t4_s 0 {vddd}
 vt3 t3_s 0 0
 vt2 t2_s 0 0
 vt1 t1_s 0 0
-vt0 t0_s 0 {vhi}
+vt0 t0_s 0 {vddd}
 rt5 t5_s T5 1k
 rt4 t4_s T4 1k
 rt3 t3_s T3 1k
@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 rshunt=1e12
 * each code's operating point by a transient from rest at full supply, as in ac
-let hi = 2.2
+let hi = @vddd[dc]
 optran 0 0 0 0.05u 20u 0
 ac dec 50 10k 5meg
 let mag = db(i(vop) - i(von))

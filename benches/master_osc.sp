@@ -1,7 +1,6 @@
 * rebrin master_osc: the master with its dac at codes 17, 0 and 63, started by TEN
 .include cells/tune_osc.spice
 
-.param vhi=2.2
 vsup sup 0 {vdd}
 rsup sup VDD 1
 iref VDD irs 1u
@@ -9,29 +8,40 @@ riref irs 0 100meg
 ciref irs 0 0.2p
 vin irs IREF 0
 
-* the dac's two loads: the master, and the filter's bias tree reference diode (bias_tree XMR0, XMR1)
+vddd sddd 0 {vddd}
+rddd sddd VDDD 1
+
+* the logic path of the top: the rail, the supply detector and one shifter a line
+xvl VDD 0 VL vl_gen
+xdet VDDD 0 VL ABS vddd_det
+xuten VDDD 0 VL ABS 0 TEN TENL lvl_up
+xut5 VDDD 0 VL ABS 0 T5 T5L lvl_up
+xut4 VDDD 0 VL ABS VL T4 T4L lvl_up
+xut3 VDDD 0 VL ABS 0 T3 T3L lvl_up
+xut2 VDDD 0 VL ABS 0 T2 T2L lvl_up
+xut1 VDDD 0 VL ABS 0 T1 T1L lvl_up
+xut0 VDDD 0 VL ABS VL T0 T0L lvl_up
+
+* the dac's two loads: the master, and the filter's bias tree; OSC into its shifter
 vsm VDD vdd_m 0
 vsd VDD vdd_d 0
-xvl VDD 0 VL vl_gen
-xdac vdd_d 0 VL IREF PD TEN T5 T4 T3 T2 T1 T0 ireft irefm tune_dac
-xosc vdd_m 0 VL irefm TEN OSC tune_osc
-xmr1 ireft ireft nr 0 sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmr0 nr ireft 0 0 sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcr ireft 0 cparasitic c=100f
-cosc OSC 0 10f
+xdac vdd_d 0 VL IREF 0 TENL T5L T4L T3L T2L T1L T0L ireft irefm tune_dac
+xosc vdd_m 0 VL irefm TENL OSC tune_osc
+xtt VDD 0 VL ireft 0 0 vddi_t vbp_t vbpc_t vbnc_t ivc_t rng_t rngb_t vh_t bias_tree
+xdn VDDD 0 OSC TOSC lvl_dn
+xwosc OSC 0 cparasitic c=20f
+xtosc TOSC 0 cparasitic c=10f
 
-* logic on the 0..VL swing through 1 kohm, 50 ns edges: TEN rises at 0.5 us; code 17 until 12 us,
+* logic at VDDD through 1 kohm, 50 ns edges: TEN rises at 0.5 us; code 17 until 12 us,
 * 0 until 25 us, 63 until 33 us; each window holds a whole period at ss_hot after it has settled
-vten ten_s 0 pwl(0 0 0.5u 0 0.55u {vhi})
+vten ten_s 0 pwl(0 0 0.5u 0 0.55u {vddd})
 rten ten_s TEN 1k
-vpd pd_s 0 0
-rpd pd_s PD 1k
-vt5 t5_s 0 pwl(0 0 25u 0 25.05u {vhi})
-vt4 t4_s 0 pwl(0 {vhi} 12u {vhi} 12.05u 0 25u 0 25.05u {vhi})
-vt3 t3_s 0 pwl(0 0 25u 0 25.05u {vhi})
-vt2 t2_s 0 pwl(0 0 25u 0 25.05u {vhi})
-vt1 t1_s 0 pwl(0 0 25u 0 25.05u {vhi})
-vt0 t0_s 0 pwl(0 {vhi} 12u {vhi} 12.05u 0 25u 0 25.05u {vhi})
+vt5 t5_s 0 pwl(0 0 25u 0 25.05u {vddd})
+vt4 t4_s 0 pwl(0 {vddd} 12u {vddd} 12.05u 0 25u 0 25.05u {vddd})
+vt3 t3_s 0 pwl(0 0 25u 0 25.05u {vddd})
+vt2 t2_s 0 pwl(0 0 25u 0 25.05u {vddd})
+vt1 t1_s 0 pwl(0 0 25u 0 25.05u {vddd})
+vt0 t0_s 0 pwl(0 {vddd} 12u {vddd} 12.05u 0 25u 0 25.05u {vddd})
 rt5 t5_s T5 1k
 rt4 t4_s T4 1k
 rt3 t3_s T3 1k

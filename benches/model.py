@@ -32,6 +32,7 @@ from post import BenchError, column, crossing, lowpass, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
+MASTER = os.path.join(ROOT, "cells", "tune_osc.spice")
 MODEL = [os.path.join(ROOT, "model", "tb_rebrin.sv"), os.path.join(ROOT, "model", "rebrin.sv")]
 
 R_MIX = 200e3            # the mixer's resistance across the input pins (specification)
@@ -172,6 +173,7 @@ def filter_deck(header, netlist):
         "* rebrin model: the transistor filter's low-range response",
         f".include {header}",
         f".include {netlist}",
+        f".include {MASTER}",
         f".include {TOP}",
         f".include {os.path.join(ROOT, 'benches', 'logic_ties.spice')}",
         "vsup VDD 0 {vdd}",

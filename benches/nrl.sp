@@ -1,4 +1,5 @@
 * rebrin nrl: operating point of the negative-resistance loads and of vc_gen, both ranges
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 

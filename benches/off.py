@@ -13,7 +13,7 @@ $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. One transient of one filter:
     320 to 330 us   VDDD ramps back
     350 to 351 us   IREF falls to 0; absent to 450 us, back over 5 us
 
-Every MOS is found by flattening $SIGNOFF_NETLIST and cells/rebrin.spice (the drawn cells' devices
+Every MOS is found by flattening $SIGNOFF_NETLIST, cells/tune_osc.spice and cells/rebrin.spice (the drawn cells' devices
 are renumbered), and its gate-source and gate-drain voltages are read from node voltages over the
 whole transient. Prints vgs_max_v, vgd_max_v, idd_off_ua (VDD and VDDD pins, last 20 us of PD),
 idd_iref_off_ua (the same with IREF absent), latched, default_code, absent_errors and levels.
@@ -32,6 +32,7 @@ from post import IDLE_OUT_A, IDLE_STATE_V  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
+MASTER = os.path.join(ROOT, "cells", "tune_osc.spice")
 DUT = "xdut"
 PINS = ["vddp", "0", "iref", "range", "inp", "inn", "outp", "outn", "vdddp", "pd", "ten", "tosc",
         "t5", "t4", "t3", "t2", "t1", "t0"]
@@ -79,6 +80,7 @@ def deck(header, netlist, devices):
         "* rebrin off: power-down, logic supply and reference lost and back",
         f".include {header}",
         f".include {netlist}",
+        f".include {MASTER}",
         f".include {TOP}",
         f"vsup sup 0 pwl(0 0 10{us} {{vdd}})",
         "rsup sup vdd 1",
@@ -225,8 +227,9 @@ def main():
                 raise OffError(f"{name} names no file ('{path}')")
         with open(netlist) as handle:
             text = handle.read()
-        with open(TOP) as handle:
-            text += "\n" + handle.read()
+        for path in (MASTER, TOP):
+            with open(path) as handle:
+                text += "\n" + handle.read()
         devices = flatten_mos(read_subcircuits(text), "rebrin", PINS, DUT)
         if not devices:
             raise OffError("the filter holds no MOS")

@@ -1,4 +1,5 @@
 * rebrin step: power-up in both orders, idle current, a 1 uA step and its settling
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 

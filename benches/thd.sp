@@ -1,4 +1,5 @@
 * rebrin thd: 1 uA-peak norton input at 200 kHz, low range, steady state
+.include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 

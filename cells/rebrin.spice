@@ -11,21 +11,16 @@ xut3 VDDD VSS VL ABS VSS T3 T3L lvl_up
 xut2 VDDD VSS VL ABS VSS T2 T2L lvl_up
 xut1 VDDD VSS VL ABS VSS T1 T1L lvl_up
 xut0 VDDD VSS VL ABS VL T0 T0L lvl_up
-xdosc VDDD VSS VSS TOSC lvl_dn
+xdosc VDDD VSS OSC TOSC lvl_dn
 
-* interim: the tuning dac and the master are not in this top yet. IREF feeds the bias tree
-* directly, the shifted TEN and code drive only a stand-in for their gates, and the
-* oscillator's output is tied low
-xlten TENL VSS cap_cmim w=5.8u l=5.8u $ 50 fF
-xlt5 T5L VSS cap_cmim w=5.8u l=5.8u
-xlt4 T4L VSS cap_cmim w=5.8u l=5.8u
-xlt3 T3L VSS cap_cmim w=5.8u l=5.8u
-xlt2 T2L VSS cap_cmim w=5.8u l=5.8u
-xlt1 T1L VSS cap_cmim w=5.8u l=5.8u
-xlt0 T0L VSS cap_cmim w=5.8u l=5.8u
+* reference dac: the filter's reference always, the master's with TEN high
+xdac VDD VSS VL IREF PDL TENL T5L T4L T3L T2L T1L T0L IREFT IREFM tune_dac
+
+* master oscillator, in power-down while TEN is low
+xosc VDD VSS VL IREFM TENL OSC tune_osc
 
 * bias and vc; the integrators and vc_gen run from the bias tree's switched supply VDDI
-xbias VDD VSS VL IREF RANGE PDL VDDI VBP VBPC VBNC IVC RNG RNGB VH bias_tree
+xbias VDD VSS VL IREFT RANGE PDL VDDI VBP VBPC VBNC IVC RNG RNGB VH bias_tree
 xvc VDDI VSS IVC RNG RNGB VC vc_gen
 
 * leapfrog of the ladder
@@ -58,4 +53,14 @@ xwvddi VDDI VSS cparasitic c=200f
 xwvl VL VSS cparasitic c=200f
 xwabs ABS VSS cparasitic c=100f
 xwpd PDL VSS cparasitic c=50f
+xwten TENL VSS cparasitic c=50f
+xwt5 T5L VSS cparasitic c=50f
+xwt4 T4L VSS cparasitic c=50f
+xwt3 T3L VSS cparasitic c=50f
+xwt2 T2L VSS cparasitic c=50f
+xwt1 T1L VSS cparasitic c=50f
+xwt0 T0L VSS cparasitic c=50f
+xwireft IREFT VSS cparasitic c=50f
+xwirefm IREFM VSS cparasitic c=50f
+xwosc OSC VSS cparasitic c=20f
 .ends rebrin

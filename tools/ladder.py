@@ -30,6 +30,9 @@ INT2 = os.path.join(ROOT, "cells", "int2.spice")
 EXTRACTED_CAP = re.compile(r"(cap_cmim\s+)l=[\d.]+u w=[\d.]+u")
 CAP = re.compile(r"^(xc([123])[a-z]\s+\S+\s+\S+\s+cap_cmim\s+)w=([\d.]+)u l=([\d.]+)u[ \t]*$", re.M)
 
+# the logic supply of the locked corners, by process
+VDDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+
 # butterworth-3 magnitude, relative to dc, at fc/2, fc and 2 fc
 TARGET_DB = [-10 * math.log10(1 + x ** 6) for x in (0.5, 1.0, 2.0)]
 
@@ -61,6 +64,7 @@ def header(corner):
         f".lib {models}/cornerCAP.lib {cap}",
         f".temp {temp}",
         f".param vdd={vdd}",
+        f".param vddd={VDDD[process]}",
     ])
 
 
@@ -77,6 +81,7 @@ def response(text, fc, corner, extra, workdir):
     leaves = [os.path.join(ROOT, "cells", name + ".spice") for name in LEAVES]
     if EXTRACTED:
         leaves = [os.path.join(EXTRACTED, "nrl_int.spice")] + [path for path in leaves if not path.endswith("/nrl_int.spice")]
+    leaves.append(os.path.join(ROOT, "benches", "logic_ties.spice"))
     includes = "\n".join(f".include {path}" for path in extra + leaves)
     freqs = [1e3, fc / 2, fc, 2 * fc]
     points = "\n".join(f"ac lin 1 {f} {f}\nprint db(i(vop)-i(von))" for f in freqs)
@@ -98,18 +103,8 @@ xrp VDD op 0 rppd w=1u l=38.65u
 xrn VDD on 0 rppd w=1u l=38.65u
 vop op OUTP 0
 von on OUTN 0
-vlog vlog 0 2.2
-rt5 t5 0 1k
-rt4 vlog t4 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 vlog t0 1k
-rten ten 0 1k
-rpd pd 0 1k
-ctosc tosc 0 10f
-vddd vddd 0 1.2
 xdut VDD 0 IREF RANGE INP INN OUTP OUTN vddd pd ten tosc t5 t4 t3 t2 t1 t0 rebrin
+xlg vddd pd ten tosc t5 t4 t3 t2 t1 t0 logic_ties
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -175,7 +170,7 @@ def main():
     parser.add_argument("--fc", type=float, default=670e3, help="target low-range cutoff in Hz")
     parser.add_argument("--corner", default="tt,27,3.3", help="process,temp,vdd")
     parser.add_argument("--include", action="append", default=[], help="extra netlist to include first")
-    parser.add_argument("--leaves", default="bias_tree,vc_gen,nrl_int,out_stage,tune_dac,vl_gen,tune_osc", help="leaf cells to include")
+    parser.add_argument("--leaves", default="bias_tree,vc_gen,nrl_int,out_stage,tune_dac,vl_gen,vddd_det,lvl_up,lvl_dn,tune_osc", help="leaf cells to include")
     parser.add_argument("--extracted", default="", help="folder of the extracted nrl_int.spice and int2.spice")
     parser.add_argument("--steps", type=int, default=8)
     parser.add_argument("--write", action="store_true")

@@ -35,13 +35,18 @@ xlg vddd pd ten tosc t5 t4 t3 t2 t1 t0 logic_ties
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* KLU: the same figures as the default solver at tt (fc_lo to 1 ppm), 15% faster on this top
+* trtol=1, as in the off and dac benches: with the default 7 the power-up ramp stopped on a
+* too small timestep at ff_cold (4.4 us, VDD about 1.6 V), and so did a transient from rest
+option method=gear reltol=1e-4 trtol=1 klu
 
 * low range: power-up state, for the operating point check; the 1 pS shunts only speed up the
 * matrix while the supply is low, and are taken off again before the operating point. Steps of
-* at most 0.2 us: with 0.5 us, 13 of 40 mismatch samples stopped on a too small timestep on the ramp
+* at most 0.2 us: with 0.5 us, 13 of 40 mismatch samples stopped on a too small timestep on the ramp.
+* Internal steps of at most 0.5 us: unbounded, the top with the tuning DAC and the master stopped on a
+* too small timestep at 9.2 us, near the ramp's end (tt)
 option rshunt=1e12
-tran 0.2u 120u
+tran 0.2u 120u 0 0.5u
 option rshunt=1e30
 wrdata ac_tran_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
@@ -61,7 +66,7 @@ let idd_lo = i(vsen)
 wrdata ac_op_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
 * the mixer's norton source is 1 a across the pins
-ac dec 100 10k 30meg
+ac dec 50 10k 30meg
 set ac_lo = $curplot
 let lo_db = db(i(vop) - i(von))
 let lo_deg = 180 / pi * cph(i(vop) - i(von))
@@ -83,7 +88,7 @@ let idd_lo = {$op_lo}.idd_lo
 wrdata ac_bias.txt delta_lo delta_hi idd_lo idd_hi
 wrdata ac_op_hi.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
-ac dec 100 10k 30meg
+ac dec 50 10k 30meg
 let hi_db = db(i(vop) - i(von))
 let lo_db = {$ac_lo}.lo_db
 let lo_deg = {$ac_lo}.lo_deg

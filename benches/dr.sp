@@ -29,7 +29,9 @@ hn mid 0 von -1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* trtol=1: with the default 7 the transient from rest stopped on a too small timestep at ff_cold
+* once the tuning DAC, the master and the shifters were in the top
+option method=gear reltol=1e-4 trtol=1
 * operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps, as in ac and the gain benches:
 * with 0.2 us thd stopped on a too small timestep at ss_cold and ff_cold on the extracted cells

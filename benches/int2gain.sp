@@ -28,7 +28,9 @@ xrig vddi1 vc1 vbp1 vbpc1 vbnc1 rng1 rngb1 vh1 vc2 vbp2 vbpc2 vbnc2 rng2 rngb2 v
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* trtol=1: with the default 7 the transient from rest stopped on a too small timestep at ss_cold
+* with the bias tree of the off state
+option method=gear reltol=1e-4 trtol=1
 * operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps: with 0.1 to 0.5 us
 * the transient operating point stops on a too small timestep at some corners

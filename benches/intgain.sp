@@ -74,7 +74,9 @@ inull_off_hi xp_off_hi xn_off_hi dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* trtol=1: with the default 7 the transient from rest stopped on a too small timestep at ss_cold
+* with the bias tree of the off state
+option method=gear reltol=1e-4 trtol=1 klu
 * operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps: with 0.1 to 0.5 us
 * the transient operating point stops on a too small timestep at some corners

@@ -7,7 +7,8 @@ is the run folder. Two decks run in turn, both on these blocks:
 
 1. benches/master_osc.sp: tune_dac and tune_osc, TEN raised at 0.5 us, the code stepped 17, 0, 63.
    Per code: P, the comparator's delay t_d from P and the delay-free period P0 (master_figures), the
-   DAC's s from its output currents over its input current, the master's supply current.
+   DAC's s from its output currents over its input current, the master's supply current, and
+   its current in power-down before TEN rises.
 2. benches/master_ac.sp: the whole top, TEN low, the filter's low-range response at the same codes,
    each from a new operating point by a transient from rest.
 
@@ -31,11 +32,11 @@ DECKS = ("master_osc", "master_ac")
 # P fc and 4 t_d / P (in %) at tt and code 17: `signoff sim signoff/rebrin.toml master --corner tt
 # --samples 0`, extracted nrl_int, on the cells of the commit that set these values; a change of the
 # master, the dac or the filter calls for that run again
-PRODUCT_TT = 2.3381
-TD_SHARE_TT = 0.67214
+PRODUCT_TT = 2.3374
+TD_SHARE_TT = 0.73771
 
 # master_osc.sp timing: (start, stop, settling) of each code's window, in s
-WINDOWS = {17: (0.5e-6, 12e-6, 4.0e-6), 0: (12e-6, 25e-6, 1.5e-6), 63: (25e-6, 33e-6, 1.5e-6)}
+WINDOWS = {17: (0.5e-6, 26e-6, 16.5e-6), 0: (26e-6, 48e-6, 11e-6), 63: (48e-6, 60e-6, 6e-6)}
 
 
 def deck_text(name, header, netlist):
@@ -77,6 +78,8 @@ def oscillator(folder):
     iin, ireft, irefm, iramp, ithr, idd = (column(table, key, name) for key in
                                            ("iin", "ireft", "irefm", "iramp", "ithr", "idd_osc"))
     found = {}
+    # before TEN rises the master is in power-down, from the operating point on
+    idd_off = mf.window_mean(time, idd, 0.0, WINDOWS[17][0] - 0.1e-6)
     for code, (start, stop, settle) in WINDOWS.items():
         found[code] = mf.period_and_delay(time, osc, v, sensed, start, stop, settle)
         window = (start + settle, stop)
@@ -88,6 +91,7 @@ def oscillator(folder):
         found[code].update({"s": t / reference, "track": m / t - 1, "idd": mf.window_mean(time, idd, *window),
                             "m": threshold / ramp, "cm": ramp / found[code]["slope"],
                             "g": threshold / found[code]["vth"]})
+    found[17]["idd_off"] = idd_off
     return found
 
 
@@ -117,6 +121,7 @@ def figures(osc, fc, product_tt, td_share_tt):
         ("cm_pf", osc[17]["cm"] * 1e12),
         ("g_us", osc[17]["g"] * 1e6),
         ("idd_master_ua", osc[17]["idd"] * 1e6),
+        ("idd_master_off_ua", osc[17]["idd_off"] * 1e6),
         ("irefm_track_pct", 100 * max(abs(osc[c]["track"]) for c in osc)),
     ]
     if product_tt is not None:

@@ -20,8 +20,7 @@ vop op OUTP 0
 von on OUTN 0
 xtosc TOSC 0 cparasitic c=10f
 xdut VDD 0 iref RANGE INP INN OUTP OUTN VDDD PD TEN TOSC T5 T4 T3 T2 T1 T0 rebrin
-vddd sddd 0 {vddd}
-rddd sddd VDDD 1
+vddd VDDD 0 {vddd}
 
 * logic at VDDD through 1 kohm; TEN and PD low, the code set by the control lines
 vten ten_s 0 0
@@ -47,7 +46,9 @@ rt0 t0_s T0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 rshunt=1e12
+* trtol=1: with the default 7 the transient from rest stopped on a too small timestep at ff_cold
+* once the tuning DAC, the master and the shifters were in the top
+option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 * each code's operating point by a transient from rest at full supply, as in ac
 let hi = @vddd[dc]
 optran 0 0 0 0.05u 20u 0

@@ -34,10 +34,10 @@ def window_mean(time, values, start, stop):
 
 
 # bench dac timing (benches/dac.sp): code c from DAC_T0 + c DAC_HOLD, then TEN low, then PD high
-DAC_T0, DAC_HOLD = 4e-6, 2e-6
+DAC_T0, DAC_HOLD = 14e-6, 2e-6
 DAC_SETTLE = 1.2e-6          # the last 0.8 us of each code is its value
-DAC_TEN_LOW = (136e-6, 140e-6)
-DAC_PD = (142e-6, 146e-6)
+DAC_TEN_LOW = (146e-6, 150e-6)
+DAC_PD = (152e-6, 156e-6)
 
 
 def code_steps(ratios):

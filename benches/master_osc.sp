@@ -8,8 +8,7 @@ riref irs 0 100meg
 ciref irs 0 0.2p
 vin irs IREF 0
 
-vddd sddd 0 {vddd}
-rddd sddd VDDD 1
+vddd VDDD 0 {vddd}
 
 * the logic path of the top: the rail, the supply detector and one shifter a line
 xvl VDD 0 VL vl_gen
@@ -32,16 +31,18 @@ xdn VDDD 0 OSC TOSC lvl_dn
 xwosc OSC 0 cparasitic c=20f
 xtosc TOSC 0 cparasitic c=10f
 
-* logic at VDDD through 1 kohm, 50 ns edges: TEN rises at 0.5 us; code 17 until 12 us,
-* 0 until 25 us, 63 until 33 us; each window holds a whole period at ss_hot after it has settled
+* logic at VDDD through 1 kohm, 50 ns edges: TEN rises at 0.5 us; code 17 until 26 us,
+* 0 until 48 us, 63 until 60 us. The master's reference node carries the gates of a reference array
+* at four times the first area, fed by about 1 uA: it settles with a time constant of 2 to 3 us, so
+* each window waits 6 to 16 us before the periods it measures, and still holds two periods
 vten ten_s 0 pwl(0 0 0.5u 0 0.55u {vddd})
 rten ten_s TEN 1k
-vt5 t5_s 0 pwl(0 0 25u 0 25.05u {vddd})
-vt4 t4_s 0 pwl(0 {vddd} 12u {vddd} 12.05u 0 25u 0 25.05u {vddd})
-vt3 t3_s 0 pwl(0 0 25u 0 25.05u {vddd})
-vt2 t2_s 0 pwl(0 0 25u 0 25.05u {vddd})
-vt1 t1_s 0 pwl(0 0 25u 0 25.05u {vddd})
-vt0 t0_s 0 pwl(0 {vddd} 12u {vddd} 12.05u 0 25u 0 25.05u {vddd})
+vt5 t5_s 0 pwl(0 0 48u 0 48.05u {vddd})
+vt4 t4_s 0 pwl(0 {vddd} 26u {vddd} 26.05u 0 48u 0 48.05u {vddd})
+vt3 t3_s 0 pwl(0 0 48u 0 48.05u {vddd})
+vt2 t2_s 0 pwl(0 0 48u 0 48.05u {vddd})
+vt1 t1_s 0 pwl(0 0 48u 0 48.05u {vddd})
+vt0 t0_s 0 pwl(0 {vddd} 26u {vddd} 26.05u 0 48u 0 48.05u {vddd})
 rt5 t5_s T5 1k
 rt4 t4_s T4 1k
 rt3 t3_s T3 1k
@@ -59,10 +60,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * the operating point with the master off, by a transient from rest as in the filter's benches
-option method=gear reltol=1e-4 rshunt=1e12
+* trtol=1: with the default 7 the transient from rest stopped on a too small timestep at ff_cold
+* once the tuning DAC, the master and the shifters were in the top
+option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 optran 0 0 0 0.05u 20u 0
 * 2 ns steps at most: with 3 to 10 ns the master stopped on a too small timestep at its flips
-tran 1n 33u 0 2n
+tran 1n 60u 0 2n
 let v = v(xosc.xp) - v(xosc.xn)
 let sensed = @n.xosc.xcga.nsg13_hv_nmos[ids] - @n.xosc.xcgb.nsg13_hv_nmos[ids]
 let iin = i(vin)

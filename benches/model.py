@@ -116,9 +116,10 @@ def rig(k, dut, loads):
     return lines
 
 
-# one thread, plain tables, the operating point by gear steps (as in the signoff benches)
+# one thread, plain tables, the operating point by gear steps (as in the signoff benches); trtol=1:
+# with the default 7 the filter's transient from rest stopped on a too small timestep at ff_cold
 PREAMBLE = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option method=gear reltol=1e-4", "optran 0 0 0 0.05u 20u 0"]
+            "option method=gear reltol=1e-4 trtol=1 klu", "optran 0 0 0 0.05u 20u 0"]
 
 
 def blocks_deck(header, netlist, loads):

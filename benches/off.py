@@ -120,7 +120,7 @@ def deck(header, netlist, devices):
         "set filetype=binary",
         "* trtol=1: with the default 7 the steps taken across the bias tree's PD edges grew too large",
         "* and the transient stopped on a too small timestep just after them",
-        "option method=gear reltol=1e-4 trtol=1",
+        "option method=gear reltol=1e-4 trtol=1 klu",
         "* 100 pS from every node to ground: nodes that the off state leaves without a dc path made",
         "* the transient stop on a too small timestep as PD fell, with 1 pS. About 1000 nodes at under",
         "* 1 V add at most about 0.1 uA to the off current, which is read as it is",

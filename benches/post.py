@@ -227,7 +227,7 @@ def settling(time, values, start, stop, final, band):
 
 
 # step bench timing (benches/step.sp) and limits of a healthy filter
-STEP_UP, STEP_DOWN, STEP_END = 150e-6, 180e-6, 210e-6
+STEP_UP, STEP_DOWN, STEP_END = 90e-6, 115e-6, 140e-6
 SETTLED = 5e-6          # the last 5 us of each step are its final value
 IDLE_STATE_V = 0.05     # an integrator off balance by more than this at idle has latched
 IDLE_OUT_A = 5e-6       # a quarter of the 20 uA output bias; mismatch offsets reach 1.1 uA (3 sigma)

@@ -12,7 +12,7 @@ ciref_a iref_a 0 0.2p
 vrng_a rng_a 0 0
 rrng_a rng_a range_a 1k
 * the 1 uA step is the norton current: +1 uA into inp, -1 uA out of inn
-iin_a inn_a sin_a pwl(0 0 150u 0 150.01u 1u 180u 1u 180.01u 0)
+iin_a inn_a sin_a pwl(0 0 90u 0 90.01u 1u 115u 1u 115.01u 0)
 vin_a sin_a inp_a 0
 rmix_a inp_a inn_a 200k
 cmixp_a inp_a 0 1p
@@ -33,7 +33,7 @@ riref_b iref_b 0 100meg
 ciref_b iref_b 0 0.2p
 vrng_b rng_b 0 0
 rrng_b rng_b range_b 1k
-iin_b inn_b inp_b pwl(0 0 150u 0 150.01u 1u 180u 1u 180.01u 0)
+iin_b inn_b inp_b pwl(0 0 90u 0 90.01u 1u 115u 1u 115.01u 0)
 rmix_b inp_b inn_b 200k
 cmixp_b inp_b 0 1p
 cmixn_b inn_b 0 1p
@@ -52,11 +52,15 @@ xlg_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b logic_ties
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* trtol=1, as in the off and dac benches: with the default 7 the power-up ramp stopped on a
+* too small timestep at ff_cold (4.4 us, VDD about 1.6 V), and so did a transient from rest
+option method=gear reltol=1e-4 trtol=1 klu
 * 1 pS from every node to ground: while the supply is low, nodes with no current path
 * make the matrix nearly singular and its factoring ten times slower
 option rshunt=1e12
-tran 20n 210u 0 50n
+* internal steps of at most 0.1 us: settle_us reads the same as with 50 ns to 0.1 ns at tt
+* (2.28804 against 2.28794 us) in 41% fewer points; with 0.2 us it read 2.330 us
+tran 20n 140u 0 0.1u
 let idd_a = -i(vsup_a)
 let in_a = i(vin_a)
 let out_a = i(vop_a) - i(von_a)

@@ -1,10 +1,12 @@
 .subckt bias_tree VDD VSS VL IREF RANGE PD VDDI VBP VBPC VBNC IVC RNG RNGB VH
 
 * reference, self-cascoded
-* the reference devices of both trees (the filter's and the master's) and their mirrors form one
-* common-centroid array; each lower device is four times the first cut's area at the same W/L.
-* The upper, cascode halves keep their first size: their mismatch barely reaches the current, and
-* four times their gate would have added 20 pF more to IREF
+* the reference diodes of both trees (the filter's and the master's) and their vbp sinks, the
+* devices that set every integrator's current, form one common-centroid array; each lower device
+* is four times the first cut's area at the same W/L. The cascode halves, and the sinks whose
+* current only biases a cascode, the enable or the header, keep their first size: their gates
+* load IREF, whose time constant (about 2 us at 1 uA with all of them at four times) sets how fast
+* the master settles after a code change or a start
 XMR0 nr0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 160 um2 for matching
 XMR1 IREF IREF nr0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ wide, holds XMR0 near saturation
 
@@ -17,12 +19,12 @@ XMS1 ns1 IREF ns0 VSS sg13_hv_nmos w=20u l=2u ng=2 m=10 as=6.8p ad=3.8p ps=41.36
 XMSW ns1 OFF VBP VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 5 uA sink for vbpc
-XMT0 nt0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT0 nt0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT1 nt1 IREF nt0 VSS sg13_hv_nmos w=20u l=2u ng=2 m=5 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMTW nt1 OFF VBPC VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 1 uA sink for vc_gen
-XMU0 nu0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMU0 nu0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU1 nu1 IREF nu0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ works down to 0.3 V
 XMUW nu1 OFF IVC VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -36,7 +38,7 @@ XMEU ne0 VL VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMEC ne0 VL REFN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMES REFN PDB ne1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK1 ne1 IREF nk0 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one reference unit
-XMK0 nk0 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMK0 nk0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * REFN's high level is VL less a threshold: the long pmos keeps the through current small there
 XMO0 ON REFN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO1 ON REFN VL VL sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -56,7 +58,7 @@ XMAC GA VL na1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMAD na1 na1 na2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAS na2 ON na3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA1 na3 IREF na4 VSS sg13_hv_nmos w=20u l=2u ng=2 m=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ two reference units
-XMA0 na4 IREF VSS VSS sg13_hv_nmos w=8u l=20u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMA0 na4 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VDDI while off: a diode holds it a threshold over VSS, so that the off header sees no more than
 * 3.3 V from gate to drain. Its current comes from a weak pmos that stops once VDDI is up, and a
@@ -87,9 +89,11 @@ XRN nv3 VSS VSS rppd w=0.5u l=27.5u b=5 $ 85 kohm, 0.43 V of unit nmos vds at 5 
 XMVP VL OFF VBNC VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * logic rail for the range switches
-* fed from VDDI, so that it collapses with it; a long feed gated at na1 bounds its current, so VH
-* cannot overshoot while VDDI comes up ahead of the bias lines
-XMH0 VH na1 VDDI VDDI sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1 to 2 uA, as the first cut
+* fed from VDDI, so that it collapses with it; a feed gated at na1 bounds its current, so VH
+* cannot overshoot while VDDI comes up ahead of the bias lines. At 0.3/20 it gave 0.45 uA at
+* ss_hot, VH sat at 1.97 V, the twins' switches at 1.1 V of gate drive, and the high range lost 8%
+* of its cutoff and 20 dB of integrator gain
+XMH0 VH na1 VDDI VDDI sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1.5 uA or more: VH about 2.4 V at ss_hot
 XMH1 nh1 nh1 VH VH sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMH2 nh2 nh2 nh1 nh1 sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMH3 VSS VSS nh2 nh2 sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

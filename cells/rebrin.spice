@@ -32,10 +32,10 @@ xout VDD VSS X3P X3N VBNC RNG RNGB OUTP OUTN out_stage
 
 * ladder capacitors, floating, units alternated so each node gets one plate of each kind
 * sides set by tools/ladder.py at tt for a Butterworth response with 670 kHz cutoff
-xc1a INP INN cap_cmim w=53.36u l=53.36u
-xc1b INN INP cap_cmim w=53.36u l=53.36u
-xc3a X3P X3N cap_cmim w=46.58u l=46.58u
-xc3b X3N X3P cap_cmim w=46.58u l=46.58u
+xc1a INP INN cap_cmim w=53.23u l=53.23u
+xc1b INN INP cap_cmim w=53.23u l=53.23u
+xc3a X3P X3N cap_cmim w=46.54u l=46.54u
+xc3b X3N X3P cap_cmim w=46.54u l=46.54u
 
 * wiring between blocks
 xwi1p INP VSS cparasitic c=60f

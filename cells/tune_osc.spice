@@ -9,8 +9,8 @@ xvc VDDI VSS IVC RNG RNGB VC vc_gen
 * replica integrator and C_m, C3's units
 * its o2 pair lands straight on its own nodes
 xint VDDI VSS XP XN O1P O1N XP XN VC VBP VBPC VBNC RNG RNGB VH nrl_int
-xcma XP XN cap_cmim w=46.58u l=46.58u
-xcmb XN XP cap_cmim w=46.58u l=46.58u
+xcma XP XN cap_cmim w=46.54u l=46.54u
+xcmb XN XP cap_cmim w=46.54u l=46.54u
 
 * crossed unit pairs
 * with the o2 pair each node sinks two incoming pairs' current, as a filter node does, and the two

@@ -105,6 +105,7 @@ class Product(unittest.TestCase):
         found = {code: {"p": p, "p0": p * 0.99, "vth": 0.05, "s": mf.dac_law(code), "track": 0.0, "idd": 140e-6,
                         "m": 4.0, "cm": 15e-12, "g": 70e-6, "slope": 1.0}
                  for code, p in ((17, 3.5e-6), (0, 4.3e-6), (63, 2.5e-6))}
+        found[17]["idd_off"] = 0.02e-6
         fc = {17: 667e3, 0: 540e3, 63: 950e3}
         figures = dict(master.figures(found, fc, 3.5e-6 * 667e3, 1.0))
         self.assertAlmostEqual(figures["product17"], 3.5e-6 * 667e3, places=9)
@@ -113,6 +114,7 @@ class Product(unittest.TestCase):
         self.assertAlmostEqual(figures["td_share_pct"], 1.0, places=9)
         self.assertAlmostEqual(figures["td_shift_pct"], 0.0, places=9)
         self.assertAlmostEqual(figures["td_ns"], 3.5e-6 * 0.01 / 4 * 1e9, places=6)
+        self.assertAlmostEqual(figures["idd_master_off_ua"], 0.02, places=9)
 
 
 class Dac(Folder):
@@ -192,9 +194,12 @@ class Bench(Folder):
         n = len(time)
         write_table(self.folder, "master_osc.txt", {
             "time": time, "v(OSC)": osc, "v": v, "sensed": sensed, "iin": [1e-6] * n, "ireft": [1e-6] * n,
-            "irefm": [1e-6] * n, "iramp": [1e-6] * n, "ithr": [4e-6] * n, "idd_osc": [140e-6] * n,
+            "irefm": [1e-6] * n, "iramp": [1e-6] * n, "ithr": [4e-6] * n,
+            "idd_osc": [30e-9 if t < master.WINDOWS[17][0] else 140e-6 for t in time],
             "idd_dac": [3e-6] * n})
         found = master.oscillator(self.folder)
+        self.assertAlmostEqual(found[17]["idd_off"], 30e-9, places=15)
+        self.assertAlmostEqual(found[17]["idd"], 140e-6, places=12)
         for code in (17, 0, 63):
             self.assertAlmostEqual(found[code]["p"] / period, 1.0, delta=5e-4)
             self.assertAlmostEqual(found[code]["m"], 4.0, places=9)

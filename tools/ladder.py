@@ -83,8 +83,9 @@ def response(text, fc, corner, extra, workdir):
         leaves = [os.path.join(EXTRACTED, "nrl_int.spice")] + [path for path in leaves if not path.endswith("/nrl_int.spice")]
     leaves.append(os.path.join(ROOT, "benches", "logic_ties.spice"))
     includes = "\n".join(f".include {path}" for path in extra + leaves)
-    freqs = [1e3, fc / 2, fc, 2 * fc]
-    points = "\n".join(f"ac lin 1 {f} {f}\nprint db(i(vop)-i(von))" for f in freqs)
+    # one sweep by octaves from fc / 1024 (the passband reference) to 2 fc: one operating point for
+    # all the points, where an ac command a frequency took one each
+    points = f"ac oct 1 {fc / 1024} {2.01 * fc}\nlet mag = db(i(vop)-i(von))\nwrdata ladder_points.txt mag"
     deck = f"""* ladder sizing
 {header(corner)}
 {includes}
@@ -108,7 +109,7 @@ xlg vddd pd ten tosc t5 t4 t3 t2 t1 t0 logic_ties
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-optran 0 0 0 0.2u 60u 0
+optran 0 0 0 0.05u 40u 0
 {points}
 .endc
 .end
@@ -119,12 +120,17 @@ optran 0 0 0 0.2u 60u 0
     with open(path, "w") as handle:
         handle.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=workdir, env=env, timeout=600)
-    values = [float(v) for v in re.findall(r"^db\(i\(vop\)-i\(von\)\) = (\S+)", run.stdout, re.M)]
-    if run.returncode != 0 or len(values) != len(freqs):
+    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=workdir, env=env, timeout=3600)
+    table = os.path.join(workdir, "ladder_points.txt")
+    values = []
+    if os.path.isfile(table):
+        with open(table) as handle:
+            values = [float(line.split()[1]) for line in handle if line.strip()]
+        os.remove(table)
+    if run.returncode != 0 or len(values) != 12:
         sys.stderr.write(run.stdout[-2000:] + run.stderr[-2000:])
         raise SystemExit("ladder: ngspice run failed")
-    return [v - values[0] for v in values[1:]]
+    return [v - values[0] for v in values[-3:]]
 
 
 def solve(start, fc, corner, extra, steps):

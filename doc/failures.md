@@ -371,3 +371,69 @@ bench -12.5%, both extracted); the master's output pair compresses
 more at a larger swing, and more so when hot, which lengthens its period where the filter is slow.
 Attempt 1 was taken out again. The master keeps the 4 uA threshold (+-56 mV): 1.74% at ss_hot and
 1.73% at ff_cold are the worst over the three codes (master, every corner, extracted).
+
+## A 1 ohm series resistor on VDDD stalled the solver
+
+The benches first fed VDDD from its source through 1 ohm, as VDD. The logic supply carries almost
+no static current, and the solver's current tolerance (1 pA) on the source's branch then asks for
+picovolts across that ohm: the dac bench stopped on a too small timestep on VDDD at 7.9 us, at
+every setting of the time step tried (dac, tt). VDDD is now the source itself in every bench
+(benches/logic_ties.spice, dac, master); the off bench, which ramps VDDD away and back, keeps its
+resistor and passed.
+
+## The dac bench stopped at the shifters' edges
+
+With the codes driven through the real shifters from VL, the dac bench stopped on a too small
+timestep at VL at the first code edge (6.0 us, tt), with gear or trapezoidal integration, 10 ns
+steps, 1 pF more on VL or a 1 pS shunt. trtol = 1, as in the off bench, keeps the steps across the
+edges small enough (dac, tt, 12,935 points).
+
+## The first codes read the reference's start-up
+
+Code 0 began 2 us after the supply; s(0) read 0.24% high and s(2) 0.5% low, a step of 2.70% (1.61%
+of cutoff, over the 1.45% limit), because the reference and the bias trees that load the DAC were
+still settling. Code 0 now begins at 14 us: the largest step is 2.35% (1.41% of cutoff) and the DNL
+0.05 LSB (`signoff sim signoff/rebrin.toml dac --corner tt --samples 0`, the DAC and the trees
+as schematics).
+
+## Four times the reference area slowed the master's start and the trees' settling
+
+With every lower device on IREF at four times its first area (about 4,000 um2 of gate on a node fed
+by about 1 uA), the bias tree's reference node settled with a time constant of 1.9 us after a
+step of its current (tree alone, tt, 1 to 0.71 uA), the master oscillated only 8 us after TEN rose,
+and its period was still 3% short 11 us later. The master bench's windows, 11.5 us long after a
+1.5 to 4 us wait, then read the product P fc 10.8% off its tt value and t_d as 387 ns. Now only the
+reference diode and the vbp sinks, which set every integrator's current, keep four times the area;
+the sinks for vbpc, vc_gen, the enable and the header gate went back to their first size (same
+W/L), and the time constant is 1.3 us. The master bench waits 16.5, 11 and 6 us after TEN and each
+code change before it measures. The controller must drop the periods of that wait too, not one
+period only.
+
+## An ac command for each frequency took an operating point each
+
+tools/ladder.py read the response at four frequencies with four ac commands, each of which found
+its own operating point by a 60 us transient; with the tuning blocks in the top one run took over
+10 minutes on a loaded machine, past the tool's time-out. One sweep by octaves from fc / 1024 to
+2 fc now takes one operating point. That operating point's transient, 60 us in steps of 0.2 us,
+then still ran for minutes without finishing; 40 us in steps of 0.05 us, as in the ac bench, takes
+about a minute. KLU in the ladder's deck stopped on a singular matrix in the master's bias tree
+during that transient; the ladder keeps the default solver.
+
+## The power-up ramp stopped near its end
+
+ac's first transient, the power-up in the low range, stopped on a too small timestep at 9.2 us with
+the tuning DAC and the master in the top (tt), where its steps were free to grow to 2.4 us. Steps of
+at most 0.5 us pass.
+
+## VH starved at ss_hot: the high range lost its cutoff ratio
+
+The off state's bias tree fed the range rail VH from VDDI through a 0.3/20 um pmos gated at na1, so
+that VH could not overshoot as the tree came on. At ss_hot (3.0 V) that feed ran in triode at
+0.45 uA, the three diodes under VH sat at 0.655 V each, and VH at 1.97 V against 2.52 V before the
+off state (ac, ss_hot, extracted). The twins' switches then had 1.1 V of gate drive instead of
+1.66 V: the high-range cutoff read 986.5 kHz (1076.7 before), the cutoff ratio 1.856 against the
+specification's 1.90, and intgain's high-range gain 30.6 dB (`signoff sim signoff/rebrin.toml ac
+intgain --corner ss_hot --samples 0`). With the feed at 0.3/4 um the ratio reads 2.0197 and the
+high-range gain 52.9 dB at ss_hot, and the largest gate voltage in the off bench is 3.225 V at
+ff_cold and 3.247 V at ff_hot (3.232 and 3.255 V with the long feed; `signoff sim
+signoff/rebrin.toml ac intgain off` at those corners, no mismatch, extracted nrl_int).

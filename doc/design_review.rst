@@ -6,13 +6,17 @@ calculation and without simulation (findings R1 to R10). A second reading of the
 specification added the cases S1 to S4. A second review, after the first version of the filter, added
 R11 to R16 on the NRL's share and the drawn int2. A third review, after the specification was built,
 added R17 to R21 on the benches, rows and records of the built filter, and R22 to R26 on the tuning
-loop of the plan; R22 to R26 concern blocks not built yet, so their last column names the bench
-that is to cover them. The table gives each failing case, its severity, the fix now in the design or
+loop of the plan; the off state, the DAC, the master and the shifters of R21 to R25 are built, and
+where a case needs the controller, not built yet, the last column names the bench that is to cover
+it. The table gives each failing case, its severity, the fix now in the design or
 the reason for none, and the bench, row or run that covers it. Findings of the design runs that
 stand as records, with no row of their own, follow the table.
 
 Figures marked *extracted* are from ``make test`` (``signoff run signoff/rebrin.toml`` and
-``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit 733192c, with nrl_int and
+``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit 733192c, the filter before
+the tuning DAC, the master, the level shifters and the off state, unless a row names another run;
+R17 to R26 quote *CI-now*, ``make test`` in .ci/run on a clean clone of 860627e, the present
+cells, whose figure for every row stands beside the earlier one in the README's table. In 733192c nrl_int and
 int2 on their C-only extracted netlists and bias_tree, vc_gen and out_stage as schematics, at the
 five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C with slow passives; ff 3.6 V -20/85 C with fast
 passives). Figures marked *crossings* are from ``make crossings`` and *spread* from
@@ -264,24 +268,32 @@ stand.
    * - R21
      - The reason once given for leaving the gate stress without IREF (R15), that the reference is
        present in every specified state, is contradicted by the step bench: filter b runs 20 us at
-       full supply before its reference arrives, and at 3.6 V that collapse gives 3.43 V
-       gate-source (ff_cold) and 3.45 V gate-drain (ff_hot) in iref_off. The records also quoted
-       figures from before the ladder was re-centred (R3, R6) and contradicted each other.
+       full supply before its reference arrives, and at 3.6 V that collapse gave 3.43 V
+       gate-source (ff_cold) and 3.45 V gate-drain (ff_hot) in iref_off (crossings, extracted, the
+       filter before the off state). The records also quoted figures from before the ladder was
+       re-centred (R3, R6) and contradicted each other.
      - medium
-     - The off state (R22): with PD high bias_tree parks every bias line and integrator node within
-       3.3 V at 3.6 V and draws at most 1 uA, the filter takes PD as its power-down pin, and IREF
-       absent with PD low must meet the same ratings. Its figures will come from bench off. Every
-       figure in this table, the README, doc/crossings.md and doc/failures.md now names its run.
-     - bench off at the ff corners, and at every corner with its rows; iref_off in make crossings.
+     - The off state (R22): the bias tree parks every line whether PD is high or IREF is absent, so
+       the state that filter b passes through is the off bench's IREF-absent phase, judged at every
+       corner by the rows off_gate_source and off_gate_drain: 3.247 V gate-source and 3.248 V
+       gate-drain at most (CI-now, extracted). The pending row gate_drain_stress is withdrawn. Every
+       figure in this table, the README, doc/crossings.md and doc/failures.md names its run.
+     - bench off at every corner (rows off_gate_source, off_gate_drain, off_restart);
+       iref_off in make crossings (the earlier figures, filter before the off state).
    * - R22
      - Stopping the master by taking away its reference repeats the collapse that iref_off measured
        (3.43 V and 3.45 V at ff, 3.6 V), and the master is stopped 98% of the time, so every
        untrimmed bench would hold it in that state.
      - high
-     - bias_tree gains PD, which parks every line and node at a defined level within the 3.3 V
-       rating at 3.6 V and draws at most 1 uA, and starts from there without a latch; the master is
-       switched by it (PD = not TEN), and the filter gets the same input as its power-down pin.
-     - bench off at every corner, its figures as rows.
+     - bias_tree has PD. High, it turns off the header to VDDI and holds VDDI a diode over VSS, cuts
+       every sink at its drain, holds VBNC a threshold under VL, and lets VH collapse with VDDI; the
+       enable has no latch (one reference unit against a weak pull-up), so a lost reference or PD
+       turns the tree off by the same path, and it restarts when both allow. The master's tree takes
+       PD = not TEN, the filter's takes the PD pin. Off current 0.43 to 1.23 uA (PD high, VDD and VDDD,
+       every corner), the master at most 0.035 uA while TEN is low, restart without a latch at every corner
+       (CI-now, extracted).
+     - bench off at every corner (rows off_gate_source, off_gate_drain, off_current, off_restart);
+       bench master (row master_off).
    * - R23
      - The master's copies of the filter's cells draw 113 uA before its comparator, over the 110 uA
        budget; at ss_hot, locked near s = 1.58, filter and master together draw 682 uA before the
@@ -289,32 +301,43 @@ stand.
      - medium
      - The master is budgeted 150 uA at the reset code, and the tuned-current row is the average of
        filter and master over a 2 ms tracking interval, with the peak during acquisition printed.
-     - bench tune at ss_hot (the tuned-current row); bench master.
+       The master runs at 141.7 to 150.5 uA, 0.5 uA over its 150 uA budget at ff_cold (listed in signoff/pending) at code 17 (CI-now, extracted nrl_int).
+     - bench master at every corner (row master_supply); the tuned-current row comes with bench tune.
    * - R24
      - A linear DAC with s(32) = 1 and s(63) = 1.75 steps the cutoff by 1.9% near the ff_cold lock
        code and 6.3% at code 0, and the two bias copies add 2.5% (3 sigma) between master and
        filter; the accuracy budget, summed properly, comes to 6.1%.
      - medium
-     - DAC law s(c) = 0.71 + 0.01706 c with reset code 17 (at most 1.45% a step); the reference
-       devices of both bias trees at four times today's area in one common-centroid array; the
-       DAC's two outputs interleaved; each master node carrying two incoming unit pairs' current.
-       Fixed parts added and random parts as squares give 4.1%.
-     - bench master at every corner; ``make tune-spread`` over 40 samples.
+     - tune_dac: s(c) = (83 + 2 c) / 117 = 0.709 + 0.01709 c, reset code 17; the largest cutoff
+       step 1.402 to 1.419% (row dac_fc_step, at most 1.45%), monotonic at every corner. The reference
+       diodes and the vbp sinks of both trees, the devices that set every integrator's current, at
+       four times the first area in one common-centroid array; the trees' other sinks keep their
+       first size, since their gates slow the reference node (doc/failures.md). The DAC's two
+       outputs interleaved; each master node carries two incoming unit pairs' current. P fc stays
+       within 0.41 to 1.89% of its tt value over codes 0, 17 and 63 at every corner (row master_product,
+       at most 2%).
+     - bench dac and bench master at every corner; ``make tune-spread`` over 40 samples comes with
+       the controller.
    * - R25
      - A latch-type level shifter has no defined output while VDDD is absent or before RST_N, so the
        code can sit at 0 (275 kHz at tt) or 63 (1.16 MHz at ff_cold) and TEN can start the master;
        HOLD during the search would hold a trial code up to 16% off for a whole packet.
      - medium
-     - The shifters give code 17, TEN low and PD low while VDDD is absent; HOLD or EN low before
-       lock returns the code to 17, and the search starts again when both allow it.
-     - bench off with VDDD absent; bench logic with HOLD, EN and RST_N in every order.
+     - The shifters reset to a default while vddd_det flags VDDD absent: code 17, TEN low and PD low
+       (rows off_vddd_absent, off_shifter_follow, off_shifter_delay: every default held and every
+       bit followed at every corner, slowest shifter 14.0 ns (ss_hot); CI-now). HOLD or EN low before lock
+       returning the code to 17 belongs to the controller, not built yet.
+     - bench off with VDDD absent; bench logic with HOLD, EN and RST_N in every order comes with the
+       controller.
    * - R26
      - A 16 MHz analog clock puts four breakpoints in every cycle, about 100,000 time points over
        250 us for some 480 devices, close to 12 minutes a corner at the step bench's cost a point.
      - medium
      - The controller's clock is a digital source inside XSPICE; the span is about 150 us (5 us of
        reset, acquisition, one update at a 10 us bench interval), timed on a 20 us slice at ss_cold
-       before it is fixed; the loop's mismatch samples run outside CI.
+       before it is fixed; the loop's mismatch samples run outside CI. The top with the DAC, the
+       master and the shifters has about twice the devices of the filter alone (four extracted
+       nrl_int of 124 devices each), and CI took 106.6 minutes on 8 cores (CI-now), over the 30 minutes asked (signoff/pending, ci_time).
      - the CI time of the first passing run with bench tune.
 
 Findings recorded without a row

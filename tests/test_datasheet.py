@@ -176,6 +176,12 @@ class Gaps(Folder):
         self.assertIsNone(reading.value)
         self.assertIn("model.py: vvp: failed", reading.status)
 
+    def test_command_bench_note_beside_its_figures(self):
+        self.run_folder("off", "tt", "off.py: 905 devices; largest vgs on xdut.xi1.x22 at 457.88 us\nvgs_max_v = 3.143\nlatched = 0\n",
+                        cells=EXTRACTED_CELLS, name="command.log")
+        self.assertAlmostEqual(self.source("extracted").reading("off", "vgs_max_v", "tt").value, 3.143)
+        self.assertEqual(self.source("extracted").reading("off", "latched", "tt").value, 0)
+
 
 class CrossCheck(Folder):
     ROWS = [{"name": "cutoff_lo", "figure": "ac.fc_lo_khz", "min": 490, "max": 910, "unit": "kHz"}]

@@ -80,7 +80,9 @@ def read_values(path):
 
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$")
-REASON_PREFIXES = ("post.py ", "model.py: ")
+REASON_PREFIXES = ("post.py ", "model.py: ", "off.py: ", "master.py: ")
+# the off bench's summary of what it read, beside its figures, is no reason
+NOTE_LINE = re.compile(r"^off\.py: \d+ devices; ")
 
 
 def read_figures(path):
@@ -92,7 +94,7 @@ def read_figures(path):
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             line = line.strip()
-            if not line:
+            if not line or NOTE_LINE.match(line):
                 continue
             if line.startswith(REASON_PREFIXES):
                 reasons.append(line)

@@ -4,7 +4,11 @@ Rebrin is the channel-select filter of a low-power 2.4 GHz zero-IF receiver on I
 fully differential, third-order Butterworth current-mode low-pass that takes the passive mixer's
 baseband current at its input pins and sinks the filtered current from the ADC's input. The cutoff is
 700 kHz (RANGE = 0, 1 Mb/s) or 1.4 MHz (RANGE = 1, 2 Mb/s), from one 3.0 to 3.6 V supply over -20 to
-85 C, at about 1 mW in the low range. There is no trim.
+85 C, at about 1 mW in the low range. A 6-bit code scales the filter's reference current, and with
+it the cutoff, from 0.81 to 1.42 times its untrimmed value, and a master relaxation oscillator whose
+period tracks the cutoff gives the measure against the crystal clock; the controller that closes
+this loop is not built yet, so the filter runs untrimmed at the reset code 17. With PD high it
+draws at most 2 uA and holds every gate within the kit's 3.3 V.
 
 The datasheet, with every row of the specification over the corners, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -13,15 +17,18 @@ The filter is a leapfrog of the doubly terminated ladder built from three negati
 Filter with a Negative Resistance Load" (sections II to IV). Each integrator is a mirror integrator
 whose nodes carry an NMOS diode and the other half's cross device at the same VDS, so that only their
 gds is left on the node. A weak cross-coupled PMOS pair from VDD and its diode-connected twin from V_C
-cancel 53.5 to 70.1% of that gds over the corners and both ranges (intgain, extracted, Results
+cancel 52.7 to 68.5% of that gds over the corners and both ranges (intgain, extracted, Results
 below). V_C comes from three diode-connected replica stacks of the load with a follower, so that
-VDD - V_C is an overdrive difference (0.68 to 0.93 V, ac, extracted) that follows process, supply
+VDD - V_C is an overdrive difference (0.67 to 0.92 V, ac, extracted) that follows process, supply
 and temperature. RANGE = 1 turns on a twin of every device at the same overdrive, which doubles gm
 against the fixed cap_cmim ladder capacitors.
 
 ```
- IREF ──► bias_tree ── VBP VBPC VBNC IVC RNG RNGB ───────────┬──────────┐
- RANGE ─┘                                                    │          ▼
+ T5..T0, TEN, PD ──► lvl_up (x8) ──► tune_dac ◄── IREF
+                                       │  └── IREFM (TEN high) ──► tune_osc (master) ──► lvl_dn ──► TOSC
+                                       ▼
+ IREFT ─► bias_tree ── VBP VBPC VBNC IVC RNG RNGB ───────────┬──────────┐
+ RANGE ─┘   (PD)                                             │          ▼
  INP ──►┌────────┐ +v1 ┌────────┐ +v2 ┌────────┐             │       vc_gen ──► VC (every nrl_int)
  INN ──►│ int1   │────►│ int2   │────►│ int3   │── gates ──► out_stage ──► OUTP, OUTN ──► ADC
         │ C1     │◄────│ C2     │◄────│ C3     │             (x2 mirror)
@@ -30,24 +37,39 @@ against the fixed cap_cmim ladder capacitors.
 
 | block | file | what it is |
 |---|---|---|
-| bias_tree | cells/bias_tree.spice | 1 uA IREF to 10 uA units, cascode gates, the reduced logic rail and the RANGE buffers |
+| bias_tree | cells/bias_tree.spice | 1 uA reference to 10 uA units, cascode gates, the switched supply VDDI, the range logic rail and the RANGE buffers; PD parks every line |
 | nrl_int | cells/nrl_int.spice | the NRL integrator with two output pairs and the range twins, used three times; drawn |
 | int2 | cells/int2.spice | the second integrator: one nrl_int and C2 as four cap_cmim units in a 2x2 common centroid; drawn |
 | vc_gen | cells/vc_gen.spice | V_C from three diode-connected load replica stacks and a PMOS follower |
 | out_stage | cells/out_stage.spice | cascoded x2 mirror of the last integrator into the ADC loads |
+| tune_dac | cells/tune_dac.spice | linear current DAC, s(c) IREF to the filter's tree (IREFT) and, with TEN high, the master's (IREFM) |
+| tune_osc | cells/tune_osc.spice | the master: relaxation oscillator around one nrl_int and C_m (C3's units), its own bias_tree and vc_gen |
+| vl_gen, vddd_det | cells/vl_gen.spice, cells/vddd_det.spice | the always-on rail VL (VDD less an nmos diode) and the VDDD-absent flag |
+| lvl_up, lvl_dn | cells/lvl_up.spice, cells/lvl_dn.spice | 1.2 V logic to VL (x8, with a default while VDDD is absent) and OSC to 1.2 V |
 | rebrin | cells/rebrin.spice | the top: the blocks, the leapfrog wiring, C1 and C3 (C1..C3 sized by tools/ladder.py) |
 
 ## Pins
 
-`.subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN`
+`.subckt rebrin VDD VSS IREF RANGE INP INN OUTP OUTN VDDD PD TEN TOSC T5 T4 T3 T2 T1 T0`
 
 | pin | level | function |
 |---|---|---|
 | VDD, VSS | 3.0 to 3.6 V | supply |
-| IREF | about 0.8 V | 1 uA reference current into the pin |
+| IREF | about 1.3 V | 1 uA reference current into the pin; tune_dac scales it by s(c) for the filter and the master |
 | RANGE | VDD-domain CMOS, static | 0: 700 kHz, 1: 1.4 MHz |
 | INP, INN | about 0.85 V, no DC current | mixer current in; they are int1's integrating nodes |
-| OUTP, OUTN | within 0.45 V of VDD | 20 uA per side (40 uA high range) sunk from the ADC's 10 kohm loads, plus the signal |
+| OUTP, OUTN | about 0.2 V (0.4 V high range) under VDD at the reset code, up to about 0.75 V at code 63 in the high range | 20 uA per side (40 uA high range) times s(c) sunk from the ADC's 10 kohm loads, plus the signal |
+| VDDD | 1.08 to 1.32 V, ground VSS | logic supply of the 1.2 V pins; may be absent |
+| PD | 1.2 V CMOS | 1: power-down, at most 2 uA from VDD and VDDD, every gate within 3.3 V |
+| TEN | 1.2 V CMOS | 1: the master oscillator runs (the tuning loop's measurement) |
+| T5..T0 | 1.2 V CMOS | the tuning code c, s(c) = (83 + 2 c) / 117: 0.709 at 0, 1 at the reset code 17 (010001), 1.786 at 63 |
+| TOSC | 1.2 V CMOS out | the master's square wave, period P = 4 M C_m / g + 4 t_d, for the controller's count |
+
+While VDDD is absent the shifters hold code 17, TEN low and PD low: the filter runs untrimmed. The
+untrimmed rows of the specification are judged at code 17 with TEN and PD low, each pin through
+1 kohm from {vddd} (benches/logic_ties.spice). The controller that closes the loop is not built yet
+(signoff/pending); doc/tuning.md gives the DAC and the master, doc/off_state.md the power-down and
+the shifters.
 
 The input current is the mixer's Norton source current across INP and INN: a source of 1 uA puts
 +1 uA into INP and -1 uA out of INN. The passband gain from that source current to I(OUTP) - I(OUTN)
@@ -57,96 +79,99 @@ typical (step_out_ua, tt, `make test` of 733192c, extracted).
 
 ## Results
 
-Two runs of the same cells give the figures. *Extracted* is `make test` in .ci/run on a clean clone
-of commit 733192c; its tables are left in build/signoff/rebrin/spec/ and build/signoff/int2/spec/.
-*Schematic* is `make schematic` with the cells and benches of the same commit, every block as its
-schematic, no mismatch. Where a row has several corners the range over the five locked corners
-(tt 3.3 V 27 C; ss 3.0 V -20/85 C; ff 3.6 V -20/85 C) is given, with the corner of each end; mismatch
-rows are over 40 fixed-seed samples at typical, extracted only. doc/datasheet.md holds every row
-with minimum, typical and maximum, and doc/crossings.md the runs beyond the locked corners.
+Two runs give the figures, both with the extracted integrators. *Before* is `make test` in .ci/run
+on a clean clone of commit 733192c: the filter before the tuning DAC, the master, the level shifters
+and the off state, whose top had eight pins. *Now* is `make test` in .ci/run on a clean clone of
+commit 860627e (2026-12-24), with every block of the present top at the reset code 17, TEN and PD
+low; its tables are left in build/signoff/rebrin/spec/ and build/signoff/int2/spec/ of that clone.
+Where a row has several corners the range over the five locked corners (tt 3.3 V 27 C; ss 3.0 V
+-20/85 C; ff 3.6 V -20/85 C) is given, with the corner of each end; mismatch rows are over 40
+fixed-seed samples at typical. doc/datasheet.md holds every row with minimum, typical and maximum,
+and doc/crossings.md the runs beyond the locked corners (of the earlier cells). `make schematic`,
+the schematic column of the earlier table, has not been run on the present cells.
 
-Only nrl_int and int2 are drawn, so "extracted" means a filter whose three integrators (int1 and
-int3 as nrl_int, int2 with C2) are their C-only extracted netlists, while bias_tree, vc_gen and
-out_stage and the top's C1, C3 and wire loads stay schematic. signoff's own summary,
+Only nrl_int and int2 are drawn, so "extracted" means a filter whose four integrators (int1 and int3
+as nrl_int, int2 with C2, and the master's nrl_int) are their C-only extracted netlists, while
+bias_tree, vc_gen, out_stage, tune_dac, tune_osc's own devices, vl_gen, vddd_det, lvl_up, lvl_dn and
+the top's C1, C3, C_m and wire loads stay schematic. signoff's own summary,
 build/signoff/rebrin/spec/table.md, calls such a row "met on the schematic", because some blocks of
 the run are schematics. The same run names them in a note of its spec check (in
-build/signoff/rebrin/report.json: "bias_tree, vc_gen, out_stage: simulated from the SPICE netlist,
-with no layout extracted"), and `signoff sim` ends with "Schematic of bias_tree, vc_gen, out_stage".
+build/signoff/rebrin/report.json) and `signoff sim` ends with "Schematic of bias_tree, vc_gen, ...".
 The netlists of a run are in build/signoff/rebrin/netlists/: nrl_int.spice and int2.spice begin
-"extracted by Magic", and bias_tree.schematic.spice, vc_gen.schematic.spice and
-out_stage.schematic.spice are the cells as written. Each bench's run folder
-(build/signoff/rebrin/spec/BENCH/CORNER/) holds cells.spice, the same netlists as the deck included
-them, and its run.sp. The rows of signoff/int2.toml run int2 alone, extracted
-(build/signoff/int2/netlists/).
+"extracted by Magic", and BLOCK.schematic.spice are the other library cells as written; tune_osc,
+which is not a library cell, comes from cells/tune_osc.spice, which the decks include. Each bench's
+run folder (build/signoff/rebrin/spec/BENCH/CORNER/) holds cells.spice, the same netlists as the
+deck included them, and its run.sp or, for a command bench, its own decks. The rows of
+signoff/int2.toml run int2 alone, extracted (build/signoff/int2/netlists/).
 
-| row | limit | schematic | extracted | bench |
+| row | limit | before (733192c, extracted) | now (860627e, extracted) | bench |
 |---|---|---|---|---|
-| low-range cutoff, typical | 490 to 910 kHz | 675.4 kHz | 670.0 kHz | ac |
-| low-range cutoff, every corner | 490 to 910 kHz | 536.8 (ss_hot) to 837.3 kHz (ff_cold) | 532.9 (ss_hot) to 829.8 kHz (ff_cold) | ac |
-| high-range cutoff | (printed) | 1088.3 (ss_hot) to 1697.8 kHz (ff_cold) | 1076.7 (ss_hot) to 1676.2 kHz (ff_cold) | ac |
-| cutoff ratio, every corner | 1.90 to 2.10 | 2.025 (ss_cold) to 2.029 (ff_hot) | 2.019 (ss_cold) to 2.021 (ff_hot) | ac |
-| cutoff ratio, 40 samples | 1.90 to 2.10 | not run (mismatch runs extracted only) | 1.991 to 2.046, 40 samples, two filters a sample (see below) | ac |
-| attenuation at 3 fc, low range | >= 24 dB | 28.40 (ss_hot) to 28.82 dB (ff_cold) | 28.40 (ss_hot) to 28.83 dB (ff_cold) | ac |
-| attenuation at 3 fc, high range | >= 24 dB | 29.00 (ss_hot) to 29.34 dB (ff_cold) | 29.04 (ss_hot) to 29.39 dB (ff_cold) | ac |
-| integrator DC gain, low range, without mismatch | >= 40 dB | 49.16 (ff_hot) to 54.07 dB (ss_cold) | 49.15 (ff_hot) to 53.99 dB (ss_cold) | intgain |
-| integrator DC gain, high range, without mismatch | >= 40 dB | 49.17 (ff_hot) to 54.13 dB (ss_cold) | 49.17 (ff_hot) to 54.12 dB (ss_cold) | intgain |
-| lone integrator, 40 mismatch samples at typical, low range | (no limit) | not run | 21 unbalanced, 3 tipped, the other 16 from 37.7 to 54.0 dB | intgain-spread (c4168c9) |
-| lone integrator, 40 mismatch samples at typical, high range | (no limit) | not run | 21 unbalanced, 1 tipped, the other 18 from 43.6 to 58.7 dB | intgain-spread (c4168c9) |
-| integrator gain with the NRL off, low range | (printed) | 42.17 (ff_hot) to 43.62 dB (ss_cold) | 42.17 (ff_hot) to 43.62 dB (ss_cold) | intgain |
-| residual cancelled by the NRL, low range | 50 to 75% (design row) | 53.6 (ff_cold) to 70.0% (ss_cold) | 53.6 (ff_cold) to 69.7% (ss_cold) | intgain |
-| residual cancelled by the NRL, high range | 50 to 75% (design row) | 53.5 (ff_cold) to 70.2% (ss_cold) | 53.5 (ff_cold) to 70.1% (ss_cold) | intgain |
-| int2 alone, DC gain, low range, without mismatch | >= 40 dB | 49.15 (ff_hot) to 53.99 dB (ss_cold) | 49.15 (ff_hot) to 53.98 dB (ss_cold) | int2gain |
-| VDD - V_C, both ranges | 0.6 to 0.95 V (design row) | 0.682 (ss_cold) to 0.926 V (ff_hot) | 0.682 (ss_cold) to 0.927 V (ff_hot) | ac |
-| 1% settling of a 1 uA step | <= 5 us | 1.84 (ff_cold) to 2.79 us (ss_hot) | 1.84 (ff_cold) to 2.79 us (ss_hot) | step |
-| 1% settling, 40 samples | <= 5 us | not run (mismatch runs extracted only) | 2.25 to 2.31 us, 40 samples | step |
+| low-range cutoff, typical | 490 to 910 kHz | 670.0 kHz | 669.6 kHz | ac |
+| low-range cutoff, every corner | 490 to 910 kHz | 532.9 (ss_hot) to 829.8 kHz (ff_cold) | 532.6 (ss_hot) to 829.3 kHz (ff_cold) | ac |
+| high-range cutoff | (printed) | 1076.7 (ss_hot) to 1676.2 kHz (ff_cold) | 1075.7 (ss_hot) to 1674.3 kHz (ff_cold) | ac |
+| cutoff ratio, every corner | 1.90 to 2.10 | 2.019 (ss_cold) to 2.021 (ff_hot) | 2.017 (ss_cold) to 2.020 (ss_hot) | ac |
+| cutoff ratio, 40 samples | 1.90 to 2.10 | 1.991 to 2.046, two filters a sample | 2.0070 to 2.0318, 40 samples, one filter in both ranges | ac |
+| attenuation at 3 fc, low range | >= 24 dB | 28.40 (ss_hot) to 28.83 dB (ff_cold) | 28.40 (ss_hot) to 28.81 dB (ff_cold) | ac |
+| attenuation at 3 fc, high range | >= 24 dB | 29.04 (ss_hot) to 29.39 dB (ff_cold) | 29.04 (ss_hot) to 29.37 dB (ff_cold) | ac |
+| integrator DC gain, low range, without mismatch | >= 40 dB | 49.15 (ff_hot) to 53.99 dB (ss_cold) | 48.96 (ff_hot) to 53.54 dB (ss_cold) | intgain |
+| integrator DC gain, high range, without mismatch | >= 40 dB | 49.17 (ff_hot) to 54.12 dB (ss_cold) | 48.94 (ff_hot) to 53.62 dB (ss_cold) | intgain |
+| lone integrator, 40 mismatch samples at typical | (no limit) | low range: 21 unbalanced, 3 tipped, the other 16 from 37.7 to 54.0 dB; high range: 21 unbalanced, 1 tipped, the other 18 from 43.6 to 58.7 dB (`make intgain-spread` at c4168c9) | not run on the present cells | intgain-spread |
+| integrator gain with the NRL off, low range | (printed) | 42.17 (ff_hot) to 43.62 dB (ss_cold) | 42.16 (ff_hot) to 43.59 dB (ss_cold) | intgain |
+| residual cancelled by the NRL, low range | 50 to 75% (design row) | 53.6 (ff_cold) to 69.7% (ss_cold) | 52.8 (ff_cold) to 68.2% (ss_cold) | intgain |
+| residual cancelled by the NRL, high range | 50 to 75% (design row) | 53.5 (ff_cold) to 70.1% (ss_cold) | 52.7 (ff_cold) to 68.5% (ss_cold) | intgain |
+| int2 alone, DC gain, low range, without mismatch | >= 40 dB | 49.15 (ff_hot) to 53.98 dB (ss_cold) | 48.96 (ff_hot) to 53.49 dB (ss_cold) | int2gain |
+| VDD - V_C, low range | 0.6 to 0.95 V (design row) | 0.682 (ss_cold) to 0.927 V (ff_hot), both ranges | 0.672 (ss_cold) to 0.915 V (ff_hot) | ac |
+| VDD - V_C, high range | 0.6 to 0.95 V (design row) | | 0.678 (ss_cold) to 0.919 V (ff_hot) | ac |
+| 1% settling of a 1 uA step | <= 5 us | 1.84 (ff_cold) to 2.79 us (ss_hot) | 1.87 (ff_cold) to 2.83 us (ss_hot) | step |
+| 1% settling, 40 samples | <= 5 us | 2.25 to 2.31 us | 2.22 to 2.36 us, 40 samples | step |
 | latch at power-up or after the step | 0 | 0 at every corner | 0 at every corner | step |
-| latch, 40 samples | 0 | not run (mismatch runs extracted only) | 0 to 0, 40 samples | step |
-| THD, 1 uA peak at 200 kHz | <= -40 dB | -76.5 (ff_cold) to -73.5 dB (ss_hot) | -76.4 (ff_cold) to -73.5 dB (ss_hot) | thd |
-| supply current, 3.3 V, 27 C, low range | <= 700 uA | 317.0 uA | 317.0 uA | step |
-| supply current, high range | (printed) | 602.7 (ss_hot) to 618.9 uA (ff_cold) | 602.7 (ss_hot) to 618.9 uA (ff_cold) | ac |
-| dynamic range, typical (stretch) | >= 50 dB | 63.0 dB | 63.0 dB | dr |
-| output noise to fc, typical | (printed) | 6.55 nA rms | 6.55 nA rms | dr |
-| model cutoff against the transistors | <= 5% | 0.59 (ss_hot) to 0.85% (ff_cold) | 0.68 (ss_hot) to 0.95% (ff_cold) | model |
-| largest gate-source voltage, both ranges | 3.3 V (kit; design row) | 2.66 (ss_hot) to 2.83 V (ss_cold) | 2.66 (ss_hot) to 2.83 V (ss_cold) | ac |
-| largest gate-drain voltage, both ranges | 3.3 V (held as gate-source; design row) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.66 (ss_hot) to 2.84 V (ff_cold) | ac |
+| latch, 40 samples | 0 | 0 | 0 to 0, 40 samples | step |
+| THD, 1 uA peak at 200 kHz | <= -40 dB | -76.4 (ff_cold) to -73.5 dB (ss_hot) | -76.4 (ff_cold) to -73.4 dB (ss_hot) | thd |
+| supply current, 3.3 V, 27 C, low range | <= 700 uA | 317.0 uA | 319.7 uA | step |
+| supply current, high range | (printed) | 602.7 (ss_hot) to 618.9 uA (ff_cold) | 600.9 (ss_cold) to 622.8 uA (ff_cold) | ac |
+| dynamic range, typical (stretch) | >= 50 dB | 63.0 dB | 62.9 dB | dr |
+| output noise to fc, typical | (printed) | 6.55 nA rms | 6.54 nA rms | dr |
+| model cutoff against the transistors | <= 5% | 0.68 (ss_hot) to 0.95% (ff_cold) | 0.36 (ss_cold) to 0.70% (ff_hot) | model |
+| largest gate-source voltage in operation, both ranges | 3.3 V (design row) | 2.66 (ss_hot) to 2.83 V (ss_cold) | 2.57 (ss_hot) to 3.04 V (ff_hot) | ac |
+| largest gate-drain voltage in operation, both ranges | 3.3 V (design row) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.57 (ss_hot) to 3.04 V (ff_hot) | ac |
+| largest gate-source voltage, PD, VDDD absent, IREF absent, power-up | 3.3 V (design row) | 3.43 V at ff_cold with IREF absent (iref_off, crossings, c4168c9) | 2.940 (ss_hot) to 3.247 V (ff_hot) | off |
+| largest gate-drain voltage, the same | 3.3 V (design row) | 3.45 V at ff_hot with IREF absent (same run) | 2.938 (ss_hot) to 3.248 V (ff_hot) | off |
+| supply current, PD high | <= 2 uA (design row) | no power-down | 0.43 (ss_hot) to 1.23 uA (ff_hot) | off |
+| supply current, IREF absent | (printed) | 5.8 uA (tt) to 9.8 uA (ff_cold) (iref_off, c4168c9) | 0.44 (ss_hot) to 1.32 uA (ff_hot) | off |
+| latch after PD falls or IREF returns | 0 (design row) | | 0 at every corner | off |
+| shifters: code 17 to 46 followed; slowest delay | 0; <= 200 ns (design rows) | | 0 at every corner; 5.9 (ff_cold) to 14.0 ns (ss_hot) | off |
+| shifters with VDDD absent: code 17, TEN and PD low | 0 errors (design row) | | 0 at every corner | off |
+| DAC monotonic; largest cutoff step | 1; <= 1.45% (design rows) | | 1 at every corner; 1.402 (ff_hot) to 1.419% (tt) | dac |
+| DAC at the reset code against s = 1 | <= 0.3% (design row) | | 0.021 (ff_hot) to 0.090% (ss_hot) | dac |
+| P fc over codes 0, 17, 63 against its tt value | <= 2% (design row) | | 0.41 (ss_cold) to 1.89% (ff_cold) | master |
+| 4 t_d / P at code 17; its move from tt | <= 1%; <= 0.5% (design rows) | | 0.643 (ss_hot) to 0.904% (ff_cold); 0.001 (tt) to 0.167% (ff_cold) | master |
+| master current at code 17; off | <= 150 uA; <= 1 uA (design rows) | | 141.7 (ss_cold) to 150.5 uA (ff_cold); 0.016 (ss_hot) to 0.035 uA (ff_cold) | master |
 
-Both configurations of the extracted run end SIGNOFF PASS, and the whole of .ci/run took
-26.7 minutes on 8 cores. .ci/run on a clean clone of commit fd8dec8 (the model bench's decks share
-one control preamble; no cell changed) ended SIGNOFF PASS on both configurations in 24.6 minutes,
-and the figures of this table read from its values.csv (the low-range cutoffs, supply current,
-dynamic range and model_cutoff at every corner) came out the same. signoff/pending lists the two
-design findings that stay unmet, with their figures, and the tuning loop's rows and parts not built
-yet. Design failures met so far are in doc/failures.md and the review findings in
-doc/design_review.rst.
+In .ci/run on the clean clone of 860627e, signoff/int2.toml ended SIGNOFF PASS and
+signoff/rebrin.toml SIGNOFF FAIL: every row in the table above was met except master_supply, 150.53
+uA at ff_cold against the 150 uA budget, which was not on the pending list at that commit and is now
+(signoff/pending, with its cause in doc/failures.md); the failures of the loop's rows not built yet
+were on it. With that row listed the same figures give SIGNOFF OPEN; the run has not been repeated.
+The whole of .ci/run took 106.6 minutes on 8 cores, over the 30 minutes asked (signoff/pending,
+ci_time). doc/datasheet.md is still the one generated from the earlier run: `make datasheet` on
+this run stops at the dac bench, whose netlist holds no integrator, which the generator requires of
+every run folder (signoff/pending, datasheet).
 
 The integrator gain rows are figures without mismatch, as the specification gives them. A lone
 integrator on a chip has its DC gain set by mismatch, not by the NRL: the gm mismatch of its diode
 and cross devices is several times the conductance that the NRL leaves on the node. Over 40
-mismatch samples at typical (`make intgain-spread` at commit c4168c9, extracted nrl_int, recorded in
-doc/crossings.md) 21 lone integrators hold no balanced state at all and a few more tip. In the
-filter int1 and int3 are held by their terminations and int2 by the ladder, and every sample settles
-and none latches (rows settle_mc and no_latch_mc above).
+mismatch samples at typical (`make intgain-spread` at commit c4168c9, extracted nrl_int, on the
+bias tree before the off state; recorded in doc/crossings.md and not run on the present cells) 21
+lone integrators hold no balanced state at all and a few more tip. In the filter int1 and int3 are
+held by their terminations and int2 by the ladder, and every sample settles and none latches (rows
+settle_mc and no_latch_mc above).
 
-Rows marked "design row" are the design's own limits, in signoff/rebrin.toml beside the
-specification's; they were added after the run above (which printed their figures) and are judged
-from the next run on.
-
-The extracted run above took the ac bench with two filters, one in each range, so its 40-sample
-ratio divides the cutoffs of two different chips. The ac bench now runs one filter in both ranges:
-power-up in the low range, its operating point and AC, then RANGE raised through its 1 kohm with a
-10 ns edge, the high range's operating point checked against the state that edge settles to, and
-the second AC. At commit 0ad2f27 (`signoff sim signoff/rebrin.toml ac --corner tt,ss_cold,ff_cold
---samples 0 -j 2`, extracted) it reads 670.03, 646.40 and 829.86 kHz and ratios 2.0194, 2.0186
-and 2.0199 at tt, ss_cold and ff_cold, within 0.002% of the two-filter bench run the same way on
-the same cells, and 532.86 and 677.37 kHz with ratios 2.0205 and 2.0212 at ss_hot and ff_hot
-(`--corner ss_hot,ff_hot`), as before. Over 40 mismatch samples at tt (`signoff sim
-signoff/rebrin.toml ac --corner tt --samples 40 -j 2` at 0ad2f27, extracted) the ratio of one chip's
-two cutoffs spans 2.0111 to 2.0305 (sigma 0.0044), where two filters a sample gave 1.9915 to 2.0465
-(sigma 0.0138, `make signoff` of d6fddb5, extracted). The three corners took 183 s of CPU against
-217 s for the two-filter bench, run one after the other on the same machine; a mismatch sample
-takes about 65 s of CPU. The ac bench's design rows (vc_delta_lo, vc_delta_hi, gate_source and
-gate_drain) held at all five corners in these runs; the intgain bench's (nrl_cancel_lo and
-nrl_cancel_hi) hold in the table above.
+The ac bench runs one filter in both ranges: power-up in the low range, its operating point from a
+transient checked against the power-up state and the AC; then RANGE raised through its 1 kohm with
+a 10 ns edge, the high range's operating point from a transient checked against the state that
+edge settles to, and the second AC. So the 40-sample ratio divides the two cutoffs of one chip,
+where the before column's bench took them from two filters. Rows marked "design row" are the
+design's own limits in signoff/rebrin.toml beside the specification's.
 
 ## Model
 
@@ -213,8 +238,9 @@ GDS and extracted netlists stay in build/.
 Each bench is a plain ngspice deck in benches/, whose waveforms and tables benches/post.py turns into
 figures (tests in tests/test_post.py). Signals enter only through the bench interfaces: the supply
 through 1 ohm with a 10 us ramp, an ideal 1 uA IREF with 100 Mohm and 0.2 pF to VSS, RANGE through
-1 kohm, the mixer as a Norton source with 200 kohm across the pins and 1 pF to VSS on each, and rppd
-10 kohm loads from OUTP and OUTN to VDD.
+1 kohm, the mixer as a Norton source with 200 kohm across the pins and 1 pF to VSS on each, rppd
+10 kohm loads from OUTP and OUTN to VDD, VDDD straight from its source, and the 1.2 V pins at code 17
+with TEN and PD low, each through 1 kohm (benches/logic_ties.spice), TOSC into 10 fF.
 
 | bench | what it does |
 |---|---|
@@ -225,6 +251,9 @@ through 1 ohm with a 10 us ramp, an ideal 1 uA IREF with 100 Mohm and 0.2 pF to 
 | thd | 1 uA peak at 200 kHz, ten periods to settle, five analysed |
 | dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak |
 | model | benches/model.py, a command bench: block runs for the model's parameters, the model in Icarus, and the transistor filter's low-range AC at the same corner |
+| off | benches/off.py, a command bench: one filter through PD high, a code change, VDDD absent and IREF absent; the largest gate-source and gate-drain voltage of every MOS over the whole transient, the off current, the latch flag after PD falls and IREF returns, the shifters' defaults and delay (doc/off_state.md) |
+| dac | tune_dac with the level shifters, loaded by two bias trees: the 64 codes in turn, TEN low, PD high; s(c), the largest step, DNL, IREFM against IREFT (doc/tuning.md) |
+| master | benches/master.py, a command bench: the master with its DAC at codes 17, 0 and 63, then the filter's low-range AC at the same codes; P, fc, P fc against its tt value, the comparator's delay share, the master's current running and off (doc/tuning.md) |
 
 Outside CI, crossings/rebrin.toml adds the nrl bench (the NRL loads' overdrive and current share,
 schematic) and iref_off (the filter powered without its reference).

@@ -1,7 +1,10 @@
 # Crossings and the lone integrator's spread
 
 Records of runs outside CI. Each section gives the command, the commit whose benches and cells it
-ran, and whether the integrators were the extracted nrl_int and int2 or the schematic.
+ran, and whether the integrators were the extracted nrl_int and int2 or the schematic. Both records
+are of the filter before the tuning DAC, the master, the level shifters and the off state; neither
+`make crossings` nor `make intgain-spread` has been run on the present cells, whose bias tree and
+top have changed (the off bench now covers the reference's absence at every locked corner).
 
 ## Crossings
 

@@ -437,3 +437,11 @@ intgain --corner ss_hot --samples 0`). With the feed at 0.3/4 um the ratio reads
 high-range gain 52.9 dB at ss_hot, and the largest gate voltage in the off bench is 3.225 V at
 ff_cold and 3.247 V at ff_hot (3.232 and 3.255 V with the long feed; `signoff sim
 signoff/rebrin.toml ac intgain off` at those corners, no mismatch, extracted nrl_int).
+
+## The stronger VH feed put the master 0.5 uA over its budget
+
+The VH feed of 0.3/4 um (the note above) draws its current in every bias tree, the master's too,
+whose range rail is only there to hold its twins off. In `make test` of 860627e the master drew
+150.53 uA at ff_cold, against 147.13 uA with the 0.3/20 feed (`signoff sim signoff/rebrin.toml
+master --corner ff_cold --samples 0`, the same cells otherwise) and the 150 uA budget. Not fixed
+yet: listed in signoff/pending with its figure.

@@ -3,58 +3,67 @@
 The filter's integrators and V_C generator run from VDDI, a supply that the bias tree switches from
 VDD through a 300/0.45 um pmos header. With PD high, or with no current into IREF, the bias tree
 turns the header off and parks every bias line, so that the cross-coupled NRL loads, whose gates
-sit on the integrator nodes, no longer conduct from their supply. The 1.2 V pins (PD, TEN, T5..T0
-in, TOSC out) cross into the VDD domain through level shifters that run from VL, an always-on
-reduced rail. While VDDD is absent the shifters give the reset code 17, TEN low and PD low, so that
-the filter runs untrimmed.
+sit on the integrator nodes, no longer conduct from their supply. The master oscillator has a bias
+tree of its own, parked the same way while TEN is low. The 1.2 V pins (PD, TEN, T5..T0 in, TOSC out)
+cross into the VDD domain through level shifters that run from VL, an always-on reduced rail. While
+VDDD is absent the shifters give the reset code 17, TEN low and PD low, so that the filter runs
+untrimmed.
 
 ## Blocks
 
 | block | ports | what it is |
 |---|---|---|
-| bias_tree | VDD VSS VL IREF RANGE PD VDDI VBP VBPC VBNC IVC RNG RNGB VH | the bias tree with an enable, OFF = PD or no IREF; the header and its gate latch on VDD; VDDI held one diode over VSS while off; sinks cut at their drains, VBNC held at VL, the PMOS references on VDDI |
-| vl_gen | VDD VSS VL | beta-multiplier core (rppd 940 kohm), two core units into three nmos diodes; decoupling split between VDD and VSS (1.2 and 0.8 pF) |
-| vddd_det | VDDD VSS VL ABS | ABS high while VDDD is absent: a latch with 70 nA pull-ups, set by a gate at VL over a diode to VDDD, cleared by VDDD itself |
-| lvl_up | VDDD VSS VL ABS DEF IN OUT | 1.2 V input to 0..VL: inverter on VDDD, latch on VL, reset by ABS to the default that DEF picks (DEF at VL: OUT high; at VSS: OUT low) |
-| lvl_dn | VDDD VSS IN OUT | 0..VL input to 0..VDDD: two inverters on VDDD |
+| bias_tree | VDD VSS VL IREF RANGE PD VDDI VBP VBPC VBNC IVC RNG RNGB VH | the bias tree with an enable and no latch: REFN is pulled down by one reference unit while PD is low and up by a weak pmos, so ON needs both PD low and IREF present; the header's gate pulled down by two reference units through a diode and a cascode at VL, up by a weak pmos; VDDI held a diode over VSS while off; sinks cut at their drains by pmos switches; VBNC held a threshold under VL; VH fed from VDDI through a long pmos |
+| vl_gen | VDD VSS VL | one nmos diode (4/1 um) under VDD with a 0.3/100 um sink; 1.2 pF to VDD and 1.2 pF to VSS; VL is VDD less about 1.05 V |
+| vddd_det | VDDD VSS VL ABS | ABS high while VDDD is absent: a 0.3/100 um pmos from VL against an nmos gated by VDDD, and two buffer stages |
+| lvl_up | VDDD VSS VL ABS DEF IN OUT | 1.2 V input to 0..VL: inverter on VDDD, cross-coupled latch on VL, reset by ABS to the default that DEF picks (DEF at VL: OUT high; at VSS: OUT low), three inverters out |
+| lvl_dn | VDDD VSS IN OUT | 0..VL input to 0..VDDD: two inverters on VDDD; an input at VL holds the pmos off from above its source |
 
 The top (cells/rebrin.spice) uses one vl_gen, one vddd_det, eight lvl_up (PD, TEN, T5..T0; DEF at
-VL for T4 and T0) and one lvl_dn. In this interim top IREF feeds the bias tree directly, the shifted
-TEN and code drive a 50 fF stand-in each, and lvl_dn's input is tied to VSS.
+VL for T4 and T0, the ones of code 17) and one lvl_dn (OSC to TOSC). Neither shifter draws static
+current in either state; vddd_det's pull-up draws 50 to 150 nA from VL while VDDD is up.
 
 ## Off bench
 
 `signoff sim signoff/rebrin.toml off --corner CORNER --samples 0` runs one filter (benches/off.py):
-power-up with RANGE at VDD, PD high from 60 to 160 us, RANGE low from 240 us, VDDD ramped to 0 over
-10 us at 260 us and back at 320 us, IREF removed at 350 us and back over 5 us at 450 us. Every MOS
-is found by flattening the netlist, and its gate-source and gate-drain voltages are read from node
-voltages over the whole transient, power-up included.
+power-up with RANGE at VDD, PD high from 60 to 160 us, RANGE low from 240 us, the code changed from
+17 to 46 at 245 us (every bit toggles), VDDD ramped to 0 over 10 us at 260 us and back at 320 us,
+IREF removed at 350 us and back over 5 us at 450 us, to 530 us. Every MOS of the top, the master's
+included, is found by flattening the netlist, and its gate-source and gate-drain voltages are read
+from node voltages over the whole transient, power-up included. The rows (signoff/rebrin.toml) are
+the largest of each, the current into VDD and VDDD with PD high, the latch flag after PD falls and
+after IREF returns, the shifters' outputs with VDDD absent, and the shifters following the code
+change with their slowest delay.
+
+The step bench's filter b, whose reference arrives 20 us after the supply, passes through the
+IREF-absent state that the off bench holds for 100 us; its gate stress is judged by the off rows.
 
 ## Figures
 
-Off bench, `signoff sim signoff/rebrin.toml off --corner CORNER --samples 0`, nrl_int and int2
-extracted, the other blocks as schematics (off_gate_* in V, currents in uA into the VDD and VDDD
-pins):
+Off bench in `make test` in .ci/run on a clean clone of 860627e, nrl_int and int2 extracted, the other blocks as schematics; currents into
+the VDD and VDDD pins, the reference still flowing into IREF while PD is high:
 
-| corner | vgs_max_v | vgd_max_v | idd_off_ua | idd_iref_off_ua | latched | default_code | absent_errors | vl_v | vddi_off_v | vddi_drop_mv | run time |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.159 | 3.157 | 0.456 | 0.502 | 0 | 17 | 0 | 2.393 | 0.892 | 10.4 | 148 s |
-| ff_cold | 3.135 | 3.142 | 0.665 | 0.736 | 0 | 17 | 0 | 2.329 | 0.923 | 7.6 | 140 s |
-| ff_hot | 3.372 | 3.375 | 0.749 | 0.761 | 0 | 17 | 0 | 2.097 | 0.828 | 9.0 | 128 s |
-| ss_hot | 2.878 | 2.692 | 0.370 | 0.531 | 0 | 17 | 0 | 2.401 | 0.861 | 14.9 | 141 s |
-| ss_cold | stopped on a too small timestep at 325.9 us (VDDD ramping back) | | | | | | | | | | |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest gate-source voltage (V) | 3.143 | 2.946 | 2.940 | 3.225 | 3.247 |
+| largest gate-drain voltage (V) | 3.145 | 2.944 | 2.938 | 3.225 | 3.248 |
+| VDD and VDDD current, PD high (uA) | 0.681 | 0.454 | 0.428 | 1.176 | 1.227 |
+| the same, IREF absent, PD low (uA) | 0.693 | 0.458 | 0.440 | 1.226 | 1.318 |
+| outputs' current, PD high (uA) | 0.0015 | 0.0011 | 0.0014 | 0.0017 | 0.0129 |
+| VDD current, on, high range (uA) | 528.7 | 520.3 | 520.7 | 539.5 | 536.0 |
+| latch after PD falls or IREF returns | 0 | 0 | 0 | 0 | 0 |
+| code with VDDD absent | 17 | 17 | 17 | 17 | 17 |
+| shifter outputs off their default, VDDD absent | 0 | 0 | 0 | 0 | 0 |
+| code after 17 to 46 | 46 | 46 | 46 | 46 | 46 |
+| slowest shifter (ns) | 9.1 | 13.0 | 14.0 | 5.9 | 6.7 |
+| VL (V) | 2.217 | 1.903 | 1.962 | 2.492 | 2.543 |
+| VDDI, PD high (V) | 0.474 | 0.331 | 0.264 | 0.751 | 0.784 |
+| header drop, on (mV) | 10.9 | 13.4 | 15.7 | 7.8 | 9.3 |
 
-ff_hot misses the 3.3 V rating by 0.07 V: in high range RNG follows VH, and VH overshoots when PD
-falls, because VBP sits near 0.2 V while off and VH's feed is fully on until the sinks pull VBP
-back. Both are listed in signoff/pending.
-
-The whole filter at typical with this bias tree, `signoff sim signoff/rebrin.toml ac --corner tt
---samples 0` (extracted integrators): fc_lo 670.15 kHz (670.02 before), fc_ratio 2.0197 (2.0195),
-att3_lo 28.62 dB, att3_hi 29.21 dB, VDD - V_C 0.794 V (0.790), supply 317.5 uA low range and
-609.9 uA high range (317.0 and 608.9). intgain and step were not run on it.
-
-Scratch runs of the blocks alone (schematic, every corner at 3.0 and 3.6 V, not in the signoff
-configuration): VL 2.09 (ff_hot) to 2.67 V (ss_cold) at 0.17 to 0.34 uA for vl_gen; lvl_up with a
-50 fF load and 2 ns input edges through 1 kohm rises in 1.8 to 3.2 ns and falls in 75 to 121 ns,
-75 ns at ss_cold and 118 ns at ss_hot with VDDD = 1.08 V and VDD = 3.6 V; lvl_dn into 10 fF takes
-0.3 to 1.7 ns. VL sags to about 1.87 V while PD is high (tt), from a load on VL that was not found.
+Where and when the largest gate voltages come, from the bench's own log in the same run:
+at every corner the largest gate-source voltage is on nrl_int's X22 in int1 and the largest
+gate-drain voltage on vc_gen's XMW1, both range switches, 7.5 to 8.4 us after IREF begins to return
+(457.5 to 458.4 us). The off current was not broken down by block in this run. The bench puts 100 pS from
+every node to ground (with 1 pS the transient stopped on a too small timestep as PD fell); about
+1,000 nodes under 1 V add at most about 0.1 uA to the off current, which is read as it is. The
+master, in power-down here (TEN low), is counted in it.

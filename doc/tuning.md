@@ -25,21 +25,27 @@ ground while TEN is low, so the mirror never leaves saturation and IREFT does no
 master starts or stops. The DAC draws 1.5 s(c) uA of its own (2.67 uA at code 63) and 0.1 uA in
 power-down.
 
-| figure (dac, schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| s(0) | 0.7106 | 0.7106 | 0.7119 | 0.7102 | 0.7117 |
-| s(17) | 0.9997 | 0.9998 | 0.9995 | 1.0000 | 1.0005 |
-| s(63) | 1.7852 | 1.7850 | 1.7852 | 1.7853 | 1.7854 |
-| largest step, current | 2.369% | 2.369% | 2.380% | 2.362% | 2.349% |
-| largest step, cutoff (as s^0.6) | 1.415% | 1.415% | 1.421% | 1.411% | 1.403% |
-| worst DNL | 0.09 LSB | 0.08 LSB | 0.19 LSB | 0.05 LSB | 0.10 LSB |
-| IREFM against IREFT | 0.013% | 0.021% | 0.023% | 0.007% | 0.009% |
-| own supply current, largest | 2.67 uA | 2.67 uA | 2.66 uA | 2.68 uA | 2.67 uA |
-| supply current, PD high | 0.11 uA | 0.10 uA | 0.14 uA | 0.10 uA | 0.14 uA |
+Figures of the dac bench (benches/dac.sp) in `make test` in .ci/run on a clean clone of 860627e: the DAC with the eight shifters from VDDD and
+VL from vl_gen, its outputs loaded by two bias trees, the 64 codes in turn (2 us each, the last
+0.8 us read), then TEN low and PD high; the DAC and the trees as schematics.
 
-The codes run with VL at 1.7 V and the off states with 3.0 V; every gate stays within 3.0 V
-(`signoff sim signoff/rebrin.toml dac`, five corners, no mismatch). The two outputs' devices are
-interleaved about the reference diode; their 1-sigma mismatch is about 0.3% (200 um2 each).
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| s(0) | 0.7097 | 0.7096 | 0.7097 | 0.7099 | 0.7110 |
+| s(17) | 0.9994 | 0.9997 | 0.9991 | 0.9997 | 0.9998 |
+| s(63) | 1.7848 | 1.7845 | 1.7841 | 1.7851 | 1.7846 |
+| largest step, current (%) | 2.376 | 2.356 | 2.360 | 2.363 | 2.347 |
+| largest step, cutoff as s^0.6 (%) | 1.419 | 1.407 | 1.409 | 1.411 | 1.402 |
+| worst DNL (LSB) | 0.055 | 0.053 | 0.094 | 0.045 | 0.094 |
+| monotonic | 1 | 1 | 1 | 1 | 1 |
+| IREFM against IREFT (%) | 0.0014 | 0.0010 | 0.0028 | 0.0016 | 0.0022 |
+| own supply current, largest (uA) | 2.67 | 2.67 | 2.66 | 2.68 | 2.67 |
+| supply current, PD high (uA) | 0.110 | 0.144 | 0.203 | 0.104 | 0.122 |
+| largest gate-source voltage (V) | 2.78 | 2.77 | 2.57 | 2.93 | 3.01 |
+
+Every gate of the DAC, the shifters and the two trees stays within 3.01 V (ff_hot) over the run. The two
+outputs' devices are interleaved about the reference diode; their 1-sigma mismatch is about 0.3%
+(200 um2 each), an estimate from the kit's mismatch coefficients, not a run.
 
 ## tune_osc
 
@@ -64,36 +70,48 @@ The delay t_d is taken from the waveforms: the comparator's input currents balan
 the ramp's slope is fitted mid-ramp, and P0 = 4 v_th / slope is the period with no delay;
 t_d = (P - P0) / 4. It holds the comparator's delay, the ramp's turn and the steering's charge.
 
-Figures of `signoff sim signoff/rebrin.toml master --samples 0`, extracted nrl_int and int2, the
-master with its DAC after TEN rises and the filter's low-range AC at the same codes with TEN low:
+Figures of the master bench (benches/master.py) in `make test` in .ci/run on a clean clone of 860627e, nrl_int extracted: the master with its
+DAC after TEN rises at 0.5 us, codes 17, 0 and 63 from 0.5, 26 and 48 us, periods read after waits
+of 16.5, 11 and 6 us; then the filter's low-range AC at the same codes with TEN low.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| P, code 17 (us) | 3.5026 | 3.6268 | 4.3408 | 2.8647 | 3.4633 |
-| P, code 0 (us) | 4.3284 | 4.4779 | 5.3731 | 3.5246 | 4.3287 |
-| P, code 63 (us) | 2.4799 | 2.5557 | 3.0849 | 2.0289 | 2.4577 |
-| fc, code 17 (kHz) | 667.53 | 643.63 | 531.05 | 827.08 | 676.21 |
-| fc, code 0 (kHz) | 538.92 | 519.57 | 427.57 | 669.28 | 540.06 |
-| fc, code 63 (kHz) | 947.37 | 917.41 | 751.88 | 1172.4 | 956.95 |
-| P fc, code 17 | 2.3381 | 2.3343 | 2.3052 | 2.3694 | 2.3419 |
-| P fc, code 0 | 2.3327 | 2.3266 | 2.2974 | 2.3590 | 2.3378 |
-| P fc, code 63 | 2.3493 | 2.3446 | 2.3195 | 2.3786 | 2.3519 |
-| largest deviation from 2.3381 (limit 2%) | 0.54% | 0.49% | 1.74% | 1.73% | 0.59% |
-| t_d, code 17 (ns) | 5.89 | 5.57 | 6.44 | 5.98 | 6.48 |
-| 4 t_d / P, code 17 (limit 1%) | 0.672% | 0.614% | 0.594% | 0.835% | 0.749% |
-| its departure from tt (limit 0.5%) | 0 | 0.058% | 0.078% | 0.162% | 0.077% |
-| master supply current, code 17 (limit 150 uA) | 145.4 uA | 143.8 uA | 144.1 uA | 147.5 uA | 146.8 uA |
+| P, code 17 (us) | 3.4981 | 3.6225 | 4.3355 | 2.8610 | 3.4585 |
+| P, code 0 (us) | 4.3230 | 4.4727 | 5.3678 | 3.5253 | 4.3233 |
+| P, code 63 (us) | 2.4766 | 2.5993 | 3.1599 | 2.0254 | 2.4550 |
+| fc, code 17 (kHz) | 669.39 | 645.41 | 532.39 | 829.42 | 678.12 |
+| fc, code 0 (kHz) | 540.28 | 520.46 | 428.23 | 671.17 | 541.13 |
+| fc, code 63 (kHz) | 949.81 | 897.36 | 729.98 | 1175.83 | 959.56 |
+| P fc, code 17 | 2.3416 | 2.3380 | 2.3082 | 2.3729 | 2.3453 |
+| P fc, code 0 | 2.3356 | 2.3279 | 2.2987 | 2.3661 | 2.3395 |
+| P fc, code 63 | 2.3523 | 2.3325 | 2.3067 | 2.3815 | 2.3557 |
+| largest deviation from PRODUCT_TT (limit 2%) | 0.64 | 0.41 | 1.66 | 1.89 | 0.78 |
+| t_d, code 17 (ns) | 6.44 | 6.10 | 6.97 | 6.47 | 6.96 |
+| 4 t_d / P, code 17 (limit 1%) | 0.737 | 0.674 | 0.643 | 0.904 | 0.805 |
+| its departure from tt (limit 0.5%) | 0.001 | 0.064 | 0.095 | 0.167 | 0.067 |
+| master current, code 17 (limit 150 uA) | 146.2 | 141.7 | 142.4 | 150.5 | 149.1 |
+| master current, TEN low (limit 1 uA) | 0.023 | 0.019 | 0.016 | 0.035 | 0.031 |
+| s at code 63 in this bench | 1.7672 | 1.7748 | 1.7770 | 1.7360 | 1.7487 |
+| IREFM against IREFT, largest (%) | 0.74 | 0.31 | 0.33 | 1.61 | 1.10 |
 
-The reference value 2.3381 is the tt run's own P fc at code 17 (benches/master.py, PRODUCT_TT).
-The master oscillates 2 us after TEN rises. The first whole period after a start or a code change
-is off by 4 to 11% (tt: 3.102 against 3.503 us after TEN, 2.763 against 2.479 us after the change
-to code 63), the second is within 0.02% of the ones that follow; the controller drops the first. The bench takes about 3 minutes a corner, since its transient
-must keep 2 ns steps (doc/failures.md).
+PRODUCT_TT, the reference of the product row, is P fc at code 17 and tt in the run that set it
+(benches/master.py; 2.3374, `signoff sim signoff/rebrin.toml master --corner tt --samples 0` on
+these cells); TD_SHARE_TT likewise (0.73771%).
 
-## Interim parts
+While the master runs, IREFM reads up to 1.61% (ff_cold) under IREFT in the master bench (the largest over
+the three settled windows), where the dac bench, whose two loads are bias trees at rest, shows
+at most 0.003%. At ff_cold, in `signoff sim signoff/rebrin.toml master --corner ff_cold --samples 0` on these
+cells but with the weaker VH feed of doc/failures.md, the gap was 3.2% at code 0, settled (IREFT/IREF 0.7097, IREFM/IREF 0.6870 from 40 to 47 us) and none at code 17. Its cause
+has not been found; it enters P fc, which the product row judges, and it is the first thing to
+look at if that row tightens.
 
-Until the off state lands, the top in cells/rebrin.spice holds an interim bias_tree with the new
-pin list (PD and VL unused, VDDI joined to VDD) and an interim vl_gen (two PMOS diodes under
-1 Mohm, about 2.4 V, with 2 pF), and has no level shifters: PD, TEN and T5..T0 take the 0..VL swing
-and TOSC is OSC itself. With TEN low the interim tree cannot park the master, whose bias then
-collapses as it would with IREF absent.
+Start and code changes. The master's bias tree starts from its off state when TEN rises, and its
+reference node, which carries the gates of the reference diode and the vbp sinks at four times the
+first area, settles with a time constant of about 1.3 us (doc/failures.md). In the tt run of the
+master bench the first OSC edge comes 4.44 us after TEN (4.37 to 7.07 us over the corners), and the
+periods settle within 0.1% of their final value 10.9 us after TEN (9.7 to 12.5 us). After the
+code changes 17 to 0 and 0 to 63 the first whole period is off by -1.2% and +3.7% at tt, the second
+by -0.05% and +0.2%; over the corners the periods are within 0.1% 6.0 to 15.4 us after a change,
+and at ff_cold the second period after 0 to 63 is still 2.0% long. The controller must therefore
+drop about 13 us of periods after a start and about 15 us (two to three periods) after a code change,
+not one period; these are parameters of the controller, which comes next.

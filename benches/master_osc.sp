@@ -33,8 +33,9 @@ xtosc TOSC 0 cparasitic c=10f
 
 * logic at VDDD through 1 kohm, 50 ns edges: TEN rises at 0.5 us; code 17 until 26 us,
 * 0 until 48 us, 63 until 60 us. The master's reference node carries the gates of a reference array
-* at four times the first area, fed by about 1 uA: it settles with a time constant of 2 to 3 us, so
-* each window waits 6 to 16 us before the periods it measures, and still holds two periods
+* at four times the first area, fed by about 1 uA: it settles with a time constant of about 1.3 us,
+* so each window waits 6 to 16.5 us before the periods it measures, and still holds at least one
+* whole period at ss_hot
 vten ten_s 0 pwl(0 0 0.5u 0 0.55u {vddd})
 rten ten_s TEN 1k
 vt5 t5_s 0 pwl(0 0 48u 0 48.05u {vddd})

@@ -58,7 +58,7 @@ option method=gear reltol=1e-4 trtol=1 klu
 * 1 pS from every node to ground: while the supply is low, nodes with no current path
 * make the matrix nearly singular and its factoring ten times slower
 option rshunt=1e12
-* internal steps of at most 0.1 us: settle_us reads the same as with 50 ns to 0.1 ns at tt
+* internal steps of at most 0.1 us: settle_us reads within 0.1 ns of its value with 50 ns at tt
 * (2.28804 against 2.28794 us) in 41% fewer points; with 0.2 us it read 2.330 us
 tran 20n 140u 0 0.1u
 let idd_a = -i(vsup_a)

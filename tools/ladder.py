@@ -33,6 +33,9 @@ CAP = re.compile(r"^(xc([123])[a-z]\s+\S+\s+\S+\s+cap_cmim\s+)w=([\d.]+)u l=([\d
 # the logic supply of the locked corners, by process
 VDDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 
+# the response's sweep starts this many octaves under fc, in the flat passband
+OCTAVES = 10
+
 # butterworth-3 magnitude, relative to dc, at fc/2, fc and 2 fc
 TARGET_DB = [-10 * math.log10(1 + x ** 6) for x in (0.5, 1.0, 2.0)]
 
@@ -83,9 +86,10 @@ def response(text, fc, corner, extra, workdir):
         leaves = [os.path.join(EXTRACTED, "nrl_int.spice")] + [path for path in leaves if not path.endswith("/nrl_int.spice")]
     leaves.append(os.path.join(ROOT, "benches", "logic_ties.spice"))
     includes = "\n".join(f".include {path}" for path in extra + leaves)
-    # one sweep by octaves from fc / 1024 (the passband reference) to 2 fc: one operating point for
-    # all the points, where an ac command a frequency took one each
-    points = f"ac oct 1 {fc / 1024} {2.01 * fc}\nlet mag = db(i(vop)-i(von))\nwrdata ladder_points.txt mag"
+    # one sweep by octaves from fc / 2^OCTAVES (the passband reference) to 2 fc: one operating point
+    # for all the points, where an ac command a frequency took one each
+    points = (f"ac oct 1 {fc / 2 ** OCTAVES} {2.01 * fc}\nlet mag = db(i(vop)-i(von))\n"
+              "wrdata ladder_points.txt mag")
     deck = f"""* ladder sizing
 {header(corner)}
 {includes}
@@ -127,7 +131,7 @@ optran 0 0 0 0.05u 40u 0
         with open(table) as handle:
             values = [float(line.split()[1]) for line in handle if line.strip()]
         os.remove(table)
-    if run.returncode != 0 or len(values) != 12:
+    if run.returncode != 0 or len(values) != OCTAVES + 2:
         sys.stderr.write(run.stdout[-2000:] + run.stderr[-2000:])
         raise SystemExit("ladder: ngspice run failed")
     return [v - values[0] for v in values[-3:]]

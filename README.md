@@ -55,7 +55,7 @@ against the fixed cap_cmim ladder capacitors.
 | pin | level | function |
 |---|---|---|
 | VDD, VSS | 3.0 to 3.6 V | supply |
-| IREF | about 1.3 V | 1 uA reference current into the pin; tune_dac scales it by s(c) for the filter and the master |
+| IREF | about 1.3 V (tune_dac's input, schematic; read off a dac run, not printed by a bench) | 1 uA reference current into the pin; tune_dac scales it by s(c) for the filter and the master |
 | RANGE | VDD-domain CMOS, static | 0: 700 kHz, 1: 1.4 MHz |
 | INP, INN | about 0.85 V, no DC current | mixer current in; they are int1's integrating nodes |
 | OUTP, OUTN | about 0.2 V (0.4 V high range) under VDD at the reset code, up to about 0.75 V at code 63 in the high range | 20 uA per side (40 uA high range) times s(c) sunk from the ADC's 10 kohm loads, plus the signal |

@@ -445,3 +445,13 @@ whose range rail is only there to hold its twins off. In `make test` of 860627e 
 150.53 uA at ff_cold, against 147.13 uA with the 0.3/20 feed (`signoff sim signoff/rebrin.toml
 master --corner ff_cold --samples 0`, the same cells otherwise) and the 150 uA budget. Not fixed
 yet: listed in signoff/pending with its figure.
+
+## The corners' transients stopped with the tuning blocks in the top
+
+With the DAC, the master and the shifters in the top, the power-up ramp of ac and step stopped on a
+too small timestep at ff_cold (4.4 us, VDD about 1.6 V), and so did the transient from rest that
+finds the operating point in ac, thd, dr and model (`signoff sim signoff/rebrin.toml ... --corner
+ff_cold --samples 0`, extracted nrl_int); intgain's did the same at ss_cold with the off state's
+bias tree, and ran 30 minutes without finishing in another try. Shorter maximum steps (0.1 us) did
+not help, nor did KLU's absence. trtol = 1, as the off bench already had, carries every one of them
+at every corner and in 80 mismatch samples (`make test` of 860627e).

@@ -55,8 +55,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * trtol=1, as in the off bench: with the default 7 the steps across the shifters' edges grew too
-* large and the transient stopped on a too small timestep at VL just after an edge
-option method=gear reltol=1e-4 trtol=1
+* large and the transient stopped on a too small timestep at VL just after an edge. KLU: every
+* figure the same to six digits at ss_cold, in 84 s of analysis against 379 s
+option method=gear reltol=1e-4 trtol=1 klu
 tran 20n 156u 0 0.1u
 let iin = i(vin)
 let ireft = i(vst)

@@ -25,6 +25,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from post import BenchError, column, lowpass, read_table  # noqa: E402
 import master_figures as mf  # noqa: E402
+from window import window_mean  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ("master_osc", "master_ac")
@@ -79,16 +80,16 @@ def oscillator(folder):
                                            ("iin", "ireft", "irefm", "iramp", "ithr", "idd_osc"))
     found = {}
     # before TEN rises the master is in power-down, from the operating point on
-    idd_off = mf.window_mean(time, idd, 0.0, WINDOWS[17][0] - 0.1e-6)
+    idd_off = window_mean(time, idd, 0.0, WINDOWS[17][0] - 0.1e-6)
     for code, (start, stop, settle) in WINDOWS.items():
         found[code] = mf.period_and_delay(time, osc, v, sensed, start, stop, settle)
         window = (start + settle, stop)
-        reference = mf.window_mean(time, iin, *window)
-        t = mf.window_mean(time, ireft, *window)
-        m = mf.window_mean(time, irefm, *window)
-        ramp = mf.window_mean(time, iramp, *window)
-        threshold = mf.window_mean(time, ithr, *window)
-        found[code].update({"s": t / reference, "track": m / t - 1, "idd": mf.window_mean(time, idd, *window),
+        reference = window_mean(time, iin, *window)
+        t = window_mean(time, ireft, *window)
+        m = window_mean(time, irefm, *window)
+        ramp = window_mean(time, iramp, *window)
+        threshold = window_mean(time, ithr, *window)
+        found[code].update({"s": t / reference, "track": m / t - 1, "idd": window_mean(time, idd, *window),
                             "m": threshold / ramp, "cm": ramp / found[code]["slope"],
                             "g": threshold / found[code]["vth"]})
     found[17]["idd_off"] = idd_off

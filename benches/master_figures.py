@@ -13,6 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from post import BenchError, column, largest_gate_voltages, read_table  # noqa: E402
+from window import window_mean  # noqa: E402
 
 # s(c) = (83 + 2 c) / 117, the code law of cells/tune_dac.spice
 DAC_FIXED, DAC_STEP, DAC_UNITS = 83, 2, 117
@@ -24,13 +25,6 @@ FC_EXPONENT = 0.6
 
 def dac_law(code):
     return (DAC_FIXED + DAC_STEP * code) / DAC_UNITS
-
-
-def window_mean(time, values, start, stop):
-    picked = [v for t, v in zip(time, values) if start <= t < stop]
-    if not picked:
-        raise BenchError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
-    return sum(picked) / len(picked)
 
 
 # bench dac timing (benches/dac.sp): code c from DAC_T0 + c DAC_HOLD, then TEN low, then PD high
@@ -54,7 +48,8 @@ def code_steps(ratios):
     return largest, dnl, monotonic
 
 
-def dac(folder):
+def dac_sweep(folder):
+    """The dac bench's record, and at each code IREFT and IREFM over IREF and the DAC's own current."""
     table = read_table(folder, "dac_tran.txt")
     time = column(table, "time", "dac_tran.txt")
     if time[-1] < DAC_PD[1] - 1e-7:
@@ -72,6 +67,11 @@ def dac(folder):
         s_t.append(t / reference)
         s_m.append(m / reference)
         own.append(window_mean(time, idd, *window) - t - m)
+    return (time, iin, ireft, irefm, idd), s_t, s_m, own
+
+
+def dac(folder):
+    (time, iin, ireft, irefm, idd), s_t, s_m, own = dac_sweep(folder)
     largest, dnl, monotonic = code_steps(s_t)
     track = max(abs(m / t - 1) for t, m in zip(s_t, s_m))
     irefm_off = window_mean(time, irefm, *DAC_TEN_LOW)

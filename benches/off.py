@@ -27,7 +27,8 @@ import time as clock
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from off_measure import (OffError, balanced, code_value, crossing_time, flatten_mos, gate_stress,  # noqa: E402
-                         logic_level, read_raw, read_subcircuits, window_mean)
+                         logic_level, read_raw, read_subcircuits)
+from window import BenchError, window_mean  # noqa: E402
 from post import IDLE_OUT_A, IDLE_STATE_V  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -241,7 +242,7 @@ def main():
             _, columns = read_raw(handle.read())
         os.remove(raw)
         results, stress = figures(devices, columns)
-    except OffError as error:
+    except BenchError as error:
         sys.stderr.write(f"off.py: {error}\n")
         return 1
     at = {kind: columns["time"][stress[kind][2]] * 1e6 for kind in ("vgs", "vgd")}

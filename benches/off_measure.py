@@ -1,11 +1,15 @@
 """Measurements of the off bench: the netlist's MOS terminals, a binary rawfile, gate stress and states."""
 import array
 import math
+import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from window import BenchError  # noqa: E402
 
-class OffError(Exception):
+
+class OffError(BenchError):
     pass
 
 
@@ -191,13 +195,6 @@ def gate_stress(devices, columns):
 
 
 # windows
-
-def window_mean(time, values, start, stop):
-    picked = [v for t, v in zip(time, values) if start <= t < stop]
-    if not picked:
-        raise OffError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
-    return sum(picked) / len(picked)
-
 
 def crossing_time(time, values, level, after):
     """First time after 'after' at which values cross level, in either direction, interpolated."""

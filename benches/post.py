@@ -12,9 +12,8 @@ import math
 import os
 import sys
 
-
-class BenchError(Exception):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from window import BenchError, window_mean  # noqa: E402,F401
 
 
 def read_table(folder, name):
@@ -205,13 +204,6 @@ def ac(folder):
         ("idd_lo_ua", supply(bias, "idd_lo")),
         ("idd_hi_ua", supply(bias, "idd_hi")),
     ]
-
-
-def window_mean(time, values, start, stop):
-    picked = [v for t, v in zip(time, values) if start <= t < stop]
-    if not picked:
-        raise BenchError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
-    return sum(picked) / len(picked)
 
 
 def settling(time, values, start, stop, final, band):

@@ -216,7 +216,7 @@ class Ac(Folder):
 
 
 def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=False, offset=0.0):
-    time = [k * 20e-9 for k in range(int(post.STEP_END / 20e-9) + 1)]
+    time = [k * 20e-9 for k in range(int(round(post.STEP_END / 20e-9)) + 1)]
 
     def response(t, tau):
         if t < post.STEP_UP:
@@ -340,6 +340,8 @@ def intgain_record(gains, ac=None, stuck=(), flipped=(), shift=0.0, timing=None,
         level_in = []
         level_out = []
         for t in time:
+            # as in the deck, a level holds to its edge and the next one follows within a step
+            t -= step / 2
             if t < edges[0]:
                 i, o = 0.0, 0.0
             elif t < edges[1]:

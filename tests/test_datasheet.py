@@ -10,12 +10,26 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import datasheet  # noqa: E402
+import master_figures as mf  # noqa: E402
 from datasheet import DatasheetError, Reading, Source, Summary  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SCHEMATIC_CELLS = "* nrl_int\n.subckt nrl_int a b\nr1 a b 1k\n.ends nrl_int\n"
 EXTRACTED_CELLS = "* nrl_int, extracted by Magic\n.subckt nrl_int a b\nr1 a b 1k\n.ends\n"
+DAC_CELLS = "* tune_dac\n.subckt tune_dac a b\nr1 a b 1k\n.ends tune_dac\n"
+
+
+def dac_table(scale=1.0):
+    """A dac bench record whose IREFT over IREF follows scale times the code law."""
+    lines = ["time iin ireft irefm idd"]
+    for k in range(int(round(mf.DAC_PD[1] / 1e-7)) + 2):
+        t = k * 1e-7
+        code = min(max(int((t - mf.DAC_T0) / mf.DAC_HOLD - 1e-9), 0), mf.CODES - 1)
+        out = 1e-6 * scale * mf.dac_law(code)
+        lines.append(f"{t:.12e} 1e-06 {out:.12e} {out:.12e} {3 * out:.12e}")
+    return "\n".join(lines) + "\n"
 
 
 def write(path, text):
@@ -232,6 +246,21 @@ class Netlist(Folder):
         with self.assertRaises(DatasheetError):
             self.source().reading("ac", "fc_lo_khz", "tt")
 
+    def test_a_bench_without_a_drawn_cell_reads_in_either_column(self):
+        self.run_folder("dac", "tt", "s17 = 0.9994\n", cells=DAC_CELLS)
+        for netlist in ("schematic", "extracted"):
+            self.assertAlmostEqual(self.source(netlist).reading("dac", "s17", "tt").value, 0.9994)
+
+    def test_a_filter_bench_without_a_drawn_cell_fails(self):
+        self.run_folder("ac", "tt", "fc_lo_khz = 675\n", cells=DAC_CELLS)
+        with self.assertRaises(DatasheetError):
+            self.source("extracted").reading("ac", "fc_lo_khz", "tt")
+
+    def test_a_dac_run_holding_a_drawn_cell_fails(self):
+        self.run_folder("dac", "tt", "s17 = 0.9994\n", cells=EXTRACTED_CELLS + DAC_CELLS)
+        with self.assertRaises(DatasheetError):
+            self.source("extracted").reading("dac", "s17", "tt")
+
     def test_stale_cells(self):
         with open(os.path.join(ROOT, "cells", "int2.spice")) as handle:
             cell = handle.read()
@@ -352,6 +381,83 @@ class Spread(Folder):
             datasheet.Spread(self.folder, "X1", 40)
 
 
+class Blocks(Folder):
+    """The off state, the DAC and the master as tables of the project's rows and the figures beside them."""
+
+    def rows(self):
+        return datasheet.read_design_rows(datasheet.DESIGN_ROWS["rebrin"])
+
+    def test_every_design_row_in_one_table(self):
+        rows = self.rows()
+        _, others = datasheet.block_tables(rows, CORNERS, self.source(), self.source("extracted"), {})
+        claimed = [item for items in datasheet.BLOCK_TABLES.values() for item in items if isinstance(item, str)]
+        self.assertEqual(len(claimed), len(set(claimed)))
+        self.assertEqual(sorted(claimed + [row["name"] for row in others]), sorted(row["name"] for row in rows))
+        self.assertIn("master_supply", claimed)
+        self.assertIn("gate_drain", [row["name"] for row in others])
+
+    def test_unknown_or_repeated_row_fails(self):
+        saved = datasheet.BLOCK_TABLES
+        try:
+            for tables in ({"off_table": ["off_sleep"]}, {"off_table": ["off_current"], "dac_table": ["off_current"]}):
+                datasheet.BLOCK_TABLES = tables
+                with self.subTest(tables=tables), self.assertRaises(DatasheetError):
+                    datasheet.block_tables(self.rows(), CORNERS, self.source(), self.source("extracted"), {})
+        finally:
+            datasheet.BLOCK_TABLES = saved
+
+    def test_row_and_figure_from_command_and_post_logs(self):
+        for corner, supply, period in (("tt", 146.2, 3.498), ("ff_cold", 149.7, 2.861), ("ss_hot", 142.0, 4.335)):
+            self.run_folder("master", corner, f"p17_us = {period}\nidd_master_ua = {supply}\n", cells=EXTRACTED_CELLS,
+                            name="command.log")
+        self.run_folder("dac", "tt", "s0 = 0.7097\n", cells=DAC_CELLS)
+        tables, _ = datasheet.block_tables(self.rows(), CORNERS, Source(os.path.join(self.folder, "absent"),
+                                                                        "schematic", "S1"),
+                                           self.source("extracted"), {})
+        master = "\n".join(tables["master_table"])
+        self.assertIn("| ≤ 150 | extracted | 142 (ss_hot) | 146.2 | 149.7 (ff_cold) | uA | S1 |", master)
+        self.assertIn("| – | extracted | 2.861 (ff_cold) | 3.498 | 4.335 (ss_hot) | us | S1 |", master)
+        supply = [line for line in tables["master_table"] if "| ≤ 150 | extracted |" in line][0]
+        self.assertIn("met where measured (3 of 5)", supply)
+        dac = [line for line in tables["dac_table"] if "| 0.7097 |" in line][0]
+        self.assertIn("| no drawn cell |", dac)
+
+    def test_tuning_curves_known_answer(self):
+        self.run_folder("dac", "tt", "s17 = 1\n", cells=DAC_CELLS)
+        write(os.path.join(self.folder, "spec", "dac", "tt", "dac_tran.txt"), dac_table())
+        self.run_folder("dac", "ss_hot", "s17 = 1.01\n", cells=DAC_CELLS)
+        write(os.path.join(self.folder, "spec", "dac", "ss_hot", "dac_tran.txt"), dac_table(1.01))
+        self.run_folder("master", "tt", "fc0_khz = 540\nfc17_khz = 670\nfc63_khz = 950\n", cells=EXTRACTED_CELLS,
+                        name="command.log")
+        self.run_folder("master", "ff_cold", "fc17_khz = 830\n", cells=EXTRACTED_CELLS, name="command.log")
+        ratios, cutoffs, bad = datasheet.tuning_curves(self.source("extracted"), CORNERS)
+        self.assertEqual([corner for corner, _ in ratios], ["tt", "ss_hot"])
+        self.assertEqual(len(ratios[0][1]), 64)
+        self.assertAlmostEqual(ratios[0][1][0], 83 / 117, places=6)
+        self.assertAlmostEqual(ratios[0][1][63], 209 / 117, places=6)
+        self.assertAlmostEqual(ratios[1][1][17], 1.01, places=6)
+        self.assertEqual([(corner, reference) for corner, reference, _ in cutoffs], [("tt", 670.0)])
+        for found, expected in zip(cutoffs[0][2], (540 / 670, 1.0, 950 / 670)):
+            self.assertAlmostEqual(found, expected, places=12)
+        self.assertIn("ff_cold", [corner for corners in bad.values() for corner in corners])
+        svg = datasheet.tuning_svg(self.source("extracted"), CORNERS, "abc1234")
+        self.assertIn("tt, fc / fc(17)", svg)
+        self.assertIn("ss_hot, s(c)", svg)
+        self.assertNotIn("ff_cold, s(c)", svg)
+        self.assertIn("tt 670 kHz", svg)
+
+    def test_no_tuning_run_is_a_placeholder(self):
+        svg = datasheet.tuning_svg(Source(os.path.join(self.folder, "absent"), "extracted", "E1"), CORNERS, "abc1234")
+        self.assertIn("no dac or master run", svg)
+
+    def test_garbled_dac_table_fails(self):
+        self.run_folder("dac", "tt", "s17 = 1\n", cells=DAC_CELLS)
+        write(os.path.join(self.folder, "spec", "dac", "tt", "dac_tran.txt"),
+              "time iin ireft irefm idd\n0 1e-6 x 1 1\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.tuning_curves(self.source("extracted"), CORNERS)
+
+
 class Area(unittest.TestCase):
     def test_area_or_its_absence(self):
         gaps = {}
@@ -412,7 +518,13 @@ class Generated(unittest.TestCase):
                     self.assertEqual(fields[5], "not run", line)
                     self.assertIn(fields[4], ("not run", "–"), line)
                     self.assertIn(fields[6], ("not run", "–"), line)
-            for name in ("response.png", "step.png", "thd.png"):
+            for section, table in (("## Off state", "off_table"), ("## Tuning DAC", "dac_table"),
+                                   ("## Master oscillator", "master_table")):
+                part = text[text.index(section):]
+                part = part[:part.index("\n## ", 1)]
+                for item in datasheet.BLOCK_TABLES[table]:
+                    self.assertIn(f"`rebrin:{item}`" if isinstance(item, str) else item[0], part)
+            for name in ("response.png", "step.png", "thd.png", "tuning.png"):
                 self.assertGreater(os.path.getsize(os.path.join(folder, name)), 1000)
         finally:
             shutil.rmtree(folder)

@@ -27,7 +27,8 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from post import SPREAD_SAMPLES, BenchError, intgain_spread, read_table  # noqa: E402
+from post import SPREAD_SAMPLES, STEP_UP, BenchError, intgain_spread, read_table  # noqa: E402
+from master_figures import CODES, dac_sweep  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
 LIMITS = {"rebrin": os.path.join(ROOT, "signoff", "rebrin.limits.toml"),
@@ -35,6 +36,9 @@ LIMITS = {"rebrin": os.path.join(ROOT, "signoff", "rebrin.limits.toml"),
 DESIGN_ROWS = {"rebrin": os.path.join(ROOT, "signoff", "rebrin.toml")}
 TYPICAL = "tt"
 DRAWN = ("nrl_int", "int2")
+# benches whose netlist holds no drawn cell (the dac alone with its shifters and two bias trees): their
+# runs are the same in either column
+UNDRAWN_BENCHES = ("dac",)
 
 NOT_RUN = "not run"
 RUN_FAILED = "not measured (run failed)"
@@ -186,7 +190,7 @@ class Source:
             if not os.path.isdir(folder):
                 self.logs[key] = NOT_RUN
             else:
-                self.check_netlist(folder)
+                self.check_netlist(folder, bench)
                 for name in ("post.log", "command.log"):
                     if os.path.isfile(os.path.join(folder, name)):
                         self.logs[key] = read_figures(os.path.join(folder, name))
@@ -209,7 +213,7 @@ class Source:
             return Reading(status=f"did not count ({'; '.join(reasons)})")
         return Reading(figures[name])
 
-    def check_netlist(self, folder):
+    def check_netlist(self, folder, bench):
         """The run's drawn cells must be extracted or schematic as this source says; notes stale cells."""
         path = os.path.join(folder, "cells.spice")
         if not os.path.isfile(path):
@@ -218,8 +222,10 @@ class Source:
             text = handle.read()
         extracted = set(re.findall(r"^\* (\w+), extracted by Magic", text, re.M))
         drawn = [cell for cell in DRAWN if re.search(rf"^\.subckt {cell}\b", text, re.M | re.I)]
-        if self.netlist == "extracted" and not drawn:
+        if self.netlist == "extracted" and not drawn and bench not in UNDRAWN_BENCHES:
             raise DatasheetError(f"{path}: holds neither nrl_int nor int2")
+        if drawn and bench in UNDRAWN_BENCHES:
+            raise DatasheetError(f"{path}: holds {', '.join(drawn)}, which bench {bench} does not")
         for cell in drawn:
             if (cell in extracted) != (self.netlist == "extracted"):
                 raise DatasheetError(f"{path}: {cell} is not {self.netlist}, as the run given for that column")
@@ -440,6 +446,11 @@ def table(lines):
     return "\n".join([header, "|---|---|---|---|---|---|---|---|---|"] + lines)
 
 
+def netlist_label(netlist, bench):
+    """The Netlist column: a bench with no drawn cell runs the same schematics in either run."""
+    return "no drawn cell" if bench in UNDRAWN_BENCHES else netlist
+
+
 def table_line(parameter, limit, netlist, summary, unit, run, status):
     least, typ, greatest = cells(summary)
     return f"| {parameter} | {limit} | {netlist} | {least} | {typ} | {greatest} | {unit} | {run} | {status} |"
@@ -475,7 +486,8 @@ def spec_lines(config, rows, corners, schematic, extracted, gaps, spread=None):
             summary = summarise(source, bench, figure, row_corners, samples)
             status = verdict(summary, row.get("min"), row.get("max"), row.get("stretch", False))
             note_gaps(gaps, source, f"{config}:{row['name']}", summary)
-            lines.append(table_line(parameter, limit_text(row), netlist, summary, unit, source.key, status))
+            lines.append(table_line(parameter, limit_text(row), netlist_label(netlist, bench), summary, unit,
+                                    source.key, status))
             parameter = ""
         if row["figure"] in MODEL_COLUMN and not samples:
             model_bench, model_figure = MODEL_COLUMN[row["figure"]].split(".", 1)
@@ -545,9 +557,80 @@ FURTHER = [
 ]
 
 
-def further_lines(corners, schematic, extracted, gaps):
+# the off state and the tuning blocks, a table each: the project's rows (a name in signoff/rebrin.toml)
+# and the figures that the same benches print beside them (parameter, BENCH.FIGURE, unit)
+BLOCK_TABLES = {
+    "off_table": [
+        "off_current",
+        ("Supply current with IREF absent, PD low (VDD and VDDD pins)", "off.idd_iref_off_ua", "uA"),
+        ("Output current with PD high (OUTP and OUTN together)", "off.out_off_ua", "uA"),
+        ("Supply current running, before PD, low range (VDD and VDDD pins)", "off.idd_on_ua", "uA"),
+        "off_gate_source",
+        "off_gate_drain",
+        "off_restart",
+        "off_shifter_follow",
+        "off_shifter_delay",
+        "off_vddd_absent",
+        ("Code the shifters hold with VDDD absent (T5..T0 at 46 before)", "off.default_code", ""),
+        ("Always-on rail VL, running", "off.vl_v", "V"),
+        ("Switched supply VDDI with PD high", "off.vddi_off_v", "V"),
+    ],
+    "dac_table": [
+        "dac_monotonic",
+        "dac_fc_step",
+        ("Largest step of IREFT between neighbouring codes", "dac.step_pct", "%"),
+        ("Worst DNL of IREFT", "dac.dnl_lsb", "LSB"),
+        "dac_reset_code",
+        ("s(0), IREFT over IREF at code 0 (law: 0.7094)", "dac.s0", ""),
+        ("s(17), at the reset code (law: 1)", "dac.s17", ""),
+        ("s(63) (law: 1.7863)", "dac.s63", ""),
+        ("Largest departure of s(c) from the law (83 + 2 c) / 117", "dac.law_err_pct", "%"),
+        ("IREFM against IREFT, largest over the codes", "dac.irefm_track_pct", "%"),
+        ("The DAC's own supply current, largest over the codes", "dac.own_idd_ua", "uA"),
+        ("Supply current with PD high (DAC, shifters and two bias trees)", "dac.pd_idd_ua", "uA"),
+    ],
+    "master_table": [
+        "master_product",
+        "master_delay",
+        "master_delay_shift",
+        "master_supply",
+        "master_off",
+        ("Period P at code 17", "master.p17_us", "us"),
+        ("Period P at code 0", "master.p0_us", "us"),
+        ("Period P at code 63", "master.p63_us", "us"),
+        ("Filter's low-range cutoff at code 17, TEN low", "master.fc17_khz", "kHz"),
+        ("Filter's low-range cutoff at code 0", "master.fc0_khz", "kHz"),
+        ("Filter's low-range cutoff at code 63", "master.fc63_khz", "kHz"),
+        ("Comparator delay t_d at code 17", "master.td_ns", "ns"),
+        ("IREFM against IREFT while the master runs, largest over the three codes", "master.irefm_track_pct", "%"),
+    ],
+}
+
+
+def block_tables(design_rows, corners, schematic, extracted, gaps):
+    """{placeholder: lines} of BLOCK_TABLES, and the design rows that no block table holds."""
+    by_name = {row["name"]: row for row in design_rows}
+    claimed = set()
+    tables = {}
+    for key, items in BLOCK_TABLES.items():
+        lines = []
+        for item in items:
+            if isinstance(item, str):
+                if item not in by_name:
+                    raise DatasheetError(f"table {key}: no row {item} in {DESIGN_ROWS['rebrin']}")
+                if item in claimed:
+                    raise DatasheetError(f"table {key}: row {item} is in another table too")
+                claimed.add(item)
+                lines += spec_lines("rebrin", [by_name[item]], corners, schematic, extracted, gaps)
+            else:
+                lines += further_lines([item], corners, schematic, extracted, gaps)
+        tables[key] = lines
+    return tables, [row for row in design_rows if row["name"] not in claimed]
+
+
+def further_lines(figures, corners, schematic, extracted, gaps):
     lines = []
-    for parameter, name, unit in FURTHER:
+    for parameter, name, unit in figures:
         bench, figure = name.split(".", 1)
         text = parameter
         for netlist, source in (("schematic", schematic), ("extracted", extracted)):
@@ -558,7 +641,7 @@ def further_lines(corners, schematic, extracted, gaps):
                 if bound:
                     status = "; ".join(filter(None, [status, "a lower bound at " + ", ".join(bound)]))
             note_gaps(gaps, source, name, summary)
-            lines.append(table_line(text, "–", netlist, summary, unit, source.key, status))
+            lines.append(table_line(text, "–", netlist_label(netlist, bench), summary, unit, source.key, status))
             text = ""
     return lines
 
@@ -950,12 +1033,13 @@ def response_svg(source, corners, commit):
     return plot.svg(xname=hertz)
 
 
-STEP_WINDOW_US = (148.0, 166.0)
+# from 2 us before the step to 16 us after it, on the step bench's own timeline
+STEP_WINDOW_US = (STEP_UP * 1e6 - 2, STEP_UP * 1e6 + 16)
 
 
 def step_svg(source, corners, commit):
     good, bad = good_runs(source, "step", corners)
-    title = "Response to a 1 uA Norton step at 150 us, low range"
+    title = f"Response to a 1 uA Norton step at {STEP_UP * 1e6:g} us, low range"
     if not good:
         return placeholder(title, f"no step run in {os.path.relpath(source.spec, ROOT)}", caption(source, commit, bad))
     curves = []
@@ -1011,6 +1095,55 @@ def thd_svg(source, corners, commit):
         plot.add(corner, [p for p, _ in points], [v for _, v in points], COLORS.get(corner, "#555555"), marker=True)
     plot.caption = caption(source, commit, bad)
     plot.caption.insert(1, "THD at 1 uA from the thd bench (five periods analysed), at 3, 6 and 9 uA from the dr bench")
+    return plot.svg()
+
+
+TUNING_CODES = (0, 17, 63)     # the master bench's codes
+
+
+def tuning_curves(source, corners):
+    """s(c) of the dac bench at each corner; the master bench's cutoff at code 17 and its cutoffs at
+    TUNING_CODES over that one; the corners left out with the reason."""
+    good, bad = good_runs(source, "dac", corners)
+    ratios = []
+    for corner in good:
+        try:
+            _, s_t, _, _ = dac_sweep(os.path.join(source.spec, "dac", corner))
+        except BenchError as error:
+            raise DatasheetError(f"{source.spec}/dac/{corner}: {error}")
+        ratios.append((corner, s_t))
+    cutoffs = []
+    for corner in corners:
+        readings = [source.reading("master", f"fc{code}_khz", corner) for code in TUNING_CODES]
+        missing = [r.status for r in readings if r.value is None]
+        if missing:
+            bad.setdefault(f"master {missing[0]}", []).append(corner)
+        elif min(r.value for r in readings) <= 0:
+            raise DatasheetError(f"{source.spec}/master/{corner}: a cutoff of zero or less")
+        else:
+            reference = readings[TUNING_CODES.index(17)].value
+            cutoffs.append((corner, reference, [r.value / reference for r in readings]))
+    return ratios, cutoffs, bad
+
+
+def tuning_svg(source, corners, commit):
+    title = "Tuning: s(c) over the codes, and the cutoff at codes 0, 17 and 63"
+    ratios, cutoffs, bad = tuning_curves(source, corners)
+    if not ratios and not cutoffs:
+        return placeholder(title, f"no dac or master run in {os.path.relpath(source.spec, ROOT)}",
+                           caption(source, commit, bad))
+    values = [v for _, s_t in ratios for v in s_t]
+    values += [ratio for _, _, fcs in cutoffs for ratio in fcs]
+    plot = Plot(title, "tuning code c", "s(c); fc(c) / fc(17)", (0, CODES - 1),
+                (math.floor(min(values) * 10 - 0.5) / 10, math.ceil(max(values) * 10 + 0.5) / 10))
+    for corner, s_t in ratios:
+        plot.add(f"{corner}, s(c)", range(len(s_t)), s_t, COLORS.get(corner, "#555555"))
+    for corner, _, fcs in cutoffs:
+        plot.add(f"{corner}, fc / fc(17)", TUNING_CODES, fcs, COLORS.get(corner, "#555555"), dash="3,3", marker=True)
+    plot.caption = caption(source, commit, bad)
+    if cutoffs:
+        plot.caption.insert(1, "s(c): IREFT over IREF, dac bench. fc(17), master bench: "
+                            + ", ".join(f"{corner} {fmt(reference)}" for corner, reference, _ in cutoffs) + " kHz")
     return plot.svg()
 
 
@@ -1094,8 +1227,9 @@ def main(argv):
         gaps = {}
         spec = spec_lines("rebrin", rebrin_rows, corners, schematic, extracted, gaps, spread)
         spec += spec_lines("int2", int2_rows, corners, schematic_int2, extracted_int2, gaps, spread)
-        design = spec_lines("rebrin", design_rows, corners, schematic, extracted, gaps)
-        further = further_lines(corners, schematic, extracted, gaps)
+        blocks, other_rows = block_tables(design_rows, corners, schematic, extracted, gaps)
+        design = spec_lines("rebrin", other_rows, corners, schematic, extracted, gaps)
+        further = further_lines(FURTHER, corners, schematic, extracted, gaps)
         further += record_lines(records, corners, gaps, "M1", path(args.records))
         further += area_lines(report_int2, "E2", gaps)
 
@@ -1103,10 +1237,12 @@ def main(argv):
         out = path(args.out)
         plots = [("response.png", "Magnitude response", response_svg(plot_source, corners, commit)),
                  ("step.png", "Step response", step_svg(plot_source, corners, commit)),
-                 ("thd.png", "THD against input amplitude", thd_svg(plot_source, corners, commit))]
+                 ("thd.png", "THD against input amplitude", thd_svg(plot_source, corners, commit)),
+                 ("tuning.png", "Tuning range", tuning_svg(plot_source, corners, commit))]
 
         described = {
-            "S1": "`make schematic` (signoff sim of ac, intgain, step, thd and dr, --schematic, five corners, no mismatch)",
+            "S1": "`make schematic` (signoff sim of ac, intgain, step, thd, dr, model, dac and master, --schematic, "
+                  "five corners, no mismatch)",
             "S2": "`make schematic` (signoff sim of int2gain, --schematic, five corners)",
             "E1": "`make test`, `signoff run signoff/rebrin.toml` (every row, corners and mismatch; the model bench "
                   "runs here)",
@@ -1139,6 +1275,7 @@ def main(argv):
             "runs": runs_text(runs, commit),
             "spec_table": table(spec),
             "design_table": table(design),
+            **{key: table(lines) for key, lines in blocks.items()},
             "figures_table": table(further),
             "plots": plot_text,
             "gaps": gaps_text(gaps, sources),

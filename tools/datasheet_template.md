@@ -4,7 +4,10 @@ Rebrin is the channel-select filter of a low-power 2.4 GHz zero-IF receiver on I
 fully differential, third-order Butterworth low-pass that works in current mode. The passive mixer's
 baseband current enters at INP and INN, and the filtered current is sunk from the ADC's input at OUTP
 and OUTN. The cutoff is 700 kHz with RANGE low (1 Mb/s) and 1.4 MHz with RANGE high (2 Mb/s), from one
-3.0 to 3.6 V supply over -20 to 85 C. There is no trim, and every figure here is untrimmed.
+3.0 to 3.6 V supply over -20 to 85 C. A 6-bit code scales the filter's reference current, and with
+it the cutoff, and a master relaxation oscillator whose period tracks the cutoff gives the measure
+against the crystal clock. The controller that closes this loop is not built yet, so every figure
+of the filter here is untrimmed, at the reset code 17 with TEN and PD low.
 
 The filter is a leapfrog of the doubly terminated ladder, built from three negative-resistance-load
 (NRL) current integrators. In each integrator a weak cross-coupled PMOS pair, set by VDD - V_C,
@@ -19,11 +22,15 @@ capacitors, so the cutoff doubles and the response keeps its shape.
 
 | block | function |
 |---|---|
-| bias_tree | copies the 1 uA reference into 10 uA units and cascode gates, and buffers RANGE |
+| bias_tree | copies the reference into 10 uA units and cascode gates, buffers RANGE, and with PD high parks every line and switches off its supply VDDI |
 | vc_gen | sets V_C from three diode-connected replica stacks of the NRL load and a PMOS follower |
 | nrl_int (int1, int3) | NRL integrator with two output pairs and the range twins; drawn |
 | int2 | nrl_int with C2 as four MIM units in a 2x2 common centroid; drawn |
 | out_stage | cascoded x2 mirror of int3's output into the ADC loads |
+| tune_dac | linear current DAC: s(c) = (83 + 2 c) / 117 times IREF into the filter's bias tree (IREFT) and, with TEN high, the master's (IREFM) |
+| tune_osc | the master: a relaxation oscillator around one nrl_int and C3's capacitor units, with its own bias_tree and vc_gen; period P = 4 M C_m / g + 4 t_d |
+| vl_gen, vddd_det | the always-on rail VL (VDD less an nmos diode) and the flag that VDDD is absent |
+| lvl_up, lvl_dn | 1.2 V logic to VL, eight of them, holding code 17, TEN low and PD low while VDDD is absent; the master's square wave to 1.2 V at TOSC |
 
 ## Pins
 
@@ -42,6 +49,8 @@ share of the input current that the mixer's own 200 kohm takes.
 | temperature | -20 to 85 C |
 | reference | 1 uA into IREF, at most 20 us after VDD is up (see below) |
 | RANGE | static CMOS level in the VDD domain; low for 700 kHz, high for 1.4 MHz |
+| VDDD | 1.08 to 1.32 V logic supply of PD, TEN and T5..T0; may be absent |
+| PD, TEN, T5..T0 | 1.2 V CMOS; PD high powers the filter down, TEN high runs the master, T5..T0 is the code c |
 | source | the mixer, 200 kohm across INP and INN and 1 pF from each pin to VSS |
 | load | the ADC input, 10 kohm (rppd) from each of OUTP and OUTN to VDD |
 | input level | 1 uA peak for the specified THD |
@@ -51,19 +60,18 @@ and ff at 3.6 V with best-case passives at -20 and 85 C. The benches feed the fi
 table says, with the supply ramped through 1 ohm in 10 us and RANGE driven through 1 kohm.
 
 The no_latch rows show that the filter starts without a latch when IREF comes 20 us after the
-supply. While IREF is absent the bias collapses, and at 3.6 V some gates sit above the kit's 3.3 V
-gate rating: 3.43 V gate-source at ff_cold and 3.45 V gate-drain at ff_hot (iref_off bench,
-`make crossings` of c4168c9, extracted). That state is not rated, so IREF should arrive with the
-supply; a power-down input that parks every gate within the rating is planned with the tuning
-loop.
+supply. The off bench takes one filter through PD high, a code change, VDDD absent and IREF absent,
+and judges every MOS's gate over that whole transient against the kit's 3.3 V rating (Off state,
+below).
 
 ## Runs
 
 Each figure below names the run that made it, and the Netlist column says what was simulated. A
 schematic figure comes from the hand-written cells. An extracted figure comes from the whole filter
-with nrl_int and int2 extracted from their layout (C-only) and the other blocks as schematic. A model
-figure comes from the real-number SystemVerilog model (model/rebrin.sv) with parameters from block
-runs at the same corner.
+with nrl_int and int2 extracted from their layout (C-only) and the other blocks as schematic. A
+figure marked "no drawn cell" comes from a bench whose circuit holds neither (the dac bench), so it
+is all schematic in either run. A model figure comes from the real-number SystemVerilog model
+(model/rebrin.sv) with parameters from block runs at the same corner.
 
 {{runs}}
 
@@ -95,6 +103,34 @@ hold the NRL's cancellation and the V_C budget that sets it, and the kit's 3.3 V
 rating, which the design holds for gate to drain as well.
 
 {{design_table}}
+
+## Off state
+
+The off bench (benches/off.py) runs one filter at each corner: power-up with IREF, PD high from 60
+to 160 us, RANGE low at 240 us, code 46 on T5..T0 at 245 us, VDDD absent from 260 to 330 us and IREF
+absent from 350 to 450 us. Its gate rows are the largest gate-source and gate-drain voltage of any
+MOS over the whole transient; each current is its mean over time in the last 15 to 20 us of its
+state.
+
+{{off_table}}
+
+## Tuning DAC
+
+The dac bench (benches/dac.sp) runs tune_dac with its eight shifters, its outputs loaded by two
+bias trees, through the 64 codes in turn (2 us each, the last 0.8 us averaged over time), then TEN
+low, then PD high. s(c) is IREFT over IREF; the law is s(c) = (83 + 2 c) / 117.
+
+{{dac_table}}
+
+## Master oscillator
+
+The master bench (benches/master.py) runs the master with its DAC from TEN's rise at codes 17, 0
+and 63, reads the settled periods of each, then the filter's low-range cutoff at the same codes
+with TEN low. The loop counts clock cycles over P, so P fc must not move with code or corner; the
+product row takes its reference at tt and code 17. The master's supply current is averaged over
+time in the settled window of code 17, its reference from the DAC not counted.
+
+{{master_table}}
 
 ## Further figures
 

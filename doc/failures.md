@@ -441,10 +441,29 @@ signoff/rebrin.toml ac intgain off` at those corners, no mismatch, extracted nrl
 ## The stronger VH feed put the master 0.5 uA over its budget
 
 The VH feed of 0.3/4 um (the note above) draws its current in every bias tree, the master's too,
-whose range rail is only there to hold its twins off. In `make test` of 860627e the master drew
+whose range rail is only there to hold its twins off. In `make test` of 860627e the master read
 150.53 uA at ff_cold, against 147.13 uA with the 0.3/20 feed (`signoff sim signoff/rebrin.toml
-master --corner ff_cold --samples 0`, the same cells otherwise) and the 150 uA budget. Not fixed
-yet: listed in signoff/pending with its figure.
+master --corner ff_cold --samples 0`, the same cells otherwise) and the 150 uA budget. Both figures
+were means of points (the next note). Averaged over time the master draws 149.73 uA at ff_cold and
+141.3 to 148.6 uA at the other corners (`signoff sim signoff/rebrin.toml master off dac --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at 9f4f8f8, the cells of 860627e): the row holds,
+with 0.27 uA to spare.
+
+## Window means of points misread the master's currents
+
+The posts of dac, master, off, step, intgain and int2gain averaged each window as the plain mean of
+its transient points. ngspice crowds its points at every edge, and at the master's flips its steps
+fall under 0.2 ns: in the code-17 window at ff_cold, 10.6% of the 5194 points cover 0.33% of the
+time, and the flips' current transients counted about 30 times over. The master bench printed IREFM
+up to 1.61% under IREFT (ff_cold), s(63) 1.7360 against the dac bench's 1.7851, and the master's
+current 150.53 uA, over its row. Fix: one window mean over time (benches/window.py: the trapezoid,
+the waveform interpolated at the window's ends), which every post imports. The same run then reads
+IREFM against IREFT within 0.006%, s(63) 1.7855 and 149.73 uA at ff_cold (run in the note above);
+periods, cutoffs and delays come from crossings and did not move. Elsewhere the dac bench's current
+with PD high moved most (0.203 to 0.137 uA at ss_hot), its cutoff step by under 0.01 points;
+intgain's gains by under 0.001 dB, and step's figures only in the sixth digit of its idle output
+offset of about 1 fA (post.py re-run on the run folders of a `signoff sim` of every bench at the
+five corners at 852fab8).
 
 ## The corners' transients stopped with the tuning blocks in the top
 

@@ -25,22 +25,26 @@ ground while TEN is low, so the mirror never leaves saturation and IREFT does no
 master starts or stops. The DAC draws 1.5 s(c) uA of its own (2.67 uA at code 63) and 0.1 uA in
 power-down.
 
-Figures of the dac bench (benches/dac.sp) in `make test` in .ci/run on a clean clone of 860627e: the DAC with the eight shifters from VDDD and
-VL from vl_gen, its outputs loaded by two bias trees, the 64 codes in turn (2 us each, the last
-0.8 us read), then TEN low and PD high; the DAC and the trees as schematics.
+Figures of the dac bench (benches/dac.sp) in `signoff sim signoff/rebrin.toml master off dac --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at 9f4f8f8, the cells of 860627e with every window
+averaged over time (benches/window.py): the DAC with the eight shifters from VDDD and VL from
+vl_gen, its outputs loaded by two bias trees, the 64 codes in turn (2 us each, the mean of the last
+0.8 us), then TEN low and PD high; the DAC and the trees as schematics. The means of points of
+`make test` of 860627e read within 0.01% of these in s, 1.402 to 1.419% for the cutoff step and
+0.104 to 0.203 uA with PD high.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | s(0) | 0.7097 | 0.7096 | 0.7097 | 0.7099 | 0.7110 |
-| s(17) | 0.9994 | 0.9997 | 0.9991 | 0.9997 | 0.9998 |
-| s(63) | 1.7848 | 1.7845 | 1.7841 | 1.7851 | 1.7846 |
-| largest step, current (%) | 2.376 | 2.356 | 2.360 | 2.363 | 2.347 |
-| largest step, cutoff as s^0.6 (%) | 1.419 | 1.407 | 1.409 | 1.411 | 1.402 |
-| worst DNL (LSB) | 0.055 | 0.053 | 0.094 | 0.045 | 0.094 |
+| s(17) | 0.9994 | 0.9996 | 0.9991 | 0.9998 | 0.9999 |
+| s(63) | 1.7847 | 1.7845 | 1.7840 | 1.7851 | 1.7846 |
+| largest step, current (%) | 2.362 | 2.361 | 2.365 | 2.361 | 2.356 |
+| largest step, cutoff as s^0.6 (%) | 1.411 | 1.410 | 1.412 | 1.410 | 1.407 |
+| worst DNL (LSB) | 0.054 | 0.052 | 0.090 | 0.047 | 0.097 |
 | monotonic | 1 | 1 | 1 | 1 | 1 |
-| IREFM against IREFT (%) | 0.0014 | 0.0010 | 0.0028 | 0.0016 | 0.0022 |
+| IREFM against IREFT (%) | 0.0014 | 0.0010 | 0.0026 | 0.0016 | 0.0022 |
 | own supply current, largest (uA) | 2.67 | 2.67 | 2.66 | 2.68 | 2.67 |
-| supply current, PD high (uA) | 0.110 | 0.144 | 0.203 | 0.104 | 0.122 |
+| supply current, PD high (uA) | 0.114 | 0.098 | 0.137 | 0.098 | 0.138 |
 | largest gate-source voltage (V) | 2.78 | 2.77 | 2.57 | 2.93 | 3.01 |
 
 Every gate of the DAC, the shifters and the two trees stays within 3.01 V (ff_hot) over the run. The two
@@ -70,9 +74,11 @@ The delay t_d is taken from the waveforms: the comparator's input currents balan
 the ramp's slope is fitted mid-ramp, and P0 = 4 v_th / slope is the period with no delay;
 t_d = (P - P0) / 4. It holds the comparator's delay, the ramp's turn and the steering's charge.
 
-Figures of the master bench (benches/master.py) in `make test` in .ci/run on a clean clone of 860627e, nrl_int extracted: the master with its
-DAC after TEN rises at 0.5 us, codes 17, 0 and 63 from 0.5, 26 and 48 us, periods read after waits
-of 16.5, 11 and 6 us; then the filter's low-range AC at the same codes with TEN low.
+Figures of the master bench (benches/master.py) in the same run at 9f4f8f8, nrl_int extracted, every
+window averaged over time: the master with its DAC after TEN rises at 0.5 us, codes 17, 0 and 63 from
+0.5, 26 and 48 us, periods read after waits of 16.5, 11 and 6 us; then the filter's low-range AC at
+the same codes with TEN low. Periods, cutoffs, P fc and t_d come from crossings and read as in
+`make test` of 860627e; the currents, s and IREFM, which average windows, moved (below).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -89,21 +95,24 @@ of 16.5, 11 and 6 us; then the filter's low-range AC at the same codes with TEN 
 | t_d, code 17 (ns) | 6.44 | 6.10 | 6.97 | 6.47 | 6.96 |
 | 4 t_d / P, code 17 (limit 1%) | 0.737 | 0.674 | 0.643 | 0.904 | 0.805 |
 | its departure from tt (limit 0.5%) | 0.001 | 0.064 | 0.095 | 0.167 | 0.067 |
-| master current, code 17 (limit 150 uA) | 146.2 | 141.7 | 142.4 | 150.5 | 149.1 |
+| master current, code 17 (limit 150 uA) | 145.7 | 141.3 | 142.0 | 149.7 | 148.6 |
 | master current, TEN low (limit 1 uA) | 0.023 | 0.019 | 0.016 | 0.035 | 0.031 |
-| s at code 63 in this bench | 1.7672 | 1.7748 | 1.7770 | 1.7360 | 1.7487 |
-| IREFM against IREFT, largest (%) | 0.74 | 0.31 | 0.33 | 1.61 | 1.10 |
+| s at code 63 in this bench | 1.7852 | 1.7853 | 1.7854 | 1.7855 | 1.7855 |
+| IREFM against IREFT, largest (%) | 0.0035 | 0.0022 | 0.0042 | 0.0061 | 0.0056 |
 
 PRODUCT_TT, the reference of the product row, is P fc at code 17 and tt in the run that set it
 (benches/master.py; 2.3374, `signoff sim signoff/rebrin.toml master --corner tt --samples 0` on
 these cells); TD_SHARE_TT likewise (0.73771%).
 
-While the master runs, IREFM reads up to 1.61% (ff_cold) under IREFT in the master bench (the largest over
-the three settled windows), where the dac bench, whose two loads are bias trees at rest, shows
-at most 0.003%. At ff_cold, in `signoff sim signoff/rebrin.toml master --corner ff_cold --samples 0` on these
-cells but with the weaker VH feed of doc/failures.md, the gap was 3.2% at code 0, settled (IREFT/IREF 0.7097, IREFM/IREF 0.6870 from 40 to 47 us) and none at code 17. Its cause
-has not been found; it enters P fc, which the product row judges, and it is the first thing to
-look at if that row tightens.
+`make test` of 860627e printed IREFM up to 1.61% (ff_cold) under IREFT while the master ran, s(63)
+1.7360 at ff_cold against the dac bench's 1.7851, and the master's current 150.53 uA at ff_cold,
+over its 150 uA row. Cause: the bench, not the circuit. Each window was averaged as the plain mean
+of its transient points, and ngspice crowds its points at the master's flips, where the currents
+jump: in the code-17 window at ff_cold, 10.6% of the 5194 points are steps under 0.2 ns and cover
+0.33% of the time (master_osc.txt of the run above). Averaged over time, the same run gives IREFM
+against IREFT of -0.005, 0.000 and +0.006% at codes 17, 0 and 63 (-1.59, -1.61 and -1.14% as means
+of points), s(63) 1.7855 and the master's current 149.73 uA at ff_cold. The master's IREFM follows
+IREFT as closely as in the dac bench.
 
 Start and code changes. The master's bias tree starts from its off state when TEN rises, and its
 reference node, which carries the gates of the reference diode and the vbp sinks at four times the

@@ -148,9 +148,25 @@ def blocks_deck(header, netlist, loads):
     control += ["* offset null, as in intgain: the strap's current goes to a source and the strap is lifted", "op"]
     for k in NODES:
         control += [f"let null_{k} = i(vnull_{k})", f"alter rnull_{k} = 1e15", f"alter @inull_{k}[dc] = $&null_{k}"]
-    control += [f"ac lin 1 {F_LOW:g} {F_LOW:g}"] + measured("model_low.txt")
-    control += [f"ac lin 1 {F_CAP:g} {F_CAP:g}"] + measured("model_cap.txt") + [".endc", ".end"]
+    control += ["* both frequencies in one sweep, so that the operating point is found once; ngspice's",
+                "* linear sweep of two points gives only the first, so it takes three",
+                f"ac lin 3 {F_LOW:g} {F_CAP:g}"] + measured(BLOCKS_TABLE) + [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+BLOCKS_TABLE = "model_blocks.txt"
+
+
+def rows_at(table, name, frequencies):
+    """One single-row table for each of these frequencies, each of which the sweep must hold once."""
+    found = column(table, "frequency", name)
+    rows = []
+    for want in frequencies:
+        matches = [row for row, f in enumerate(found) if abs(f - want) <= 1e-6 * want]
+        if len(matches) != 1:
+            raise BenchError(f"{name}: the sweep's frequencies {found} hold {want:g} Hz {len(matches)} times, not once")
+        rows.append(matches[0])
+    return [{key: [values[row]] for key, values in table.items()} for row in rows]
 
 
 COLUMNS = [f"{part}_{what}{k}" for k in NODES for what in ("v", "o") for part in ("re", "im")] + ["re_out", "im_out"]
@@ -336,7 +352,8 @@ def main():
         with open(TOP) as handle:
             loads = top_loads(handle.read())
         spice(folder, "blocks", blocks_deck(header, netlist, loads))
-        params = node_parameters(read_table(folder, "model_low.txt"), read_table(folder, "model_cap.txt"))
+        low, cap = rows_at(read_table(folder, BLOCKS_TABLE), BLOCKS_TABLE, (F_LOW, F_CAP))
+        params = node_parameters(low, cap)
         with open(os.path.join(folder, "model_params.txt"), "w") as handle:
             handle.write("# model parameters from the block runs of benches/model.py, low range, this corner\n")
             for key, value in params.items():

@@ -134,6 +134,43 @@ class NodeParameters(Folder):
             model.node_parameters(model.read_table(self.folder, "model_low.txt"), model.read_table(self.folder, "model_cap.txt"))
 
 
+class RowsAt(Folder):
+    def sweep(self, frequencies):
+        write_table(self.folder, "model_blocks.txt", {"frequency": frequencies, "re_v1": [2.0, -3.0][:len(frequencies)]})
+        return model.read_table(self.folder, "model_blocks.txt")
+
+    def test_rows_by_frequency(self):
+        low, cap = model.rows_at(self.sweep([model.F_LOW, model.F_CAP]), "model_blocks.txt", (model.F_LOW, model.F_CAP))
+        self.assertEqual(low["re_v1"], [2.0])
+        self.assertEqual(cap["re_v1"], [-3.0])
+        self.assertEqual(cap["frequency"], [model.F_CAP])
+
+    def test_rows_by_frequency_in_either_order(self):
+        low, cap = model.rows_at(self.sweep([model.F_CAP, model.F_LOW]), "model_blocks.txt", (model.F_LOW, model.F_CAP))
+        self.assertEqual(low["re_v1"], [-3.0])
+        self.assertEqual(cap["re_v1"], [2.0])
+
+    def test_middle_row_skipped(self):
+        write_table(self.folder, "model_blocks.txt", {"frequency": [model.F_LOW, model.F_CAP / 2, model.F_CAP],
+                                                      "re_v1": [2.0, 5.0, -3.0]})
+        low, cap = model.rows_at(model.read_table(self.folder, "model_blocks.txt"), "model_blocks.txt",
+                                 (model.F_LOW, model.F_CAP))
+        self.assertEqual((low["re_v1"], cap["re_v1"]), ([2.0], [-3.0]))
+
+    def test_frequency_off_the_sweep_fails(self):
+        with self.assertRaises(BenchError):
+            model.rows_at(self.sweep([model.F_LOW, 1.01 * model.F_CAP]), "model_blocks.txt", (model.F_LOW, model.F_CAP))
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(BenchError):
+            model.rows_at(self.sweep([model.F_LOW]), "model_blocks.txt", (model.F_LOW, model.F_CAP))
+
+    def test_missing_frequency_column_fails(self):
+        write_table(self.folder, "model_blocks.txt", {"re_v1": [2.0, -3.0]})
+        with self.assertRaises(BenchError):
+            model.rows_at(model.read_table(self.folder, "model_blocks.txt"), "model_blocks.txt", (model.F_LOW, model.F_CAP))
+
+
 class ModelPoints(unittest.TestCase):
     def lines(self, fc, count=30):
         out = []

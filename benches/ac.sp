@@ -13,8 +13,8 @@ iref vdd_f iref 1u
 riref iref 0 100meg
 ciref iref 0 0.2p
 
-* range low until the deck switches it
-vrng rng 0 dc 0 pwl(0 0 1 0)
+* range low through the power-up, then high through its 1 kohm with a 10 ns edge at 40 us
+vrng rng 0 dc 0 pwl(0 0 40u 0 40.01u {vdd})
 rrng rng range 1k
 
 iin inn inp dc 0 ac 1
@@ -40,56 +40,56 @@ set wr_vecnames
 * too small timestep at ff_cold (4.4 us, VDD about 1.6 V), and so did a transient from rest
 option method=gear reltol=1e-4 trtol=1 klu
 
-* low range: power-up state, for the operating point check; the 1 pS shunts only speed up the
-* matrix while the supply is low, and are taken off again before the operating point. Steps of
+* power-up in the low range, then the RANGE edge: the states they reach at 40 us and at the end are
+* the checks of the two operating points (settled to 0.05 mV by 22 us and 7 us after the edge at
+* ss_hot, the slowest corner). The 1 pS shunts only speed up the matrix while the supply is low,
+* and are taken off again before the operating points. Steps of
 * at most 0.2 us: with 0.5 us, 13 of 40 mismatch samples stopped on a too small timestep on the ramp.
 * Internal steps of at most 0.5 us: unbounded, the top with the tuning DAC and the master stopped on a
 * too small timestep at 9.2 us, near the ramp's end (tt)
 option rshunt=1e12
-tran 0.2u 120u 0 0.5u
+tran 0.2u 55u 0 0.5u
 option rshunt=1e30
-wrdata ac_tran_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
+wrdata ac_tran.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
-* the operating point by a transient from rest at full supply: plain newton iteration
+* each operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps, as in the gain benches:
-* with 0.2 us it stopped on a too small timestep at ff with slow passives (make crossings)
+* with 0.2 us it stopped on a too small timestep at ff with slow passives (make crossings).
+* keepopinfo keeps the point that the ac analysis solves, so each range costs one such transient
 let supply = @vsup[dc]
 set vdd_level = $&supply
 alter @vsup[pwl] = [ 0 $vdd_level 1 $vdd_level ]
+alter @vrng[pwl] = [ 0 0 1 0 ]
 optran 0 0 0 0.05u 20u 0
-op
-set op_lo = $curplot
+option keepopinfo
+
+* the mixer's norton source is 1 a across the pins; 3 fc is 5.03 MHz at most (ff_cold, high range)
+ac dec 20 10k 6.4meg
+set ac_lo = $curplot
+let lo_db = db(i(vop) - i(von))
+let lo_deg = 180 / pi * cph(i(vop) - i(von))
 show all : vgs vds > ac_vgs_lo.txt
+setplot previous
+set op_lo = $curplot
 let delta_lo = v(VDD) - v(xf.vc)
 * supply current with the reference and the 2 x 20 uA output bias
 let idd_lo = i(vsen)
 wrdata ac_op_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
-* the mixer's norton source is 1 a across the pins
-ac dec 50 10k 30meg
-set ac_lo = $curplot
-let lo_db = db(i(vop) - i(von))
-let lo_deg = 180 / pi * cph(i(vop) - i(von))
-
-* high range: RANGE rises through its 1 kohm with a 10 ns edge 1 us into a transient from the
-* low-range operating point; the state it settles to is the check of the next operating point
-alter @vrng[pwl] = [ 0 0 1u 0 1.01u $vdd_level ]
-tran 0.2u 41u
-wrdata ac_tran_hi.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
-
 alter @vrng[dc] = $vdd_level
 alter @vrng[pwl] = [ 0 $vdd_level 1 $vdd_level ]
-op
+ac dec 20 10k 6.4meg
+set ac_hi = $curplot
+let hi_db = db(i(vop) - i(von))
 show all : vgs vds > ac_vgs_hi.txt
+setplot previous
 let delta_hi = v(VDD) - v(xf.vc)
 let idd_hi = i(vsen)
 let delta_lo = {$op_lo}.delta_lo
 let idd_lo = {$op_lo}.idd_lo
 wrdata ac_bias.txt delta_lo delta_hi idd_lo idd_hi
 wrdata ac_op_hi.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
-
-ac dec 50 10k 30meg
-let hi_db = db(i(vop) - i(von))
+setplot $ac_hi
 let lo_db = {$ac_lo}.lo_db
 let lo_deg = {$ac_lo}.lo_deg
 wrdata ac_mag.txt lo_db hi_db lo_deg

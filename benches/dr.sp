@@ -37,7 +37,8 @@ option method=gear reltol=1e-4 trtol=1
 * with 0.2 us thd stopped on a too small timestep at ss_cold and ff_cold on the extracted cells
 optran 0 0 0 0.05u 20u 0
 
-ac dec 50 1k 10meg
+* to 2 MHz: fc is 830 kHz at most (ff_cold)
+ac dec 50 1k 2meg
 let mag_db = db(v(sense))
 wrdata dr_ac.txt mag_db
 meas ac h0 find mag_db at=1k
@@ -50,10 +51,10 @@ setplot noise2
 let noise_a2 = onoise_total * onoise_total
 wrdata dr_noise.txt noise_a2
 
-* five periods to settle, two to analyse, at each norton peak current
+* three periods to settle, two to analyse, at each norton peak current, as in thd
 foreach peak 3 6 9
   alter @iin[sin] = [ 0 {$peak}u 200k ]
-  tran 20n 35u 25u 20n
+  tran 20n 25u 15u 20n
   linearize
   let out = v(sense)
   set record = "dr_tran_{$peak}.txt"

@@ -67,16 +67,54 @@ def crossing(xs, ys, level, log_x=False):
     raise BenchError(f"the response never falls through {level:.3f}")
 
 
+def loss_fit(freq, relative, f):
+    """Power loss |H(first point) / H(f)|^2 at f, from the cubic in f^2 through the four sweep points
+    nearest to f.
+
+    An all-pole third-order low-pass has exactly such a loss, 1 + a f^2 + b f^4 + c f^6, so a sweep of
+    20 points a decade gives its cutoff to a few ppm, where straight lines in log f cut the corner of
+    the response short by 0.5% at that density."""
+    if not freq[0] <= f <= freq[-1]:
+        raise BenchError(f"{f:g} Hz lies outside the swept range {freq[0]:g} to {freq[-1]:g} Hz")
+    upper = next(i for i in range(1, len(freq)) if f <= freq[i])
+    first = min(max(upper - 2, 0), len(freq) - 4)
+    points = range(first, first + 4)
+    scale = freq[upper] ** 2
+    x = f * f / scale
+    loss = 0.0
+    for i in points:
+        weight = 10 ** (-relative[i] / 10)
+        for j in points:
+            if j != i:
+                weight *= (x - freq[j] ** 2 / scale) / (freq[i] ** 2 / scale - freq[j] ** 2 / scale)
+        loss += weight
+    return loss
+
+
 def lowpass(freq, mag_db):
     """-3 dB cutoff and the attenuation at three times it, against the first point of the sweep."""
-    if len(freq) < 10 or any(b <= a for a, b in zip(freq, freq[1:])):
+    if len(freq) < 10 or len(mag_db) != len(freq) or any(b <= a for a, b in zip(freq, freq[1:])):
         raise BenchError("the frequency sweep is short or not increasing")
-    reference = mag_db[0]
-    relative = [m - reference for m in mag_db]
-    fc = crossing(freq, relative, -10 * math.log10(2), log_x=True)
-    logs = [math.log(f) for f in freq]
-    attenuation = -interpolate(logs, relative, math.log(3 * fc))
-    return fc, attenuation
+    if freq[0] <= 0:
+        raise BenchError("the frequency sweep starts at or below 0 Hz")
+    relative = [m - mag_db[0] for m in mag_db]
+    level = -10 * math.log10(2)
+    upper = next((i for i in range(1, len(freq)) if relative[i - 1] > level >= relative[i]), None)
+    if upper is None:
+        raise BenchError(f"the response never falls through {level:.3f} dB")
+    # the fit passes through both ends of the interval, so it crosses half power inside it
+    low, high = freq[upper - 1], freq[upper]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if loss_fit(freq, relative, middle) < 2:
+            low = middle
+        else:
+            high = middle
+    fc = math.sqrt(low * high)
+    loss = loss_fit(freq, relative, 3 * fc)
+    if loss <= 0:
+        raise BenchError(f"no attenuation can be read at {3 * fc:g} Hz")
+    return fc, 10 * math.log10(loss)
 
 
 def largest_gate_voltages(folder, name):
@@ -134,10 +172,12 @@ def supply(bias, key):
     return current * 1e6
 
 
-# the ac bench's states (benches/ac.sp): operating points against the settled transients, and RANGE
+# the ac bench's states (benches/ac.sp): operating points against the settled transient, and RANGE
 OP_AGREE_V = 2e-3       # an operating point off the state that the transient reaches by more than this is wrong
 RANGE_LOW, RANGE_HIGH = 0.1, 0.9    # RANGE against VDD
 STATE_COLUMNS = ("v(range)", "v(vdd)")
+AC_RANGE_EDGE, AC_END = 40e-6, 55e-6    # the power-up settles in the low range until the edge
+AC_TRAN = "ac_tran.txt"
 
 
 def range_is(table, name, row, high):
@@ -149,41 +189,91 @@ def range_is(table, name, row, high):
     return level > RANGE_HIGH * supply if high else level < RANGE_LOW * supply
 
 
-def operating_point_error(folder, band):
-    """Largest node difference between a range's operating point and the end of its transient.
+def settled_rows(tran):
+    """Rows of the transient that hold the low range's settled state (at the RANGE edge) and the
+    high range's (at the end), after checking that the transient has the timing that ac.sp gives it."""
+    time = column(tran, "time", AC_TRAN)
+    if time[-1] < AC_END - 0.1e-6:
+        raise BenchError(f"{AC_TRAN}: the transient ends at {time[-1] * 1e6:.2f} us, before {AC_END * 1e6:g} us")
+    before = [i for i, t in enumerate(time) if t <= AC_RANGE_EDGE]
+    if not before or time[before[-1]] < AC_RANGE_EDGE - 1e-6:
+        raise BenchError(f"{AC_TRAN}: no sample in the last us before the RANGE edge at {AC_RANGE_EDGE * 1e6:g} us")
+    return {"lo": before[-1], "hi": len(time) - 1}
 
-    The low range's transient is the supply's power-up, the high range's the RANGE edge from the
-    low-range operating point. RANGE must be low at the start and high at the end of the second,
-    and at its range's level in each operating point, or the deck has left the timing that this
-    check assumes."""
-    tran_name, op_name = f"ac_tran_{band}.txt", f"ac_op_{band}.txt"
-    tran = read_table(folder, tran_name)
+
+def operating_point_error(folder, band):
+    """Largest node difference between a range's operating point and its settled state.
+
+    The low range's state is the power-up's at the RANGE edge, the high range's the end of the
+    transient. RANGE must be low at the edge and high at the end, and at its range's level in each
+    operating point, or the deck has left the timing that this check assumes."""
+    op_name = f"ac_op_{band}.txt"
+    tran = read_table(folder, AC_TRAN)
     op = read_table(folder, op_name)
+    rows = settled_rows(tran)
     high = band == "hi"
-    if not range_is(tran, tran_name, -1, high) or not range_is(op, op_name, 0, high):
-        raise BenchError(f"{band}: RANGE is not at the {band} range's level in {tran_name} or {op_name}")
-    if high and not range_is(tran, tran_name, 0, False):
-        raise BenchError(f"{tran_name}: RANGE is not low when the transient starts")
+    if not range_is(tran, AC_TRAN, rows[band], high) or not range_is(op, op_name, 0, high):
+        raise BenchError(f"{band}: RANGE is not at the {band} range's level in {AC_TRAN} or {op_name}")
+    if high and not range_is(tran, AC_TRAN, rows["lo"], False):
+        raise BenchError(f"{AC_TRAN}: RANGE is not low before its edge")
     nodes = [key for key in list(tran)[1:] if key not in STATE_COLUMNS]
     if not nodes:
-        raise BenchError(f"{tran_name}: no node columns")
+        raise BenchError(f"{AC_TRAN}: no node columns")
     worst = 0.0
     for key in nodes:
-        settled = column(tran, key, tran_name)[-1]
+        settled = column(tran, key, AC_TRAN)[rows[band]]
         static = column(op, key, op_name)[0]
         worst = max(worst, abs(settled - static))
     return worst
 
 
-def ac(folder):
-    # the ac analysis is only as good as its operating point: it must be the state that the filter
-    # reaches by itself, at power-up in the low range and after the RANGE edge in the high range
-    worst = 0.0
-    for band in ("lo", "hi"):
-        error = operating_point_error(folder, band)
-        if error > OP_AGREE_V:
-            raise BenchError(f"{band}: the operating point differs from the settled state by {error * 1e3:.1f} mV")
-        worst = max(worst, error)
+# benches/ac_plain_op.sp takes both operating points by a plain newton op, which the op bench
+# checks against the power-up at every corner; it keeps a check of its own on each point
+INTEGRATOR_PAIRS = (("v(inp)", "v(inn)"), ("v(xf.x2p)", "v(xf.x2n)"), ("v(xf.x3p)", "v(xf.x3n)"))
+TRANSIENT_OP_NOTE = "Transient op started"
+
+
+def plain_op_imbalance(folder, band):
+    """Largest integrator imbalance in a range's operating point, which must have RANGE at its level."""
+    name = f"ac_op_{band}.txt"
+    op = read_table(folder, name)
+    if not range_is(op, name, 0, band == "hi"):
+        raise BenchError(f"{band}: RANGE is not at the {band} range's level in {name}")
+    return max(abs(column(op, plus, name)[0] - column(op, minus, name)[0]) for plus, minus in INTEGRATOR_PAIRS)
+
+
+def plain_operating_points(folder):
+    """Fails if ngspice's log in the folder is missing or shows that an operating point fell back
+    on its transient op, whose end need not be a DC solution."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise BenchError("run.log: missing, so the operating points cannot be shown to be plain")
+    with open(log) as handle:
+        if any(TRANSIENT_OP_NOTE in line for line in handle):
+            raise BenchError("an operating point fell back on ngspice's transient op")
+
+
+def ac(folder, plain=False):
+    """The ac bench's figures; plain for benches/ac_plain_op.sp, whose operating points are plain."""
+    if plain:
+        plain_operating_points(folder)
+        worst = 0.0
+        for band in ("lo", "hi"):
+            imbalance = plain_op_imbalance(folder, band)
+            if imbalance > IDLE_STATE_V:
+                raise BenchError(f"{band}: an integrator sits {imbalance * 1e3:.0f} mV off balance at the operating point")
+            worst = max(worst, imbalance)
+        check = ("balance_mv", worst * 1e3)
+    else:
+        # the ac analysis is only as good as its operating point: it must be the state that the filter
+        # reaches by itself, at power-up in the low range and after the RANGE edge in the high range
+        worst = 0.0
+        for band in ("lo", "hi"):
+            error = operating_point_error(folder, band)
+            if error > OP_AGREE_V:
+                raise BenchError(f"{band}: the operating point differs from the settled state by {error * 1e3:.1f} mV")
+            worst = max(worst, error)
+        check = ("op_check_mv", worst * 1e3)
     mag = read_table(folder, "ac_mag.txt")
     bias = read_table(folder, "ac_bias.txt")
     gates = [largest_gate_voltages(folder, f"ac_vgs_{band}.txt") for band in ("lo", "hi")]
@@ -197,7 +287,7 @@ def ac(folder):
         ("att3_lo_db", att_lo),
         ("att3_hi_db", att_hi),
         ("passband_lo_db", column(mag, "lo_db", "ac_mag.txt")[0]),
-        ("op_check_mv", worst * 1e3),
+        check,
         ("vgs_max_v", max(gate_source for gate_source, _ in gates)),
         ("vgd_max_v", max(gate_drain for _, gate_drain in gates)),
         ("delta_lo_v", column(bias, "delta_lo", "ac_bias.txt")[0]),
@@ -215,19 +305,27 @@ def window_mean(time, values, start, stop):
 
 
 def settling(time, values, start, stop, final, band):
-    """Time after start until values last lie outside final +- band (the window's end if never inside)."""
-    inside = [t for t in time if start <= t < stop]
-    if not inside:
-        raise BenchError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
-    last_out = start
-    for t, v in zip(time, values):
-        if start <= t < stop and abs(v - final) > band:
-            last_out = t
-    return last_out - start
+    """Time after start at which values last enter final +- band, interpolated between the last
+    sample outside the band and the next one (the window's end if never inside)."""
+    inside = [i for i, t in enumerate(time) if start <= t < stop]
+    if len(inside) < 2:
+        raise BenchError(f"fewer than two samples between {start * 1e6:g} and {stop * 1e6:g} us")
+    last_out = None
+    for i in inside:
+        if abs(values[i] - final) > band:
+            last_out = i
+    if last_out is None:
+        return 0.0
+    if last_out == inside[-1]:
+        return stop - start
+    # the band's edge on the side of the last sample outside, crossed on the straight line to the next
+    edge = final + band if values[last_out] > final else final - band
+    fraction = (values[last_out] - edge) / (values[last_out] - values[last_out + 1])
+    return time[last_out] + fraction * (time[last_out + 1] - time[last_out]) - start
 
 
 # step bench timing (benches/step.sp) and limits of a healthy filter
-STEP_UP, STEP_DOWN, STEP_END = 90e-6, 115e-6, 140e-6
+STEP_UP, STEP_DOWN, STEP_END = 60e-6, 75e-6, 90e-6
 SETTLED = 5e-6          # the last 5 us of each step are its final value
 IDLE_STATE_V = 0.05     # an integrator off balance by more than this at idle has latched
 IDLE_OUT_A = 5e-6       # a quarter of the 20 uA output bias; mismatch offsets reach 1.1 uA (3 sigma)
@@ -310,11 +408,21 @@ def thd_db(amplitudes):
 
 
 THD_FREQ = 200e3
+THD_START, THD_PERIODS = 15e-6, 2     # thd.sp and dr.sp: three periods to settle, two analysed
+
+
+def steady_harmonics(folder, name):
+    """Harmonics of a sine record that must hold THD_PERIODS periods from THD_START on."""
+    table = read_table(folder, name)
+    time = column(table, "time", name)
+    if time[0] < THD_START - 1e-9 or time[-1] - time[0] < THD_PERIODS / THD_FREQ - 1e-9:
+        raise BenchError(f"{name}: the record runs from {time[0] * 1e6:g} to {time[-1] * 1e6:g} us, not "
+                         f"{THD_PERIODS} periods from {THD_START * 1e6:g} us")
+    return harmonics(time, column(table, "out", name), THD_FREQ)
 
 
 def thd(folder):
-    table = read_table(folder, "thd_tran.txt")
-    amplitudes = harmonics(column(table, "time", "thd_tran.txt"), column(table, "out", "thd_tran.txt"), THD_FREQ)
+    amplitudes = steady_harmonics(folder, "thd_tran.txt")
     # the 1 uA-peak norton input must come out as a passband filter would pass it at 200 kHz
     if not STEP_OUT_A[0] <= amplitudes[0] <= STEP_OUT_A[1]:
         raise BenchError(f"the fundamental is {amplitudes[0] * 1e6:.3f} uA peak, not that of a working filter")
@@ -469,9 +577,7 @@ def dr(folder):
     passband_db = column(read_table(folder, "dr_ac.txt"), "mag_db", "dr_ac.txt")[0]
     distortion = []
     for peak in DR_PEAKS_UA:
-        name = f"dr_tran_{peak}.txt"
-        table = read_table(folder, name)
-        distortion.append(thd_db(harmonics(column(table, "time", name), column(table, "out", name), THD_FREQ)))
+        distortion.append(thd_db(steady_harmonics(folder, f"dr_tran_{peak}.txt")))
     peak, bound = largest_input([p * 1e-6 for p in DR_PEAKS_UA], distortion)
     signal = peak / math.sqrt(2) * 10 ** (passband_db / 20)
     figures = [
@@ -605,7 +711,7 @@ def intgain_spread(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "step": step, "thd": thd, "intgain": intgain, "int2gain": int2gain, "dr": dr,
+BENCHES = {"ac": ac, "ac_plain_op": lambda folder: ac(folder, plain=True), "step": step, "thd": thd, "intgain": intgain, "int2gain": int2gain, "dr": dr,
            "nrl": nrl, "intgain_spread": intgain_spread, "iref_off": iref_off}
 
 

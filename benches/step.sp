@@ -12,7 +12,7 @@ ciref_a iref_a 0 0.2p
 vrng_a rng_a 0 0
 rrng_a rng_a range_a 1k
 * the 1 uA step is the norton current: +1 uA into inp, -1 uA out of inn
-iin_a inn_a sin_a pwl(0 0 90u 0 90.01u 1u 115u 1u 115.01u 0)
+iin_a inn_a sin_a pwl(0 0 60u 0 60.01u 1u 75u 1u 75.01u 0)
 vin_a sin_a inp_a 0
 rmix_a inp_a inn_a 200k
 cmixp_a inp_a 0 1p
@@ -33,7 +33,7 @@ riref_b iref_b 0 100meg
 ciref_b iref_b 0 0.2p
 vrng_b rng_b 0 0
 rrng_b rng_b range_b 1k
-iin_b inn_b inp_b pwl(0 0 90u 0 90.01u 1u 115u 1u 115.01u 0)
+iin_b inn_b inp_b pwl(0 0 60u 0 60.01u 1u 75u 1u 75.01u 0)
 rmix_b inp_b inn_b 200k
 cmixp_b inp_b 0 1p
 cmixn_b inn_b 0 1p
@@ -58,9 +58,10 @@ option method=gear reltol=1e-4 trtol=1 klu
 * 1 pS from every node to ground: while the supply is low, nodes with no current path
 * make the matrix nearly singular and its factoring ten times slower
 option rshunt=1e12
-* internal steps of at most 0.1 us: settle_us reads within 0.1 ns of its value with 50 ns at tt
-* (2.28804 against 2.28794 us) in 41% fewer points; with 0.2 us it read 2.330 us
-tran 20n 140u 0 0.1u
+* filter b settles within 10 us of its reference (45 us) and a step to 0.01% within 5.3 us
+* (ss_hot): idle from 50 us, the step at 60 us, back at 75 us. settle_us follows the largest
+* internal step: 2.336, 2.284, 2.255 and 2.250 us with 0.1, 0.05, 0.02 and 0.01 us at tt
+tran 20n 90u 0 0.05u
 let idd_a = -i(vsup_a)
 let in_a = i(vin_a)
 let out_a = i(vop_a) - i(von_a)

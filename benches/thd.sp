@@ -35,8 +35,9 @@ option method=gear reltol=1e-4 trtol=1 klu
 * does not find this circuit's state reliably from zero. 50 ns steps, as in ac and the gain benches:
 * with 0.2 us thd stopped on a too small timestep at ss_cold and ff_cold on the extracted cells
 optran 0 0 0 0.05u 20u 0
-* ten periods to settle, five to analyse
-tran 5n 75u 50u 5n
+* three periods to settle, two to analyse: from 10 us on, every two periods give the same harmonics
+* to 0.001 dB (tt). Steps of at most 10 ns: 20 ns read thd 0.02 dB and hd3 0.02 dB above 5 ns
+tran 10n 25u 15u 10n
 linearize
 let out = i(vop) - i(von)
 wrdata thd_tran.txt out

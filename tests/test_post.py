@@ -51,17 +51,99 @@ class Folder(unittest.TestCase):
         return found
 
 
+def ac_sweep():
+    """The ac bench's sweep: 20 points a decade from 10 kHz to 6.3 MHz."""
+    return log_sweep(10e3, 6.31e6, 20)
+
+
+def third_order_db(freq, fc, gain_db=5.0, spread=1.0, extra_pole=None):
+    """An all-pole third-order low-pass, Butterworth at spread 1, with a real pole of its own
+    (extra_pole, Hz) if given: its magnitude in dB."""
+    response = []
+    for f in freq:
+        s = 1j * f / fc
+        # butterworth: (s + 1)(s^2 + s + 1); spread moves the complex pair's damping
+        h = 1 / ((s + 1) * (s * s + spread * s + 1))
+        if extra_pole:
+            h /= 1 + 1j * f / extra_pole
+        response.append(gain_db + 20 * math.log10(abs(h)))
+    return response
+
+
+def half_power(fc, spread=1.0, extra_pole=None, start=10e3):
+    """The -3 dB frequency of third_order_db against its value at start, by bisection on the
+    response itself, and the loss at three times it: the known answers."""
+    low, high = fc / 4, fc * 4
+    reference = third_order_db([start], fc, 0.0, spread, extra_pole)[0]
+
+    def relative(f):
+        return third_order_db([f], fc, 0.0, spread, extra_pole)[0] - reference
+
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if relative(middle) > -10 * math.log10(2):
+            low = middle
+        else:
+            high = middle
+    return low, -relative(3 * low)
+
+
 class Lowpass(unittest.TestCase):
     def test_butterworth_known_answer(self):
         freq = log_sweep(10e3, 30e6, 100)
         fc, attenuation = post.lowpass(freq, butterworth_db(freq, 670e3))
-        self.assertAlmostEqual(fc / 670e3, 1.0, delta=0.003)
-        self.assertAlmostEqual(attenuation, 10 * math.log10(1 + 3 ** 6), delta=0.05)
+        self.assertAlmostEqual(fc / 670e3, 1.0, delta=1e-6)
+        self.assertAlmostEqual(attenuation, 10 * math.log10(1 + 3 ** 6), delta=1e-4)
+
+    def test_butterworth_at_twenty_points_a_decade(self):
+        # both ranges at every corner: fc falls anywhere between two points of the sweep
+        freq = ac_sweep()
+        for fc_true in (532.6e3, 645.6e3, 669.9e3, 829.9e3, 1075.9e3, 1352.4e3, 1675.5e3):
+            with self.subTest(fc=fc_true):
+                fc, attenuation = post.lowpass(freq, butterworth_db(freq, fc_true))
+                self.assertAlmostEqual(fc / fc_true, 1.0, delta=1e-6)
+                self.assertAlmostEqual(attenuation, 10 * math.log10(1 + 3 ** 6), delta=1e-4)
+
+    def test_other_shapes_at_twenty_points_a_decade(self):
+        # a flatter and a peakier pair, and a fourth pole ten times above the cutoff
+        freq = ac_sweep()
+        for spread, extra_pole in ((0.8, None), (1.3, None), (1.0, 6.7e6)):
+            with self.subTest(spread=spread, extra_pole=extra_pole):
+                fc_true, attenuation_true = half_power(670e3, spread, extra_pole)
+                fc, attenuation = post.lowpass(freq, third_order_db(freq, 670e3, 5.0, spread, extra_pole))
+                self.assertAlmostEqual(fc / fc_true, 1.0, delta=1e-5)
+                self.assertAlmostEqual(attenuation, attenuation_true, delta=1e-4)
+
+    def test_cutoff_at_a_sweep_point(self):
+        freq = ac_sweep()
+        fc, _ = post.lowpass(freq, butterworth_db(freq, freq[30]))
+        self.assertAlmostEqual(fc / freq[30], 1.0, delta=1e-6)
 
     def test_no_cutoff_fails(self):
         freq = log_sweep(10e3, 100e3, 100)
         with self.assertRaises(post.BenchError):
             post.lowpass(freq, [0.0] * len(freq))
+
+    def test_three_times_the_cutoff_beyond_the_sweep_fails(self):
+        freq = log_sweep(10e3, 3e6, 20)
+        with self.assertRaises(post.BenchError):
+            post.lowpass(freq, butterworth_db(freq, 1.2e6))
+
+    def test_short_sweep_fails(self):
+        freq = log_sweep(100e3, 1.2e6, 8)
+        with self.assertRaises(post.BenchError):
+            post.lowpass(freq, butterworth_db(freq, 670e3))
+
+    def test_sweep_not_increasing_fails(self):
+        freq = ac_sweep()
+        for broken in (freq[:30] + [freq[29]] + freq[31:], list(reversed(freq))):
+            with self.subTest(first=broken[0]), self.assertRaises(post.BenchError):
+                post.lowpass(broken, butterworth_db(broken, 670e3))
+
+    def test_magnitudes_of_another_length_fail(self):
+        freq = ac_sweep()
+        with self.assertRaises(post.BenchError):
+            post.lowpass(freq, butterworth_db(freq, 670e3)[:-1])
 
 
 STATE_NODES = ("v(inp)", "v(inn)", "v(xf.x2p)")
@@ -70,19 +152,23 @@ STATE_NODES = ("v(inp)", "v(inn)", "v(xf.x2p)")
 class Ac(Folder):
     def make(self, fc_lo, fc_hi, drift_lo=0.0, drift_hi=0.0, vgs_lo="show_vgs.txt", vgs_hi="show_vgs_high.txt",
              switched=True):
-        freq = log_sweep(10e3, 30e6, 100)
+        freq = ac_sweep()
         write_table(self.folder, "ac_mag.txt", {"frequency": freq, "lo_db": butterworth_db(freq, fc_lo),
                                                "hi_db": butterworth_db(freq, fc_hi), "lo_deg": [0.0] * len(freq)})
-        # power-up ramps the supply with RANGE low; the high range's transient starts low and ends high
-        for band, drift, start, end in (("lo", drift_lo, 0.0, 0.0), ("hi", drift_hi, 0.0, 3.3 if switched else 0.0)):
+        for band in ("lo", "hi"):
             nodes = {key: [0.85] for key in STATE_NODES}
+            level = 3.3 if band == "hi" and switched else 0.0
             write_table(self.folder, f"ac_op_{band}.txt",
-                        dict({"inp": [0.85]}, **nodes, **{"v(range)": [end], "v(vdd)": [3.3]}))
-            transient = {"time": [0.0, 1e-4]}
-            transient.update({key: [0.8, 0.85] for key in STATE_NODES})
-            transient["v(xf.x2p)"] = [0.8, 0.85 + drift]
-            transient.update({"v(range)": [start, end], "v(vdd)": [3.3 if band == "hi" else 0.0, 3.3]})
-            write_table(self.folder, f"ac_tran_{band}.txt", transient)
+                        dict({"inp": [0.85]}, **nodes, **{"v(range)": [level], "v(vdd)": [3.3]}))
+        # the supply ramps up with RANGE low, which rises at the edge (ac.sp's timing)
+        edge, end = post.AC_RANGE_EDGE, post.AC_END
+        time = [0.0, 10e-6, edge - 0.2e-6, edge, edge + 10e-9, edge + 5e-6, end]
+        transient = {"time": time}
+        transient.update({key: [0.0, 0.8, 0.85, 0.85, 0.85, 0.85, 0.85] for key in STATE_NODES})
+        transient["v(xf.x2p)"] = [0.0, 0.8, 0.85, 0.85 + drift_lo, 0.85, 0.84, 0.85 + drift_hi]
+        transient["v(range)"] = [0.0, 0.0, 0.0, 0.0] + [3.3 if switched else 0.0] * 3
+        transient["v(vdd)"] = [0.0] + [3.3] * 6
+        write_table(self.folder, "ac_tran.txt", transient)
         shutil.copy(os.path.join(CASES, vgs_lo), os.path.join(self.folder, "ac_vgs_lo.txt"))
         shutil.copy(os.path.join(CASES, vgs_hi), os.path.join(self.folder, "ac_vgs_hi.txt"))
         write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54],
@@ -178,9 +264,32 @@ class Ac(Folder):
 
     def test_range_high_before_the_edge_fails(self):
         self.make(670e3, 1340e3)
-        table = post.read_table(self.folder, "ac_tran_hi.txt")
-        table["v(range)"] = [3.3, 3.3]
-        write_table(self.folder, "ac_tran_hi.txt", table)
+        table = post.read_table(self.folder, "ac_tran.txt")
+        table["v(range)"] = [3.3] * len(table["time"])
+        write_table(self.folder, "ac_tran.txt", table)
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_low_state_read_at_the_edge(self):
+        # the low range's state is the last sample before the edge, not the end or the ramp
+        self.make(670e3, 1340e3, drift_lo=1.2e-3)
+        figures = self.figures(self.run_cli("ac").stdout)
+        self.assertAlmostEqual(figures["op_check_mv"], 1.2, delta=1e-6)
+
+    def test_transient_ending_early_fails(self):
+        self.make(670e3, 1340e3)
+        table = post.read_table(self.folder, "ac_tran.txt")
+        write_table(self.folder, "ac_tran.txt", {key: values[:-1] for key, values in table.items()})
+        result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_no_sample_before_the_edge_fails(self):
+        self.make(670e3, 1340e3)
+        table = post.read_table(self.folder, "ac_tran.txt")
+        keep = [i for i, t in enumerate(table["time"]) if not post.AC_RANGE_EDGE - 1e-6 <= t <= post.AC_RANGE_EDGE]
+        write_table(self.folder, "ac_tran.txt", {key: [values[i] for i in keep] for key, values in table.items()})
         result = self.run_cli("ac")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
@@ -193,7 +302,7 @@ class Ac(Folder):
         self.assertNotEqual(self.run_cli("ac").returncode, 0)
 
     def test_missing_files_fail(self):
-        for name in ("ac_vgs_lo.txt", "ac_vgs_hi.txt", "ac_tran_hi.txt", "ac_op_hi.txt", "ac_op_lo.txt"):
+        for name in ("ac_vgs_lo.txt", "ac_vgs_hi.txt", "ac_tran.txt", "ac_op_hi.txt", "ac_op_lo.txt", "ac_mag.txt"):
             with self.subTest(name=name):
                 self.make(670e3, 1340e3)
                 os.remove(os.path.join(self.folder, name))
@@ -211,6 +320,67 @@ class Ac(Folder):
         self.make(670e3, 1340e3)
         shutil.copy(os.path.join(CASES, "garbled_ac_mag.txt"), os.path.join(self.folder, "ac_mag.txt"))
         result = self.run_cli("ac")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+class AcPlainOp(Folder):
+    """benches/ac_plain_op.sp: plain operating points, each checked for balance and RANGE."""
+
+    def make(self, imbalance_lo=0.0, imbalance_hi=0.0, log="Note: No compatibility mode selected!\n"):
+        freq = ac_sweep()
+        write_table(self.folder, "ac_mag.txt", {"frequency": freq, "lo_db": butterworth_db(freq, 670e3),
+                                               "hi_db": butterworth_db(freq, 1340e3), "lo_deg": [0.0] * len(freq)})
+        for band, imbalance in (("lo", imbalance_lo), ("hi", imbalance_hi)):
+            nodes = {"v(inp)": [0.85], "v(inn)": [0.85], "v(xf.x2p)": [0.85], "v(xf.x2n)": [0.85],
+                     "v(xf.x3p)": [0.85 + imbalance], "v(xf.x3n)": [0.85]}
+            write_table(self.folder, f"ac_op_{band}.txt",
+                        dict({"inp": [0.85]}, **nodes, **{"v(range)": [3.3 if band == "hi" else 0.0], "v(vdd)": [3.3]}))
+        shutil.copy(os.path.join(CASES, "show_vgs.txt"), os.path.join(self.folder, "ac_vgs_lo.txt"))
+        shutil.copy(os.path.join(CASES, "show_vgs_high.txt"), os.path.join(self.folder, "ac_vgs_hi.txt"))
+        write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54],
+                                                 "idd_lo": [317e-6], "idd_hi": [502e-6]})
+        if log is not None:
+            with open(os.path.join(self.folder, "run.log"), "w") as handle:
+                handle.write(log)
+
+    def test_known_figures_and_the_worse_balance_in_both_orders(self):
+        for low, high in ((-3e-3, 1e-3), (1e-3, 3e-3)):
+            with self.subTest(low=low, high=high):
+                self.make(imbalance_lo=low, imbalance_hi=high)
+                result = self.run_cli("ac_plain_op")
+                self.assertEqual(result.returncode, 0, result.stderr)
+                figures = self.figures(result.stdout)
+                self.assertAlmostEqual(figures["balance_mv"], 3.0, delta=1e-6)
+                self.assertAlmostEqual(figures["fc_ratio"], 2.0, delta=1e-5)
+                self.assertAlmostEqual(figures["delta_lo_v"], 0.55, delta=1e-9)
+                self.assertAlmostEqual(figures["idd_hi_ua"], 502, delta=1e-6)
+                self.assertNotIn("op_check_mv", figures)
+
+    def test_latched_integrator_fails(self):
+        for low, high in ((0.2, 0.0), (0.0, -0.2)):
+            with self.subTest(low=low, high=high):
+                self.make(imbalance_lo=low, imbalance_hi=high)
+                result = self.run_cli("ac_plain_op")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
+
+    def test_range_at_the_other_level_fails(self):
+        self.make()
+        table = post.read_table(self.folder, "ac_op_hi.txt")
+        table["v(range)"] = [0.0]
+        write_table(self.folder, "ac_op_hi.txt", table)
+        self.assertNotEqual(self.run_cli("ac_plain_op").returncode, 0)
+
+    def test_transient_operating_point_fails(self):
+        self.make(log="Note: Transient op started\nNote: Transient op finished successfully\n")
+        result = self.run_cli("ac_plain_op")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("transient op", result.stderr)
+
+    def test_missing_log_fails(self):
+        self.make(log=None)
+        result = self.run_cli("ac_plain_op")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
@@ -247,7 +417,7 @@ class Step(Folder):
 
     def test_first_order_settling_known_answer(self):
         figures = self.run_step(tau_a=0.5e-6, tau_b=0.5e-6)
-        self.assertAlmostEqual(figures["settle_us"], 0.5 * math.log(100), delta=0.05)
+        self.assertAlmostEqual(figures["settle_us"], 0.5 * math.log(100), delta=0.002)
         self.assertEqual(figures["latched"], 0)
         self.assertAlmostEqual(figures["idd_ua"], 300, delta=0.1)
 
@@ -292,9 +462,48 @@ class Step(Folder):
         self.assertNotEqual(self.run_cli("step").returncode, 0)
 
 
-def sine_record(h2=0.0, h3=0.0, step_size=5e-9, periods=5, peak=1.8e-6):
+class Settling(unittest.TestCase):
+    """A band crossing read between samples 0.2 us apart, as the step bench's largest step."""
+
+    def sampled(self, response, step_size=0.2e-6, stop=15e-6):
+        time = [k * step_size for k in range(int(round(stop / step_size)) + 1)]
+        return time, [response(t) for t in time]
+
+    def test_first_order_rise_and_fall_known_answer(self):
+        tau = 0.5e-6
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                time, values = self.sampled(lambda t: sign * (1 - math.exp(-t / tau)))
+                settle = post.settling(time, values, 0.0, 15e-6, sign, 0.01)
+                self.assertAlmostEqual(settle, tau * math.log(100), delta=15e-9)
+
+    def test_ringing_response_against_dense_samples(self):
+        # the last crossing of this one is from below the band
+        def response(t):
+            return 1 - math.exp(-t / 0.7e-6) * math.cos(2 * math.pi * 0.45e6 * t)
+
+        dense = post.settling(*self.sampled(response, 1e-9), 0.0, 15e-6, 1.0, 0.01)
+        coarse = post.settling(*self.sampled(response), 0.0, 15e-6, 1.0, 0.01)
+        self.assertGreater(dense, 2e-6)
+        self.assertAlmostEqual(coarse, dense, delta=10e-9)
+
+    def test_settled_from_the_start_reads_zero(self):
+        time, values = self.sampled(lambda t: 1.0)
+        self.assertEqual(post.settling(time, values, 0.0, 15e-6, 1.0, 0.01), 0.0)
+
+    def test_never_settled_reads_the_window(self):
+        time, values = self.sampled(lambda t: 1 - math.exp(-t / 20e-6))
+        self.assertAlmostEqual(post.settling(time, values, 0.0, 15e-6, 1.0, 0.01), 15e-6, delta=1e-12)
+
+    def test_window_without_samples_fails(self):
+        time, values = self.sampled(lambda t: 1.0)
+        with self.assertRaises(post.BenchError):
+            post.settling(time, values, 20e-6, 30e-6, 1.0, 0.01)
+
+
+def sine_record(h2=0.0, h3=0.0, step_size=10e-9, periods=post.THD_PERIODS, peak=1.8e-6, start=post.THD_START):
     count = int(round(periods / (post.THD_FREQ * step_size)))
-    time = [50e-6 + k * step_size for k in range(count + 1)]
+    time = [start + k * step_size for k in range(count + 1)]
     w = 2 * math.pi * post.THD_FREQ
     out = [peak * (math.sin(w * t) + h2 * math.cos(2 * w * t) + h3 * math.sin(3 * w * t + 0.3)) for t in time]
     return {"time": time, "out": out}
@@ -327,6 +536,14 @@ class Thd(Folder):
         record["time"][10] += 2e-9
         write_table(self.folder, "thd_tran.txt", record)
         self.assertNotEqual(self.run_cli("thd").returncode, 0)
+
+    def test_record_off_the_shared_timing_fails(self):
+        for kwargs in ({"start": post.THD_START - 5e-6}, {"periods": 1}):
+            with self.subTest(**kwargs):
+                write_table(self.folder, "thd_tran.txt", sine_record(h3=0.01, **kwargs))
+                result = self.run_cli("thd")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
 
 
 def intgain_record(gains, ac=None, stuck=(), flipped=(), shift=0.0, timing=None, step=0.2e-6):
@@ -491,6 +708,37 @@ class Dr(unittest.TestCase):
     def test_failing_smallest_input_fails(self):
         with self.assertRaises(post.BenchError):
             post.largest_input([3e-6, 6e-6], [-30.0, -20.0])
+
+
+class DrBench(Folder):
+    """The dr bench's figures from its noise, its passband and three sine records."""
+
+    def make(self, thirds=(0.001, 0.008, 0.03), **timing):
+        write_table(self.folder, "dr_noise.txt", {"frequency": [1e3], "noise_a2": [(6.5e-9) ** 2]})
+        write_table(self.folder, "dr_ac.txt", {"frequency": [1e3, 2e3], "mag_db": [0.0, 0.0]})
+        for peak, third in zip(post.DR_PEAKS_UA, thirds):
+            write_table(self.folder, f"dr_tran_{peak}.txt", sine_record(h3=third, peak=peak * 1e-6, **timing))
+
+    def test_known_dynamic_range(self):
+        # -40 dB of thd between 6 and 9 uA (-41.9 and -30.5 dB), interpolated in log amplitude
+        self.make()
+        result = self.run_cli("dr")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = self.figures(result.stdout)
+        third_6, third_9 = 20 * math.log10(0.008), 20 * math.log10(0.03)
+        share = (-40 - third_6) / (third_9 - third_6)
+        peak = math.exp(math.log(6e-6) + share * math.log(1.5))
+        self.assertAlmostEqual(figures["max_input_ua"], peak * 1e6, delta=1e-3)
+        self.assertAlmostEqual(figures["dr_db"], 20 * math.log10(peak / math.sqrt(2) / 6.5e-9), delta=1e-3)
+        self.assertAlmostEqual(figures["thd_3ua_db"], -60.0, delta=0.01)
+
+    def test_records_off_the_shared_timing_fail(self):
+        for timing in ({"start": post.THD_START - 5e-6}, {"periods": 1}):
+            with self.subTest(**timing):
+                self.make(**timing)
+                result = self.run_cli("dr")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
 
 
 def nrl_table(band, **changes):

@@ -166,10 +166,10 @@ lone integrators hold no balanced state at all and a few more tip. In the filter
 held by their terminations and int2 by the ladder, and every sample settles and none latches (rows
 settle_mc and no_latch_mc above).
 
-The ac bench runs one filter in both ranges: power-up in the low range, its operating point from a
-transient checked against the power-up state and the AC; then RANGE raised through its 1 kohm with
-a 10 ns edge, the high range's operating point from a transient checked against the state that
-edge settles to, and the second AC. So the 40-sample ratio divides the two cutoffs of one chip,
+The ac bench runs one filter in both ranges: power-up in the low range, then RANGE raised through
+its 1 kohm with a 10 ns edge at 40 us in the same transient; each range's operating point from a
+transient from rest, checked against the state that the power-up reaches before the edge or that
+the edge settles to, and each range's AC. So the 40-sample ratio divides the two cutoffs of one chip,
 where the before column's bench took them from two filters. Rows marked "design row" are the
 design's own limits in signoff/rebrin.toml beside the specification's.
 
@@ -244,12 +244,12 @@ with TEN and PD low, each through 1 kohm (benches/logic_ties.spice), TOSC into 1
 
 | bench | what it does |
 |---|---|
-| ac | one filter in both ranges: power-up in the low range, the operating point by a transient from rest checked against the power-up state, AC; then RANGE high through its 1 kohm with a 10 ns edge, the high range's operating point checked against the state after the edge, AC; prints each range's supply current, VDD - V_C and the largest gate-source and gate-drain voltages |
+| ac | one filter in both ranges: power-up in the low range, then RANGE high through its 1 kohm with a 10 ns edge at 40 us, to 55 us; each range's operating point by a transient from rest (kept from the AC analysis that solves it), checked against the power-up state before the edge and the state at the end; AC from 10 kHz to 6.3 MHz at 20 points a decade, the cutoff and the loss at 3 fc from a cubic in f^2 through the four nearest points; prints each range's supply current, VDD - V_C and the largest gate-source and gate-drain voltages. benches/ac_plain_op.sp takes both operating points by a plain op instead, with no transient (for the cells whose plain op converges) |
 | intgain | one nrl_int with its bias in benches/gainrig.spice: fed by two unit pairs a node from real nrl_int drivers at the filter's node level, loaded by a real next stage; its offset current nulled first; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges, and the share of the residual that the NRL cancels |
 | int2gain | the drawn int2 alone in the same rig, low range, levels of 1 ms (signoff/int2.toml) |
-| step | two filters, IREF present at once and 20 us after the supply is up; idle current, a 1 uA Norton step with 10 ns edges and its return |
-| thd | 1 uA peak at 200 kHz, ten periods to settle, five analysed |
-| dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak |
+| step | two filters, IREF present at once and 20 us after the supply is up; idle current from 50 us, a 1 uA Norton step with 10 ns edges at 60 us and its return at 75 us, to 90 us; settling interpolated at the 1% band's last crossing |
+| thd | 1 uA peak at 200 kHz, three periods to settle, two analysed |
+| dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak, three periods to settle, two analysed |
 | model | benches/model.py, a command bench: block runs for the model's parameters, the model in Icarus, and the transistor filter's low-range AC at the same corner |
 | off | benches/off.py, a command bench: one filter through PD high, a code change, VDDD absent and IREF absent; the largest gate-source and gate-drain voltage of every MOS over the whole transient, the off current, the latch flag after PD falls and IREF returns, the shifters' defaults and delay (doc/off_state.md) |
 | dac | tune_dac with the level shifters, loaded by two bias trees: the 64 codes in turn, TEN low, PD high; s(c), the largest step, DNL, IREFM against IREFT (doc/tuning.md) |

@@ -28,7 +28,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from post import BenchError, column, crossing, lowpass, read_table  # noqa: E402
+from post import BenchError, column, cutoff, lowpass, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
@@ -295,8 +295,7 @@ def model_cutoff(points):
     freq = [p[0] for p in points]
     if any(b <= a for a, b in zip(freq[1:], freq[2:])):
         raise BenchError("model: the sweep's frequencies do not increase")
-    relative = [p[1] - points[0][1] for p in points]
-    return crossing(freq, relative, -10 * math.log10(2), log_x=True)
+    return cutoff(freq, [p[1] for p in points])
 
 
 def run_model(params, folder, mode=0, range_hi=0, sweep=(10e3, 200e3, 2e6, 40)):

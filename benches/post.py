@@ -90,8 +90,8 @@ def loss_fit(freq, relative, f):
     return loss
 
 
-def lowpass(freq, mag_db):
-    """-3 dB cutoff and the attenuation at three times it, against the first point of the sweep."""
+def cutoff(freq, mag_db):
+    """-3 dB cutoff against the first point of the sweep, where the fitted loss reaches 2."""
     if len(freq) < 10 or len(mag_db) != len(freq) or any(b <= a for a, b in zip(freq, freq[1:])):
         raise BenchError("the frequency sweep is short or not increasing")
     if freq[0] <= 0:
@@ -109,7 +109,13 @@ def lowpass(freq, mag_db):
             low = middle
         else:
             high = middle
-    fc = math.sqrt(low * high)
+    return math.sqrt(low * high)
+
+
+def lowpass(freq, mag_db):
+    """-3 dB cutoff and the attenuation at three times it, against the first point of the sweep."""
+    fc = cutoff(freq, mag_db)
+    relative = [m - mag_db[0] for m in mag_db]
     loss = loss_fit(freq, relative, 3 * fc)
     if loss <= 0:
         raise BenchError(f"no attenuation can be read at {3 * fc:g} Hz")

@@ -42,6 +42,8 @@ XMK0 nk0 IREF VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * REFN's high level is VL less a threshold: the long pmos keeps the through current small there
 XMO0 ON REFN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO1 ON REFN VL VL sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* PD holds ON low itself, so the off state does not rest on REFN's weak pull-up alone
+XMOP ON PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO2 OFF ON VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO3 OFF ON VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -107,6 +109,10 @@ XML0 RANGE VL nf VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XML2 nfb nf VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML1 nl VSS VH VH sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 1 uA, only while RANGE = 1
 XML3 nfb VSS nl VH sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* nfb's pull-up comes from VH, whose feed is a few uA: with nfb halfway the drivers' through current
+* held VH down, which held nfb down, a second state that stopped the plain operating point. This
+* pmos lifts nfb from VDDI as soon as VH sags; at VH's level it carries at most 0.4 uA (ff_hot, RANGE = 1)
+XMLA nfb VH VDDI VDDI sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * range drivers
 XML4 RNG nfb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2 pF a line

@@ -52,6 +52,9 @@ XPB vpc vpc VDD VDD sg13_hv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XPTS IREFT VSS yt yt sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ always on, twin of XPMS
 XPMS IREFM TENB ym ym sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPMD VSS TEN ym ym sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* IREFM held at VSS while TEN is low: otherwise its only path is the master's diode at no current.
+* long, so that it leaks nothing into the master's reference while TEN is high
+XPMG IREFM TENB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * logic on VL
 XIP1 PDB PD VL VL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

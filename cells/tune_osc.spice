@@ -11,6 +11,9 @@ xvc VDDI VSS IVC RNG RNGB VC vc_gen
 xint VDDI VSS XP XN O1P O1N XP XN VC VBP VBPC VBNC RNG RNGB VH nrl_int
 xcma XP XN cap_cmim w=46.54u l=46.54u
 xcmb XN XP cap_cmim w=46.54u l=46.54u
+* nodes held at VSS while TEN is low: the unbiased integrator's cross devices give it two leakage states
+XZP XP TENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XZN XN TENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * crossed unit pairs
 * with the o2 pair each node sinks two incoming pairs' current, as a filter node does, and the two
@@ -90,6 +93,8 @@ XOA la R VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XOB lb RB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOPA la lb VL VL sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOPB lb la VL VL sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* latch reset while TEN is low, so OSC and TOSC idle low: with both pull-downs off it had no state
+XOR la TENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOIP OSC lb VL VL sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOIN OSC lb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -455,3 +455,46 @@ ff_cold --samples 0`, extracted nrl_int); intgain's did the same at ss_cold with
 bias tree, and ran 30 minutes without finishing in another try. Shorter maximum steps (0.1 us) did
 not help, nor did KLU's absence. trtol = 1, as the off bench already had, carries every one of them
 at every corner and in 80 mismatch samples (`make test` of 860627e).
+
+## The top's plain operating point needed ngspice's transient fallback
+
+A plain `op` of one filter (the ac bench's interfaces, code 17, TEN and PD low, 1 pS shunts) failed
+in gmin and source stepping and fell back on the transient op (design review R33). Block decks with
+a sweep of the shunt conductance from 1 mS down (a dc sweep of B-source shunts on every node) found
+four second states on the way. In the bias tree, nfb is pulled up from VH, whose feed is a few uA:
+with nfb halfway, the range drivers' through current held VH at 1.4 V, which held nfb down (fold near
+0.1 uS at tt). XMLA now lifts nfb from VDDI as soon as VH sags (at most 0.4 uA, RANGE high, ff_hot).
+The master, off while TEN is low, had three: its integrator, with no bias, held two leakage states
+through its cross devices (XP, XN now held at VSS by TENB); its VL latch had both pull-downs off (la
+now reset by TENB, OSC idles low); IREFM's only path was the master's diode at no current (now held at
+VSS by TENB in tune_dac). ON now also falls with PD directly rather than only through REFN's weak
+pull-up. The bias tree alone (with vl_gen and vc_gen) then converges plainly at the five corners, in
+both ranges and at shunts of 10 nS to 1 pS (50 of 50 cases); the DAC, master and shifters alone, with
+VDDD present, in 9 of 10 (1 pS and 0.1 nS; ff_cold at 1 pS fell back).
+
+The whole top still does not, and which corners converge changes with any small change. ngspice's
+gmin stepping adds its conductance to every internal node of the kit's PSP devices too, gates
+included: at 0.1 uS the 1 uA references, the weak pull-ups (XMEU, XMAU, XMJI, vddd_det's XMU) and VL
+carry the gates of their loads, so the path passes through states in which the trees, the master and
+the shifters' defaults turn on and off. With the cells above, `signoff sim signoff/rebrin.toml op`
+(no mismatch) converged plainly at ss_cold, ff_cold and ff_hot in both ranges and at tt and ss_hot in
+the low range only; 1 of 10 mismatch samples at tt converged in both ranges, and in one the transient
+fallback stopped on a too small timestep. Replacing VL by an ideal source proportional to VDD made the
+three failing scratch decks converge; a 5 uA extra sink on VL, or an ideal VL behind 10 kohm, did
+not, and 100 kohm did, so the rail is part of it but not alone.
+
+Attempts that did not hold, each on the scratch decks of the top at the five corners:
+- a strong nfb pull-up (1/1 um from VH): the bias tree converged, but in the high range its current
+  starved VH to 1.4 V;
+- nfb's pull-ups gated by nf: the fold moved, it did not go;
+- a floor for VH (an nmos from VDDI gated at VL): the low state stayed, at VL less a threshold;
+- XMAU gated from an inverter on OFF with a diode floor, to hold the header off firmly in power-down:
+  the filter's own tree then failed at 21 of 30 shunt and corner cases, against 2 without it;
+- VBP and VBPC tied to VDDI by nmos gated at GA: the master's block runs failed at 6 of 10;
+- the header held off by a pmos whose gate a PD-gated chain pulls to a diode level (XMAU's weak
+  pull-up on that gate, 20 to 100 nA): the master stayed off along the whole path, but the filter's
+  header then came on only near 10 nS and the step folded; with a 0.1 to 0.7 uA pull-up the power-down
+  current grows by up to 0.7 uA a tree; with the pull-up gated at GA every case failed;
+- lvl_up's inb held at VSS by ABS while VDDD is absent: while VDDD is present the homotopy's spurious
+  ABS fought the input inverter and fewer cases converged; left out.
+The late-VDDD transient at ss_cold and ss_hot with 1 pS shunts was not rerun with these cells.

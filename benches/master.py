@@ -31,10 +31,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ("master_osc", "master_ac")
 
 # P fc and 4 t_d / P (in %) at tt and code 17: `signoff sim signoff/rebrin.toml master --corner tt
-# --samples 0`, extracted nrl_int, on the cells of the commit that set these values; a change of the
-# master, the dac or the filter calls for that run again
-PRODUCT_TT = 2.3374
-TD_SHARE_TT = 0.73771
+# --samples 0`, extracted nrl_int, on the cells of the commit that set these values, the cutoff read
+# by post.cutoff; a change of the master, the dac or the filter calls for that run again
+PRODUCT_TT = 2.3434
+TD_SHARE_TT = 0.74114
 
 # master_osc.sp timing: (start, stop, settling) of each code's window, in s
 WINDOWS = {17: (0.5e-6, 26e-6, 16.5e-6), 0: (26e-6, 48e-6, 11e-6), 63: (48e-6, 60e-6, 6e-6)}

@@ -4,7 +4,8 @@
 Run by signoff as a command bench (signoff/rebrin.toml, bench off) from the project's root, with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. One transient of one filter:
 
-    0 to 10 us      VDD and VDDD ramp up, IREF present, PD and TEN low, code 17 on T5..T0, RANGE at VDD
+    0 to 10 us      VDD ramps up, IREF present, RANGE at VDD; VDDD still absent
+    25 to 35 us     VDDD ramps up late, the 1.2 V pins with it: PD and TEN low, code 17 on T5..T0
     60 us           PD rises; held to 160 us
     160 us          PD falls; the filter restarts
     240 us          RANGE falls to low range
@@ -43,11 +44,13 @@ PD_UP, PD_DOWN = 60, 160
 RANGE_DOWN = 240
 CODE_SWITCH = 245
 VDDD_DOWN, VDDD_UP, VDDD_RAMP = 260, 320, 10
+VDDD_LATE = 25      # at power-up VDDD arrives this long after VDD starts
 IREF_DOWN, IREF_UP = 350, 450
 STOP = 530
 IDLE_WINDOWS = ((45, 60), (225, 240), (510, 530))   # normal, after PD, after IREF
 PD_WINDOW = (PD_DOWN - 20, PD_DOWN)
 ABSENT_WINDOW = (VDDD_UP - 10, VDDD_UP)
+LATE_WINDOW = (VDDD_LATE - 10, VDDD_LATE)
 FOLLOW_WINDOW = (VDDD_DOWN - 10, VDDD_DOWN)
 IREF_WINDOW = (IREF_UP - 20, IREF_UP)
 
@@ -68,7 +71,8 @@ def code_source(pin, reset, other):
     CODE_SWITCH, both at VDDD's level, so falling and rising with VDDD itself."""
     us = "u"
     high = "{vddd}"
-    points = ["0 0", f"10{us} {high if reset else 0}", f"{CODE_SWITCH}{us} {high if reset else 0}",
+    points = ["0 0", f"{VDDD_LATE}{us} 0", f"{VDDD_LATE + VDDD_RAMP}{us} {high if reset else 0}",
+              f"{CODE_SWITCH}{us} {high if reset else 0}",
               f"{CODE_SWITCH}.01{us} {high if other else 0}", f"{VDDD_DOWN}{us} {high if other else 0}",
               f"{VDDD_DOWN + VDDD_RAMP}{us} 0", f"{VDDD_UP}{us} 0", f"{VDDD_UP + VDDD_RAMP}{us} {high if reset else 0}"]
     return [f"v{pin} s{pin} 0 pwl({' '.join(points)})", f"r{pin} s{pin} {pin} 1k"]
@@ -86,7 +90,8 @@ def deck(header, netlist, devices):
         f"vsup sup 0 pwl(0 0 10{us} {{vdd}})",
         "rsup sup vdd 1",
         "vsense vdd vddp 0",
-        f"vddd ssd 0 pwl(0 0 10{us} {{vddd}} {VDDD_DOWN}{us} {{vddd}} {VDDD_DOWN + VDDD_RAMP}{us} 0"
+        f"vddd ssd 0 pwl(0 0 {VDDD_LATE}{us} 0 {VDDD_LATE + VDDD_RAMP}{us} {{vddd}} {VDDD_DOWN}{us} {{vddd}}"
+        f" {VDDD_DOWN + VDDD_RAMP}{us} 0"
         f" {VDDD_UP}{us} 0 {VDDD_UP + VDDD_RAMP}{us} {{vddd}})",
         "rddd ssd vddd 1",
         "vsensed vddd vdddp 0",
@@ -122,10 +127,8 @@ def deck(header, netlist, devices):
         "* trtol=1: with the default 7 the steps taken across the bias tree's PD edges grew too large",
         "* and the transient stopped on a too small timestep just after them",
         "option method=gear reltol=1e-4 trtol=1 klu",
-        "* 100 pS from every node to ground: nodes that the off state leaves without a dc path made",
-        "* the transient stop on a too small timestep as PD fell, with 1 pS. About 1000 nodes at under",
-        "* 1 V add at most about 0.1 uA to the off current, which is read as it is",
-        "option rshunt=1e10",
+        "* 1 pS from every node to ground, as in the other benches",
+        "option rshunt=1e12",
         f"tran 50n {STOP}u 0 0.2u",
         "write off.raw",
         ".endc",
@@ -189,12 +192,15 @@ def figures(devices, columns):
         edge_out = crossing_time(time, columns[node(net)], follow_rail / 2, start)
         delay = max(delay, edge_out - edge_in)
 
-    rail = mean(node("vl"), ABSENT_WINDOW)
-    bits = [logic_level(mean(node(net), ABSENT_WINDOW), rail, net) for net in CODE_NETS]
+    # the defaults, with VDDD late at power-up and with VDDD lost
+    errors = 0
+    for window in (LATE_WINDOW, ABSENT_WINDOW):
+        rail = mean(node("vl"), window)
+        bits = [logic_level(mean(node(net), window), rail, net) for net in CODE_NETS]
+        ten = logic_level(mean(node("tenl"), window), rail, "tenl")
+        pd = logic_level(mean(node("pdl"), window), rail, "pdl")
+        errors += sum(a != b for a, b in zip(bits, bits_of(DEFAULT_CODE))) + ten + pd
     code = code_value(bits)
-    ten = logic_level(mean(node("tenl"), ABSENT_WINDOW), rail, "tenl")
-    pd = logic_level(mean(node("pdl"), ABSENT_WINDOW), rail, "pdl")
-    errors = sum(a != b for a, b in zip(bits, bits_of(DEFAULT_CODE))) + ten + pd
 
     return [
         ("vgs_max_v", stress["vgs"][0]),

@@ -52,7 +52,8 @@ XMH VDDI GA VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=52.8p ad=51p ps=645.2u 
 * on: two reference units pull GA down through a cascode at VL and a diode, which holds it a
 * threshold over VSS, so the header sees at most VDD less that across gate and source. Off: a weak
 * pmos gated at VL lifts GA to VDD in tens of us and then carries nothing. Two units against its
-* 0.1 to 0.7 uA turn the header on over a few us, so VDDI ramps like a supply
+* 0.1 to 0.7 uA bring the header on about 1 us after ON; VDDI then rises within about 0.3 us,
+* before the bias lines carry current, so the supply current rises without overshoot
 XMAU GA VL VDD VDD sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.1 to 0.7 uA
 XMAC GA VL na1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAD na1 na1 na2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -107,6 +108,9 @@ XML0 RANGE VL nf VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XML2 nfb nf VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML1 nl VSS VH VH sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 1 uA, only while RANGE = 1
 XML3 nfb VSS nl VH sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the pull-up lags VH as VH rises, and RNG followed VH to 1.4 V in a low-range start, the
+* twins half on: the coupling holds nfb high while the pull-up catches up
+XCF VH nfb cap_cmim w=8u l=8u $ 0.1 pF, about three times nfb's own
 
 * range drivers
 XML4 RNG nfb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2 pF a line

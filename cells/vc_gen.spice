@@ -29,6 +29,7 @@ XMRT pbt pbt VDD VDD sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 XMUT VC pbt VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMFT nft na VC VC sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMW1 nft RNG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFK nft RNG VC VC sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the off twin's drain at VC, not floating
 
 * wire loads
 XC0 na VSS cparasitic c=20f

@@ -474,3 +474,18 @@ ff_cold --samples 0`, extracted nrl_int); intgain's did the same at ss_cold with
 bias tree, and ran 30 minutes without finishing in another try. Shorter maximum steps (0.1 us) did
 not help, nor did KLU's absence. trtol = 1, as the off bench already had, carries every one of them
 at every corner and in 80 mismatch samples (`make test` of 860627e).
+
+## RNG rose with VH in every low-range start
+
+With RANGE low, RNG followed VH up to 1.19 (ff_hot) to 1.57 V (ss_cold) for about 0.3 us at each
+start (step bench, both filters, at 9.3 to 9.65 us in filter a at tt) before it fell back: the
+range input's node nfb rises only through the two 0.3/10 pmos from VH, under 1 uA, and lagged VH by
+up to a volt, so the driver's pmos passed VH to RNG. The twins of every integrator, of vc_gen and of
+the output stage turned half on and off again, and the transient spent about 100 time points a
+start on their nodes. Fix: 0.1 pF from VH to nfb (XCF), which lifts nfb with VH; RNG now peaks at
+0.28 to 0.41 V, under the twins' thresholds. vc_gen's twin follower drain, left floating in low
+range between the follower and its open switch, jumped by 0.9 V at each start; a small pmos gated
+by RNG now holds it at VC (XMFK). The step bench's time points fell 5 to 7% and its CPU time 5 to
+17% over the five corners (`signoff sim signoff/rebrin.toml step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`, the runs' decks rerun with rusage), settle_us, idd_ua and step_out_ua the same to four
+digits.

@@ -3,8 +3,8 @@
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
 
-* supply ramps up, then holds
-vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
+* the supply at its level: each operating point is a transient from rest at full supply
+vsup sup 0 dc {vdd}
 rsup sup VDD 1
 
 * the filter's supply, its reference and its output loads through a sense source
@@ -13,8 +13,8 @@ iref vdd_f iref 1u
 riref iref 0 100meg
 ciref iref 0 0.2p
 
-* range low through the power-up, then high through its 1 kohm with a 10 ns edge at 40 us
-vrng rng 0 dc 0 pwl(0 0 40u 0 40.01u {vdd})
+* range low for the first operating point, then high through its 1 kohm
+vrng rng 0 dc 0
 rrng rng range 1k
 
 iin inn inp dc 0 ac 1
@@ -40,26 +40,15 @@ set wr_vecnames
 * too small timestep at ff_cold (4.4 us, VDD about 1.6 V), and so did a transient from rest
 option method=gear reltol=1e-4 trtol=1 klu
 
-* power-up in the low range, then the RANGE edge: the states they reach at 40 us and at the end are
-* the checks of the two operating points (settled to 0.05 mV by 22 us and 7 us after the edge at
-* ss_hot, the slowest corner). The 1 pS shunts only speed up the matrix while the supply is low,
-* and are taken off again before the operating points. Steps of
-* at most 0.2 us: with 0.5 us, 13 of 40 mismatch samples stopped on a too small timestep on the ramp.
-* Internal steps of at most 0.5 us: unbounded, the top with the tuning DAC and the master stopped on a
-* too small timestep at 9.2 us, near the ramp's end (tt)
-option rshunt=1e12
-tran 0.2u 55u 0 0.5u
-option rshunt=1e30
-wrdata ac_tran.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
-
 * each operating point by a transient from rest at full supply: plain newton iteration
 * does not find this circuit's state reliably from zero. 50 ns steps, as in the gain benches:
 * with 0.2 us it stopped on a too small timestep at ff with slow passives (make crossings).
-* keepopinfo keeps the point that the ac analysis solves, so each range costs one such transient
+* keepopinfo keeps the point that the ac analysis solves, so each range costs one such transient.
+* post.py fails a run whose integrators are off balance at either point; the op bench compares the
+* same transient operating point with the state of a power-up and of a RANGE edge at the corners
+* (row op_transient). A 55 us power-up here repeated that check at every sample, 37% of a run at tt
 let supply = @vsup[dc]
 set vdd_level = $&supply
-alter @vsup[pwl] = [ 0 $vdd_level 1 $vdd_level ]
-alter @vrng[pwl] = [ 0 0 1 0 ]
 optran 0 0 0 0.05u 20u 0
 option keepopinfo
 
@@ -77,7 +66,6 @@ let idd_lo = i(vsen)
 wrdata ac_op_lo.txt v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(xf.vc) v(range) v(vdd)
 
 alter @vrng[dc] = $vdd_level
-alter @vrng[pwl] = [ 0 $vdd_level 1 $vdd_level ]
 ac dec 20 10k 6.4meg
 set ac_hi = $curplot
 let hi_db = db(i(vop) - i(von))

@@ -56,8 +56,11 @@ set wr_singlescale
 set wr_vecnames
 * trtol=1, as in the off bench: with the default 7 the steps across the shifters' edges grew too
 * large and the transient stopped on a too small timestep at VL just after an edge. KLU: every
-* figure the same to six digits at ss_cold, in 84 s of analysis against 379 s
-option method=gear reltol=1e-4 trtol=1 klu
+* figure the same to six digits at ss_cold, in 84 s of analysis against 379 s. 1 pS from every node
+* to ground, as in the off and step benches: without it the run stopped on a too small timestep at
+* VL at ff_cold (36.01 us, a shifter's edge) once the bias tree gained its start-up devices; with it,
+* or with 50 ns steps, it ran through with s(63) and fc_step_pct the same to four digits
+option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 tran 20n 156u 0 0.1u
 let iin = i(vin)
 let ireft = i(vst)

@@ -18,54 +18,24 @@ and code 17. td_share_pct is 4 t_d / P at code 17, td_shift_pct its departure fr
 Exits non-zero when a simulation fails or a figure cannot be read.
 """
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from post import BenchError, column, lowpass, read_table  # noqa: E402
 import master_figures as mf  # noqa: E402
 from window import window_mean  # noqa: E402
+from decks import command  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ("master_osc", "master_ac")
 
 # P fc and 4 t_d / P (in %) at tt and code 17: `signoff sim signoff/rebrin.toml master --corner tt
 # --samples 0`, extracted nrl_int, on the cells of the commit that set these values, the cutoff read
-# by post.cutoff; a change of the master, the dac or the filter calls for that run again
-PRODUCT_TT = 2.3434
-TD_SHARE_TT = 0.74114
+# by post.cutoff, 1 ns steps; a change of the master, the dac, the filter or the deck calls for that run again
+PRODUCT_TT = 2.3437
+TD_SHARE_TT = 0.71208
 
 # master_osc.sp timing: (start, stop, settling) of each code's window, in s
 WINDOWS = {17: (0.5e-6, 26e-6, 16.5e-6), 0: (26e-6, 48e-6, 11e-6), 63: (48e-6, 60e-6, 6e-6)}
-
-
-def deck_text(name, header, netlist):
-    """The deck with the corner and the blocks included and its own includes made absolute."""
-    with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
-        lines = handle.read().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = re.match(r"^\.include\s+(cells/\S+)\s*$", line, re.I)
-        out.append(f".include {os.path.join(ROOT, match.group(1))}" if match else line)
-    return "\n".join(out) + "\n"
-
-
-def spice(folder, name, deck):
-    """Run one deck in the folder; any ngspice error, or a failed run, fails the bench."""
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(folder, name + ".log")
-    try:
-        with open(log, "w") as handle:
-            ran = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed")
-    with open(log, errors="replace") as handle:
-        errors = [line.strip() for line in handle if re.search(r"\berror\b|timestep too small", line, re.I)]
-    if ran.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice: {errors[0] if errors else f'exit {ran.returncode}'}; see {log}")
 
 
 def oscillator(folder):
@@ -133,22 +103,8 @@ def figures(osc, fc, product_tt, td_share_tt):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    try:
-        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not os.path.isfile(path):
-                raise BenchError(f"{name} names no file ('{path}')")
-        for name in DECKS:
-            spice(folder, name, deck_text(name, header, netlist))
-        found = figures(oscillator(folder), cutoffs(folder), PRODUCT_TT, TD_SHARE_TT)
-    except BenchError as error:
-        sys.stderr.write(f"master.py: {error}\n")
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command("master.py", DECKS,
+                   lambda folder: figures(oscillator(folder), cutoffs(folder), PRODUCT_TT, TD_SHARE_TT))
 
 
 if __name__ == "__main__":

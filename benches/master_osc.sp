@@ -65,8 +65,10 @@ set wr_vecnames
 * once the tuning DAC, the master and the shifters were in the top
 option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 optran 0 0 0 0.05u 20u 0
-* 2 ns steps at most: with 3 to 10 ns the master stopped on a too small timestep at its flips
-tran 1n 60u 0 2n
+* 1 ns steps at most: with 3 to 10 ns the master stopped on a too small timestep at its flips, and
+* with 2 ns at ff_cold at 59.19 us, at a flip in the code-63 window, once the bias tree gained its
+* start-up devices (design review R32: the flips themselves are to be made followable)
+tran 1n 60u 0 1n
 let v = v(xosc.xp) - v(xosc.xn)
 let sensed = @n.xosc.xcga.nsg13_hv_nmos[ids] - @n.xosc.xcgb.nsg13_hv_nmos[ids]
 let iin = i(vin)

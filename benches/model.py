@@ -29,6 +29,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from post import BenchError, column, cutoff, lowpass, read_table  # noqa: E402
+from decks import spice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
@@ -319,25 +320,6 @@ def run_model(params, folder, mode=0, range_hi=0, sweep=(10e3, 200e3, 2e6, 40)):
     if ran.returncode != 0 or ran.stderr.strip():
         raise BenchError("model: vvp: " + (ran.stderr.strip() or "failed").splitlines()[0])
     return ran.stdout
-
-
-# ngspice
-
-def spice(folder, name, deck):
-    """Run one deck in the folder; any ngspice error, or a failed run, fails the bench."""
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(folder, name + ".log")
-    try:
-        with open(log, "w") as handle:
-            ran = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed")
-    with open(log) as handle:
-        errors = [line.strip() for line in handle if re.search(r"\berror\b", line, re.I)]
-    if ran.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice: {errors[0] if errors else f'exit {ran.returncode}'}; see {log}")
 
 
 def main():

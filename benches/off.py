@@ -21,8 +21,6 @@ idd_iref_off_ua (the same with IREF absent), latched, default_code, absent_error
 Exits non-zero, printing no figure, when a simulation or a check fails.
 """
 import os
-import re
-import subprocess
 import sys
 import time as clock
 
@@ -31,6 +29,7 @@ from off_measure import (OffError, balanced, code_value, crossing_time, flatten_
                          logic_level, read_raw, read_subcircuits)
 from window import BenchError, window_mean  # noqa: E402
 from post import IDLE_OUT_A, IDLE_STATE_V  # noqa: E402
+from decks import spice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "rebrin.spice")
@@ -135,22 +134,6 @@ def deck(header, netlist, devices):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def spice(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    try:
-        with open(log, "w") as handle:
-            ran = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise OffError("ngspice is not installed")
-    with open(log) as handle:
-        errors = [line.strip() for line in handle if re.search(r"\berror\b|too small", line, re.I)]
-    if ran.returncode != 0 or errors:
-        raise OffError(f"{name}: ngspice: {errors[0] if errors else f'exit {ran.returncode}'}; see {log}")
 
 
 def figures(devices, columns):

@@ -70,6 +70,19 @@ op
 echo "op_bench: op high range done"
 let idd_hi = i(vsen)
 wrdata op_op_hi.txt v(range) v(vdd) v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(outp) v(outn) v(xf.vc) v(xf.vbp) v(xf.vbpc) v(xf.vbnc) v(xf.ivc) v(xf.rng) v(xf.rngb) v(xf.vh) v(xf.vddi) v(xf.vl) v(xf.xbias.on) v(xf.xbias.off) v(xf.xbias.refn) v(xf.xbias.ga) v(xf.xbias.nfb) v(xf.xvc.na) v(xf.xvc.nd) v(iref) v(xf.ireft) v(xf.irefm) v(xf.xdac.ng) v(xf.xdac.gp) v(xf.xdac.vpc) v(xf.abs) v(xf.pdl) v(xf.tenl) v(xf.t5l) v(xf.t4l) v(xf.t3l) v(xf.t2l) v(xf.t1l) v(xf.t0l) v(xf.osc) v(tosc) v(xf.xosc.xp) v(xf.xosc.xn) v(xf.xosc.la) v(xf.xosc.lb) v(xf.xosc.xbias.ga)
+
+* the ac bench's operating points (benches/ac.sp): a transient from rest at full supply over 20 us
+* at 50 ns, without the shunts, in the high range and then in the low, against the same states
+option rshunt=1e30
+optran 0 0 0 0.05u 20u 0
+echo "op_bench: transient op high range"
+op
+wrdata op_optran_hi.txt v(range) v(vdd) v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(outp) v(outn) v(xf.vc) v(xf.vbp) v(xf.vbpc) v(xf.vbnc) v(xf.ivc) v(xf.rng) v(xf.rngb) v(xf.vh) v(xf.vddi) v(xf.vl) v(xf.xbias.on) v(xf.xbias.off) v(xf.xbias.refn) v(xf.xbias.ga) v(xf.xbias.nfb) v(xf.xvc.na) v(xf.xvc.nd) v(iref) v(xf.ireft) v(xf.irefm) v(xf.xdac.ng) v(xf.xdac.gp) v(xf.xdac.vpc) v(xf.abs) v(xf.pdl) v(xf.tenl) v(xf.t5l) v(xf.t4l) v(xf.t3l) v(xf.t2l) v(xf.t1l) v(xf.t0l) v(xf.osc) v(tosc) v(xf.xosc.xp) v(xf.xosc.xn) v(xf.xosc.la) v(xf.xosc.lb) v(xf.xosc.xbias.ga)
+alter @vrng[dc] = 0
+alter @vrng[pwl] = [ 0 0 1 0 ]
+echo "op_bench: transient op low range"
+op
+wrdata op_optran_lo.txt v(range) v(vdd) v(inp) v(inn) v(xf.x2p) v(xf.x2n) v(xf.x3p) v(xf.x3n) v(outp) v(outn) v(xf.vc) v(xf.vbp) v(xf.vbpc) v(xf.vbnc) v(xf.ivc) v(xf.rng) v(xf.rngb) v(xf.vh) v(xf.vddi) v(xf.vl) v(xf.xbias.on) v(xf.xbias.off) v(xf.xbias.refn) v(xf.xbias.ga) v(xf.xbias.nfb) v(xf.xvc.na) v(xf.xvc.nd) v(iref) v(xf.ireft) v(xf.irefm) v(xf.xdac.ng) v(xf.xdac.gp) v(xf.xdac.vpc) v(xf.abs) v(xf.pdl) v(xf.tenl) v(xf.t5l) v(xf.t4l) v(xf.t3l) v(xf.t2l) v(xf.t1l) v(xf.t0l) v(xf.osc) v(tosc) v(xf.xosc.xp) v(xf.xosc.xn) v(xf.xosc.la) v(xf.xosc.lb) v(xf.xosc.xbias.ga)
 echo "op_bench: end"
 .endc
 .end

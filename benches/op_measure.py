@@ -16,16 +16,21 @@ class OpError(Exception):
     pass
 
 
-OP_AGREE_V = 2e-3          # the ac bench's own limit (benches/post.py); the rows hold the op to it
 SETTLE_WINDOW_S = 10e-6    # the last part of each transient, over which no node may still move
 SETTLE_V = 0.5e-3          # a transient whose nodes move more than this there has not settled
 RANGE_LOW, RANGE_HIGH = 0.1, 0.9    # RANGE against VDD
 STATE_COLUMNS = ("v(range)", "v(vdd)")
+# the nodes that set the filter's response: its signal nodes and every bias line of the tree and
+# vc_gen. The ac bench's transient operating point is judged on these (row op_transient); the logic
+# rail VL, the shifters, the DAC and the master are printed apart (optran_all_mv)
+FILTER_NODES = ("v(inp)", "v(inn)", "v(xf.x2p)", "v(xf.x2n)", "v(xf.x3p)", "v(xf.x3n)", "v(outp)", "v(outn)",
+                "v(xf.vc)", "v(xf.vbp)", "v(xf.vbpc)", "v(xf.vbnc)", "v(xf.ivc)", "v(xf.rng)", "v(xf.rngb)",
+                "v(xf.vh)", "v(xf.vddi)")
 
 # the deck's echo lines around each analysis, in order
 MARKS = ("op_bench: power-up", "op_bench: op low range", "op_bench: op low range done",
          "op_bench: range edge", "op_bench: op high range", "op_bench: op high range done",
-         "op_bench: end")
+         "op_bench: transient op high range", "op_bench: transient op low range", "op_bench: end")
 FALLBACK = "Transient op started"
 
 
@@ -87,27 +92,44 @@ def settle_drift(tran, name, window=SETTLE_WINDOW_S):
     return worst
 
 
-def op_difference(tran, op, tran_name, op_name):
-    """Largest node difference between an operating point and the last row of a transient, in V."""
+def op_difference(tran, op, tran_name, op_name, nodes=None):
+    """Largest node difference between an operating point and the last row of a transient, in V,
+    over every node or over the nodes named, each of which both tables must hold."""
     keys = node_keys(tran, tran_name)
     missing = [key for key in keys if key not in op]
     if missing or len(op) != len(tran):
         raise OpError(f"{op_name}: its columns are not those of {tran_name}")
     if len(op[keys[0]]) != 1:
         raise OpError(f"{op_name}: {len(op[keys[0]])} rows, an operating point has one")
+    if nodes is not None:
+        absent = [key for key in nodes if key not in keys]
+        if absent:
+            raise OpError(f"{tran_name}: no column {absent[0]}")
+        keys = nodes
     return max(abs(tran[key][-1] - op[key][0]) for key in keys)
 
 
 def band(folder, name):
-    """(op difference, settling drift) of one range, with its RANGE levels checked."""
-    tran_name, op_name = f"op_tran_{name}.txt", f"op_op_{name}.txt"
-    tran, op = read_table(folder, tran_name), read_table(folder, op_name)
+    """(plain op difference, transient op difference on the filter's nodes and on every node,
+    settling drift) of one range, with its RANGE levels checked; the transient op is the ac bench's
+    (op_optran_*.txt)."""
+    tran_name = f"op_tran_{name}.txt"
+    tran = read_table(folder, tran_name)
     high = name == "hi"
-    if not range_is(tran, tran_name, -1, high) or not range_is(op, op_name, 0, high):
-        raise OpError(f"{name}: RANGE is not at the {name} range's level in {tran_name} or {op_name}")
+    if not range_is(tran, tran_name, -1, high):
+        raise OpError(f"{name}: RANGE is not at the {name} range's level at the end of {tran_name}")
     if high and not range_is(tran, tran_name, 0, False):
         raise OpError(f"{tran_name}: RANGE is not low when the transient starts")
-    return op_difference(tran, op, tran_name, op_name), settle_drift(tran, tran_name)
+    ops = {}
+    for op_name in (f"op_op_{name}.txt", f"op_optran_{name}.txt"):
+        ops[op_name] = read_table(folder, op_name)
+        if not range_is(ops[op_name], op_name, 0, high):
+            raise OpError(f"{name}: RANGE is not at the {name} range's level in {op_name}")
+    plain_op = op_difference(tran, ops[f"op_op_{name}.txt"], tran_name, f"op_op_{name}.txt")
+    optran_name = f"op_optran_{name}.txt"
+    optran_filter = op_difference(tran, ops[optran_name], tran_name, optran_name, FILTER_NODES)
+    optran_all = op_difference(tran, ops[optran_name], tran_name, optran_name)
+    return plain_op, optran_filter, optran_all, settle_drift(tran, tran_name)
 
 
 def log_sections(text):
@@ -135,8 +157,8 @@ def plain(section):
 
 
 def measure(folder):
-    diff_lo, drift_lo = band(folder, "lo")
-    diff_hi, drift_hi = band(folder, "hi")
+    diff_lo, optran_lo, optran_all_lo, drift_lo = band(folder, "lo")
+    diff_hi, optran_hi, optran_all_hi, drift_hi = band(folder, "hi")
     drift = max(drift_lo, drift_hi)
     if drift > SETTLE_V:
         raise OpError(f"a transient still moves {drift * 1e3:.2f} mV over its last "
@@ -154,6 +176,8 @@ def measure(folder):
         ("op_diff_mv", max(diff_lo, diff_hi) * 1e3),
         ("op_diff_lo_mv", diff_lo * 1e3),
         ("op_diff_hi_mv", diff_hi * 1e3),
+        ("optran_diff_mv", max(optran_lo, optran_hi) * 1e3),
+        ("optran_all_mv", max(optran_all_lo, optran_all_hi) * 1e3),
         ("op_plain", min(plain_lo, plain_edge, plain_hi)),
         ("op_plain_lo", plain_lo),
         ("op_plain_hi", plain_hi),

@@ -177,12 +177,9 @@ def supply(bias, key):
     return current * 1e6
 
 
-# the ac bench's states (benches/ac.sp): operating points against the settled transient, and RANGE
-OP_AGREE_V = 2e-3       # an operating point off the state that the transient reaches by more than this is wrong
+# the ac bench's operating points (benches/ac.sp): each range's RANGE level and the balance of its
+# integrators; the op bench compares the same transient operating point with the power-up's state
 RANGE_LOW, RANGE_HIGH = 0.1, 0.9    # RANGE against VDD
-STATE_COLUMNS = ("v(range)", "v(vdd)")
-AC_RANGE_EDGE, AC_END = 40e-6, 55e-6    # the power-up settles in the low range until the edge
-AC_TRAN = "ac_tran.txt"
 
 
 def range_is(table, name, row, high):
@@ -194,51 +191,11 @@ def range_is(table, name, row, high):
     return level > RANGE_HIGH * supply if high else level < RANGE_LOW * supply
 
 
-def settled_rows(tran):
-    """Rows of the transient that hold the low range's settled state (at the RANGE edge) and the
-    high range's (at the end), after checking that the transient has the timing that ac.sp gives it."""
-    time = column(tran, "time", AC_TRAN)
-    if time[-1] < AC_END - 0.1e-6:
-        raise BenchError(f"{AC_TRAN}: the transient ends at {time[-1] * 1e6:.2f} us, before {AC_END * 1e6:g} us")
-    before = [i for i, t in enumerate(time) if t <= AC_RANGE_EDGE]
-    if not before or time[before[-1]] < AC_RANGE_EDGE - 1e-6:
-        raise BenchError(f"{AC_TRAN}: no sample in the last us before the RANGE edge at {AC_RANGE_EDGE * 1e6:g} us")
-    return {"lo": before[-1], "hi": len(time) - 1}
-
-
-def operating_point_error(folder, band):
-    """Largest node difference between a range's operating point and its settled state.
-
-    The low range's state is the power-up's at the RANGE edge, the high range's the end of the
-    transient. RANGE must be low at the edge and high at the end, and at its range's level in each
-    operating point, or the deck has left the timing that this check assumes."""
-    op_name = f"ac_op_{band}.txt"
-    tran = read_table(folder, AC_TRAN)
-    op = read_table(folder, op_name)
-    rows = settled_rows(tran)
-    high = band == "hi"
-    if not range_is(tran, AC_TRAN, rows[band], high) or not range_is(op, op_name, 0, high):
-        raise BenchError(f"{band}: RANGE is not at the {band} range's level in {AC_TRAN} or {op_name}")
-    if high and not range_is(tran, AC_TRAN, rows["lo"], False):
-        raise BenchError(f"{AC_TRAN}: RANGE is not low before its edge")
-    nodes = [key for key in list(tran)[1:] if key not in STATE_COLUMNS]
-    if not nodes:
-        raise BenchError(f"{AC_TRAN}: no node columns")
-    worst = 0.0
-    for key in nodes:
-        settled = column(tran, key, AC_TRAN)[rows[band]]
-        static = column(op, key, op_name)[0]
-        worst = max(worst, abs(settled - static))
-    return worst
-
-
-# benches/ac_plain_op.sp takes both operating points by a plain newton op, which the op bench
-# checks against the power-up at every corner; it keeps a check of its own on each point
 INTEGRATOR_PAIRS = (("v(inp)", "v(inn)"), ("v(xf.x2p)", "v(xf.x2n)"), ("v(xf.x3p)", "v(xf.x3n)"))
 TRANSIENT_OP_NOTE = "Transient op started"
 
 
-def plain_op_imbalance(folder, band):
+def op_imbalance(folder, band):
     """Largest integrator imbalance in a range's operating point, which must have RANGE at its level."""
     name = f"ac_op_{band}.txt"
     op = read_table(folder, name)
@@ -259,26 +216,21 @@ def plain_operating_points(folder):
 
 
 def ac(folder, plain=False):
-    """The ac bench's figures; plain for benches/ac_plain_op.sp, whose operating points are plain."""
+    """The ac bench's figures; plain for benches/ac_plain_op.sp, whose operating points must be plain.
+
+    The ac analysis is only as good as its operating point: a latched integrator (one off balance by
+    more than IDLE_STATE_V) fails the run, at every corner and sample. That the transient operating
+    point is the state the filter reaches by itself, at power-up and after the RANGE edge, is the
+    op bench's row op_transient, at the corners."""
     if plain:
         plain_operating_points(folder)
-        worst = 0.0
-        for band in ("lo", "hi"):
-            imbalance = plain_op_imbalance(folder, band)
-            if imbalance > IDLE_STATE_V:
-                raise BenchError(f"{band}: an integrator sits {imbalance * 1e3:.0f} mV off balance at the operating point")
-            worst = max(worst, imbalance)
-        check = ("balance_mv", worst * 1e3)
-    else:
-        # the ac analysis is only as good as its operating point: it must be the state that the filter
-        # reaches by itself, at power-up in the low range and after the RANGE edge in the high range
-        worst = 0.0
-        for band in ("lo", "hi"):
-            error = operating_point_error(folder, band)
-            if error > OP_AGREE_V:
-                raise BenchError(f"{band}: the operating point differs from the settled state by {error * 1e3:.1f} mV")
-            worst = max(worst, error)
-        check = ("op_check_mv", worst * 1e3)
+    worst = 0.0
+    for band in ("lo", "hi"):
+        imbalance = op_imbalance(folder, band)
+        if imbalance > IDLE_STATE_V:
+            raise BenchError(f"{band}: an integrator sits {imbalance * 1e3:.0f} mV off balance at the operating point")
+        worst = max(worst, imbalance)
+    check = ("balance_mv", worst * 1e3)
     mag = read_table(folder, "ac_mag.txt")
     bias = read_table(folder, "ac_bias.txt")
     gates = [largest_gate_voltages(folder, f"ac_vgs_{band}.txt") for band in ("lo", "hi")]
@@ -322,7 +274,7 @@ def settling(time, values, start, stop, final, band):
     return time[last_out] + fraction * (time[last_out + 1] - time[last_out]) - start
 
 
-# step bench timing (benches/step.sp) and limits of a healthy filter
+# step bench timing (benches/step_a.sp and step_b.sp) and limits of a healthy filter
 STEP_UP, STEP_DOWN, STEP_END = 60e-6, 75e-6, 90e-6
 SETTLED = 5e-6          # the last 5 us of each step are its final value
 IDLE_STATE_V = 0.05     # an integrator off balance by more than this at idle has latched
@@ -331,24 +283,30 @@ STEP_OUT_A = (1.6e-6, 2.1e-6)   # 1 uA norton step: 2 uA into the pins, about 0.
 
 
 def step(folder):
-    table = read_table(folder, "step_tran.txt")
-    time = column(table, "time", "step_tran.txt")
-    if time[-1] < STEP_END - 1e-6:
-        raise BenchError(f"the transient ends at {time[-1] * 1e6:.1f} us, before {STEP_END * 1e6:g} us")
-    # the step's timing lives in the deck too: the input must be 0, 1 uA and 0 in the windows used here
-    current_in = column(table, "in_a", "step_tran.txt")
-    for start, stop, level in ((STEP_UP - 10e-6, STEP_UP, 0.0), (STEP_UP + 0.1e-6, STEP_UP + 1e-6, 1e-6),
-                               (STEP_DOWN - SETTLED, STEP_DOWN, 1e-6), (STEP_DOWN + 0.1e-6, STEP_DOWN + 1e-6, 0.0),
-                               (STEP_END - SETTLED, STEP_END, 0.0)):
-        if abs(window_mean(time, current_in, start, stop) - level) > 0.01e-6:
-            raise BenchError("the input step does not follow the timing that step.sp and post.py share")
+    """Both filters' records, step_a.txt and step_b.txt, each on its own time axis."""
+    records = {}
+    for unit in ("a", "b"):
+        name = f"step_{unit}.txt"
+        table = read_table(folder, name)
+        time = column(table, "time", name)
+        if time[-1] < STEP_END - 1e-6:
+            raise BenchError(f"{name}: the transient ends at {time[-1] * 1e6:.1f} us, before {STEP_END * 1e6:g} us")
+        # the step's timing lives in the decks too: the input must be 0, 1 uA and 0 in the windows used here
+        current_in = column(table, f"in_{unit}", name)
+        for start, stop, level in ((STEP_UP - 10e-6, STEP_UP, 0.0), (STEP_UP + 0.1e-6, STEP_UP + 1e-6, 1e-6),
+                                   (STEP_DOWN - SETTLED, STEP_DOWN, 1e-6), (STEP_DOWN + 0.1e-6, STEP_DOWN + 1e-6, 0.0),
+                                   (STEP_END - SETTLED, STEP_END, 0.0)):
+            if abs(window_mean(time, current_in, start, stop) - level) > 0.01e-6:
+                raise BenchError(f"{name}: the input step does not follow the timing that the decks and post.py share")
+        records[unit] = (name, table, time)
     latched = 0
     worst_settle = 0.0
     steps = []
     offsets = []
     for unit in ("a", "b"):
-        out = column(table, f"out_{unit}", "step_tran.txt")
-        states = [column(table, f"v{k}_{unit}", "step_tran.txt") for k in (1, 2, 3)]
+        name, table, time = records[unit]
+        out = column(table, f"out_{unit}", name)
+        states = [column(table, f"v{k}_{unit}", name) for k in (1, 2, 3)]
         idle = window_mean(time, out, STEP_UP - 10e-6, STEP_UP)
         offsets.append(idle)
         for state in states:
@@ -368,7 +326,8 @@ def step(folder):
         worst_settle = max(worst_settle,
                            settling(time, out, STEP_UP, STEP_DOWN, high, band),
                            settling(time, out, STEP_DOWN, STEP_END, back, band))
-    idd = window_mean(time, column(table, "idd_a", "step_tran.txt"), STEP_UP - 10e-6, STEP_UP)
+    name, table, time = records["a"]
+    idd = window_mean(time, column(table, "idd_a", name), STEP_UP - 10e-6, STEP_UP)
     return [
         ("settle_us", worst_settle * 1e6),
         ("latched", latched),

@@ -12,7 +12,16 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import op_measure as opm  # noqa: E402
 
 VDD = 3.3
-NODES = ("v(xf.x2p)", "v(xf.vc)")
+# two nodes that the cases move (a signal node and a bias line); the filter's other nodes sit at
+# 1.5 V, and the logic rail VL, which only optran_all_mv judges, at 2.5 V unless a case moves it
+MOVED = ("v(xf.x2p)", "v(xf.vc)")
+
+
+def node_values(values, vl=2.5):
+    nodes = {key: 1.5 for key in opm.FILTER_NODES}
+    nodes.update(zip(MOVED, values))
+    nodes["v(xf.vl)"] = vl
+    return nodes
 
 
 def write_table(folder, name, columns):
@@ -29,7 +38,7 @@ def transient(end_values, range_start, range_end, stop=40e-6, step=1e-6, tail=No
     columns = {"time": times}
     columns["v(range)"] = [range_start if t < stop / 2 else range_end for t in times]
     columns["v(vdd)"] = [VDD] * len(times)
-    for key, value in zip(NODES, end_values):
+    for key, value in node_values(end_values).items():
         columns[key] = [0.0 if t < stop / 2 else value for t in times]
     if tail:
         key, slope = tail
@@ -37,9 +46,9 @@ def transient(end_values, range_start, range_end, stop=40e-6, step=1e-6, tail=No
     return columns
 
 
-def operating_point(values, range_level):
+def operating_point(values, range_level, vl=2.5):
     columns = {"time": [0.0], "v(range)": [range_level], "v(vdd)": [VDD]}
-    columns.update({key: [value] for key, value in zip(NODES, values)})
+    columns.update({key: [value] for key, value in node_values(values, vl).items()})
     return columns
 
 
@@ -62,11 +71,13 @@ class Bench(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def write(self, lo_op=(1.0015, 2.5), hi_op=(1.2, 2.4992), log=None):
+    def write(self, lo_op=(1.0015, 2.5), hi_op=(1.2, 2.4992), log=None, lo_optran=(1.0, 2.5001), hi_optran=(1.2003, 2.5)):
         write_table(self.folder, "op_tran_lo.txt", transient((1.0, 2.5), 0.0, 0.0))
         write_table(self.folder, "op_op_lo.txt", operating_point(lo_op, 0.0))
+        write_table(self.folder, "op_optran_lo.txt", operating_point(lo_optran, 0.0))
         write_table(self.folder, "op_tran_hi.txt", transient((1.2, 2.5), 0.0, VDD))
         write_table(self.folder, "op_op_hi.txt", operating_point(hi_op, VDD))
+        write_table(self.folder, "op_optran_hi.txt", operating_point(hi_optran, VDD))
         with open(os.path.join(self.folder, "run.log"), "w") as handle:
             handle.write(log if log is not None else log_text())
 
@@ -81,6 +92,44 @@ class Bench(unittest.TestCase):
         self.assertAlmostEqual(figures["op_diff_mv"], 1.5, places=6)
         self.assertEqual(figures["op_plain"], 1)
         self.assertAlmostEqual(figures["tran_drift_mv"], 0.0, places=9)
+        self.assertAlmostEqual(figures["optran_diff_mv"], 0.3, places=6)
+
+    def test_transient_op_worst_of_both_ranges_in_either_order(self):
+        self.write(lo_optran=(1.0, 2.5012), hi_optran=(1.2003, 2.5))
+        self.assertAlmostEqual(self.figures()["optran_diff_mv"], 1.2, places=6)
+        self.write(lo_optran=(1.0003, 2.5), hi_optran=(1.2, 2.4988))
+        self.assertAlmostEqual(self.figures()["optran_diff_mv"], 1.2, places=6)
+        # the plain op's difference is not the transient op's
+        self.assertAlmostEqual(self.figures()["op_diff_mv"], 1.5, places=6)
+
+    def test_logic_rail_counts_only_in_the_figure_of_every_node(self):
+        self.write()
+        write_table(self.folder, "op_optran_hi.txt", operating_point((1.2003, 2.5), VDD, vl=2.503))
+        figures = self.figures()
+        self.assertAlmostEqual(figures["optran_diff_mv"], 0.3, places=6)
+        self.assertAlmostEqual(figures["optran_all_mv"], 3.0, places=6)
+
+    def test_filter_node_missing_from_the_tables_fails(self):
+        self.write()
+        for name in ("op_tran_lo.txt", "op_op_lo.txt", "op_optran_lo.txt"):
+            table = opm.read_table(self.folder, name)
+            del table["v(xf.vbnc)"]
+            write_table(self.folder, name, table)
+        with self.assertRaises(opm.OpError):
+            self.figures()
+
+    def test_missing_transient_op_fails(self):
+        for band in ("lo", "hi"):
+            self.write()
+            os.remove(os.path.join(self.folder, f"op_optran_{band}.txt"))
+            with self.assertRaises(opm.OpError):
+                self.figures()
+
+    def test_transient_op_at_the_wrong_range_fails(self):
+        self.write()
+        write_table(self.folder, "op_optran_lo.txt", operating_point((1.0, 2.5), VDD))
+        with self.assertRaises(opm.OpError):
+            self.figures()
 
     def test_worst_of_both_ranges_in_either_order(self):
         self.write(lo_op=(1.0, 2.5004), hi_op=(1.2019, 2.5))

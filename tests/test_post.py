@@ -150,25 +150,17 @@ STATE_NODES = ("v(inp)", "v(inn)", "v(xf.x2p)")
 
 
 class Ac(Folder):
-    def make(self, fc_lo, fc_hi, drift_lo=0.0, drift_hi=0.0, vgs_lo="show_vgs.txt", vgs_hi="show_vgs_high.txt",
+    def make(self, fc_lo, fc_hi, imbalance_lo=0.0, imbalance_hi=0.0, vgs_lo="show_vgs.txt", vgs_hi="show_vgs_high.txt",
              switched=True):
         freq = ac_sweep()
         write_table(self.folder, "ac_mag.txt", {"frequency": freq, "lo_db": butterworth_db(freq, fc_lo),
                                                "hi_db": butterworth_db(freq, fc_hi), "lo_deg": [0.0] * len(freq)})
-        for band in ("lo", "hi"):
-            nodes = {key: [0.85] for key in STATE_NODES}
+        for band, imbalance in (("lo", imbalance_lo), ("hi", imbalance_hi)):
+            nodes = {"v(inp)": [0.85], "v(inn)": [0.85], "v(xf.x2p)": [0.85 + imbalance], "v(xf.x2n)": [0.85],
+                     "v(xf.x3p)": [0.85], "v(xf.x3n)": [0.85]}
             level = 3.3 if band == "hi" and switched else 0.0
             write_table(self.folder, f"ac_op_{band}.txt",
                         dict({"inp": [0.85]}, **nodes, **{"v(range)": [level], "v(vdd)": [3.3]}))
-        # the supply ramps up with RANGE low, which rises at the edge (ac.sp's timing)
-        edge, end = post.AC_RANGE_EDGE, post.AC_END
-        time = [0.0, 10e-6, edge - 0.2e-6, edge, edge + 10e-9, edge + 5e-6, end]
-        transient = {"time": time}
-        transient.update({key: [0.0, 0.8, 0.85, 0.85, 0.85, 0.85, 0.85] for key in STATE_NODES})
-        transient["v(xf.x2p)"] = [0.0, 0.8, 0.85, 0.85 + drift_lo, 0.85, 0.84, 0.85 + drift_hi]
-        transient["v(range)"] = [0.0, 0.0, 0.0, 0.0] + [3.3 if switched else 0.0] * 3
-        transient["v(vdd)"] = [0.0] + [3.3] * 6
-        write_table(self.folder, "ac_tran.txt", transient)
         shutil.copy(os.path.join(CASES, vgs_lo), os.path.join(self.folder, "ac_vgs_lo.txt"))
         shutil.copy(os.path.join(CASES, vgs_hi), os.path.join(self.folder, "ac_vgs_hi.txt"))
         write_table(self.folder, "ac_bias.txt", {"x": [0.0], "delta_lo": [0.55], "delta_hi": [0.54],
@@ -240,58 +232,36 @@ class Ac(Folder):
         self.assertAlmostEqual(figures["fc_hi_khz"], 1300, delta=4)
         self.assertLess(figures["fc_lo_khz"], figures["fc_hi_khz"])
 
-    def test_operating_point_check_is_the_worse_range_in_both_orders(self):
-        for drift_lo, drift_hi in ((1.0e-3, 1.5e-3), (1.5e-3, 1.0e-3), (-1.5e-3, 1.0e-3)):
-            with self.subTest(low=drift_lo, high=drift_hi):
-                self.make(670e3, 1340e3, drift_lo=drift_lo, drift_hi=drift_hi)
-                figures = self.figures(self.run_cli("ac").stdout)
-                self.assertAlmostEqual(figures["op_check_mv"], 1.5, delta=1e-6)
+    def test_balance_is_the_worse_range_in_both_orders(self):
+        for low, high in ((1.0e-3, 1.5e-3), (1.5e-3, 1.0e-3), (-1.5e-3, 1.0e-3)):
+            with self.subTest(low=low, high=high):
+                self.make(670e3, 1340e3, imbalance_lo=low, imbalance_hi=high)
+                result = self.run_cli("ac")
+                self.assertEqual(result.returncode, 0, result.stderr)
+                figures = self.figures(result.stdout)
+                self.assertAlmostEqual(figures["balance_mv"], 1.5, delta=1e-6)
+                self.assertNotIn("op_check_mv", figures)
 
-    def test_operating_point_off_the_settled_state_fails(self):
-        for drift_lo, drift_hi in ((5e-3, 0.0), (0.0, 5e-3), (0.0, -5e-3)):
-            with self.subTest(low=drift_lo, high=drift_hi):
-                self.make(670e3, 1340e3, drift_lo=drift_lo, drift_hi=drift_hi)
+    def test_latched_integrator_fails(self):
+        for low, high in ((0.2, 0.0), (0.0, 0.2), (0.0, -0.2)):
+            with self.subTest(low=low, high=high):
+                self.make(670e3, 1340e3, imbalance_lo=low, imbalance_hi=high)
                 result = self.run_cli("ac")
                 self.assertNotEqual(result.returncode, 0)
                 self.assertEqual(result.stdout, "")
+
+    def test_transient_operating_point_is_allowed(self):
+        # the ac bench takes its operating points by the transient op; only ac_plain_op refuses it
+        self.make(670e3, 1340e3)
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+        self.assertEqual(self.run_cli("ac").returncode, 0)
 
     def test_range_not_switched_fails(self):
         self.make(670e3, 1340e3, switched=False)
         result = self.run_cli("ac")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("RANGE", result.stderr)
-        self.assertEqual(result.stdout, "")
-
-    def test_range_high_before_the_edge_fails(self):
-        self.make(670e3, 1340e3)
-        table = post.read_table(self.folder, "ac_tran.txt")
-        table["v(range)"] = [3.3] * len(table["time"])
-        write_table(self.folder, "ac_tran.txt", table)
-        result = self.run_cli("ac")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
-
-    def test_low_state_read_at_the_edge(self):
-        # the low range's state is the last sample before the edge, not the end or the ramp
-        self.make(670e3, 1340e3, drift_lo=1.2e-3)
-        figures = self.figures(self.run_cli("ac").stdout)
-        self.assertAlmostEqual(figures["op_check_mv"], 1.2, delta=1e-6)
-
-    def test_transient_ending_early_fails(self):
-        self.make(670e3, 1340e3)
-        table = post.read_table(self.folder, "ac_tran.txt")
-        write_table(self.folder, "ac_tran.txt", {key: values[:-1] for key, values in table.items()})
-        result = self.run_cli("ac")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
-
-    def test_no_sample_before_the_edge_fails(self):
-        self.make(670e3, 1340e3)
-        table = post.read_table(self.folder, "ac_tran.txt")
-        keep = [i for i, t in enumerate(table["time"]) if not post.AC_RANGE_EDGE - 1e-6 <= t <= post.AC_RANGE_EDGE]
-        write_table(self.folder, "ac_tran.txt", {key: [values[i] for i in keep] for key, values in table.items()})
-        result = self.run_cli("ac")
-        self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
     def test_range_high_in_the_low_operating_point_fails(self):
@@ -302,7 +272,7 @@ class Ac(Folder):
         self.assertNotEqual(self.run_cli("ac").returncode, 0)
 
     def test_missing_files_fail(self):
-        for name in ("ac_vgs_lo.txt", "ac_vgs_hi.txt", "ac_tran.txt", "ac_op_hi.txt", "ac_op_lo.txt", "ac_mag.txt"):
+        for name in ("ac_vgs_lo.txt", "ac_vgs_hi.txt", "ac_op_hi.txt", "ac_op_lo.txt", "ac_mag.txt"):
             with self.subTest(name=name):
                 self.make(670e3, 1340e3)
                 os.remove(os.path.join(self.folder, name))
@@ -385,8 +355,8 @@ class AcPlainOp(Folder):
         self.assertEqual(result.stdout, "")
 
 
-def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=False, offset=0.0):
-    time = [k * 20e-9 for k in range(int(round(post.STEP_END / 20e-9)) + 1)]
+def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=False, offset=0.0, step_size=20e-9):
+    time = [k * step_size for k in range(int(round(post.STEP_END / step_size)) + 1)]
 
     def response(t, tau):
         if t < post.STEP_UP:
@@ -397,8 +367,8 @@ def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=
             return size
         return size * math.exp(-(t - post.STEP_DOWN) / tau)
 
-    columns = {"time": time, "idd_a": [300e-6] * len(time),
-               "in_a": [1e-6 if post.STEP_UP <= t < post.STEP_DOWN else 0.0 for t in time]}
+    step_in = [1e-6 if post.STEP_UP <= t < post.STEP_DOWN else 0.0 for t in time]
+    columns = {"time": time, "idd_a": [300e-6] * len(time), "in_a": step_in, "in_b": list(step_in)}
     for unit, tau in (("a", tau_a), ("b", tau_b)):
         out = [offset + response(t, tau) for t in time]
         columns[f"out_{unit}"] = out
@@ -408,9 +378,16 @@ def step_record(tau_a=0.5e-6, tau_b=0.5e-6, size=1.85e-6, idle_state=0.0, stuck=
     return columns
 
 
+def write_step(folder, record):
+    """The two decks' records: step_a.txt with the supply current, step_b.txt without."""
+    for unit in ("a", "b"):
+        keys = ["time"] + [key for key in record if key.endswith("_" + unit)]
+        write_table(folder, f"step_{unit}.txt", {key: record[key] for key in keys})
+
+
 class Step(Folder):
     def run_step(self, **kwargs):
-        write_table(self.folder, "step_tran.txt", step_record(**kwargs))
+        write_step(self.folder, step_record(**kwargs))
         result = self.run_cli("step")
         self.assertEqual(result.returncode, 0, result.stderr)
         return self.figures(result.stdout)
@@ -448,18 +425,64 @@ class Step(Folder):
 
     def test_input_off_the_shared_timing_fails(self):
         record = step_record()
-        record["in_a"] = [1e-6 if post.STEP_UP + 20e-6 <= t < post.STEP_DOWN + 20e-6 else 0.0
-                          for t in record["time"]]
-        write_table(self.folder, "step_tran.txt", record)
-        result = self.run_cli("step")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("timing", result.stderr)
+        for unit in ("a", "b"):
+            shifted = dict(record)
+            shifted[f"in_{unit}"] = [1e-6 if post.STEP_UP + 20e-6 <= t < post.STEP_DOWN + 20e-6 else 0.0
+                                     for t in record["time"]]
+            write_step(self.folder, shifted)
+            result = self.run_cli("step")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("timing", result.stderr)
+            self.assertIn(f"step_{unit}.txt", result.stderr)
 
     def test_short_record_fails(self):
         record = step_record()
         cut = len(record["time"]) // 2
-        write_table(self.folder, "step_tran.txt", {k: v[:cut] for k, v in record.items()})
+        write_table(self.folder, "step_a.txt", {k: v[:cut] for k, v in record.items() if not k.endswith("_b")})
+        write_table(self.folder, "step_b.txt", {k: v for k, v in record.items() if not k.endswith("_a")})
         self.assertNotEqual(self.run_cli("step").returncode, 0)
+
+    def test_missing_second_record_fails(self):
+        record = step_record()
+        write_table(self.folder, "step_a.txt", {k: v for k, v in record.items() if not k.endswith("_b")})
+        result = self.run_cli("step")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("step_b.txt", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_records_on_their_own_time_axes(self):
+        # filter b's record on a coarser axis than filter a's: each is read on its own
+        record = step_record(tau_a=0.5e-6, tau_b=0.8e-6)
+        write_table(self.folder, "step_a.txt", {k: v for k, v in record.items() if not k.endswith("_b")})
+        coarse = step_record(tau_a=0.5e-6, tau_b=0.8e-6, step_size=40e-9)
+        write_table(self.folder, "step_b.txt", {k: v for k, v in coarse.items() if not k.endswith("_a")})
+        result = self.run_cli("step")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(self.figures(result.stdout)["settle_us"], 0.8 * math.log(100), delta=0.05)
+
+
+class StepCommand(Folder):
+    """benches/step.py: the decks it writes and a run with no corner."""
+
+    def test_run_without_a_corner_fails(self):
+        env = dict(os.environ, SIGNOFF_DIR=self.folder, SIGNOFF_HEADER="", SIGNOFF_NETLIST="")
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "step.py")],
+                                capture_output=True, text=True, env=env)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_HEADER", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_each_deck_holds_one_filter_and_the_corner(self):
+        import decks
+        for unit, other in (("a", "b"), ("b", "a")):
+            text = decks.deck_text(f"step_{unit}", "/corner/header.spice", "/corner/netlist.spice")
+            lines = text.splitlines()
+            self.assertEqual(lines[1:3], [".include /corner/header.spice", ".include /corner/netlist.spice"])
+            self.assertIn(f".include {os.path.join(ROOT, 'cells', 'rebrin.spice')}", lines)
+            self.assertIn(f".include {os.path.join(ROOT, 'benches', 'logic_ties.spice')}", lines)
+            self.assertTrue(any(line.startswith(f"x{unit} ") for line in lines))
+            self.assertFalse(any(line.startswith(f"x{other} ") for line in lines))
+            self.assertIn(f"wrdata step_{unit}.txt", text)
 
 
 class Settling(unittest.TestCase):

@@ -1045,16 +1045,16 @@ def step_svg(source, corners, commit):
     curves = []
     for corner in good:
         try:
-            tran = read_table(os.path.join(source.spec, "step", corner), "step_tran.txt")
+            tran = read_table(os.path.join(source.spec, "step", corner), "step_a.txt")
         except BenchError as error:
             raise DatasheetError(f"{source.spec}/step/{corner}: {error}")
         for key in ("time", "out_a"):
             if key not in tran:
-                raise DatasheetError(f"{source.spec}/step/{corner}/step_tran.txt: no column {key}")
+                raise DatasheetError(f"{source.spec}/step/{corner}/step_a.txt: no column {key}")
         picked = [(t * 1e6, v * 1e6) for t, v in zip(tran["time"], tran["out_a"])
                   if STEP_WINDOW_US[0] <= t * 1e6 <= STEP_WINDOW_US[1]]
         if len(picked) < 10:
-            raise DatasheetError(f"{source.spec}/step/{corner}/step_tran.txt: no samples from "
+            raise DatasheetError(f"{source.spec}/step/{corner}/step_a.txt: no samples from "
                                  f"{STEP_WINDOW_US[0]:g} to {STEP_WINDOW_US[1]:g} us")
         curves.append((corner, picked))
     top = max(v for _, picked in curves for _, v in picked)

@@ -1,28 +1,8 @@
-* rebrin step: power-up in both orders, idle current, a 1 uA step and its settling
+* rebrin step, filter b: power-up with the reference arriving 20 us after the supply, a 1 uA step
+* and its settling; benches/step.py runs it beside step_a.sp
 .include cells/tune_osc.spice
 .include cells/rebrin.spice
 .include benches/logic_ties.spice
-
-* filter a: iref present from the start
-vsup_a sup_a 0 dc {vdd} pwl(0 0 10u {vdd})
-rsup_a sup_a vdd_a 1
-iref_a vdd_a iref_a 1u
-riref_a iref_a 0 100meg
-ciref_a iref_a 0 0.2p
-vrng_a rng_a 0 0
-rrng_a rng_a range_a 1k
-* the 1 uA step is the norton current: +1 uA into inp, -1 uA out of inn
-iin_a inn_a sin_a pwl(0 0 60u 0 60.01u 1u 75u 1u 75.01u 0)
-vin_a sin_a inp_a 0
-rmix_a inp_a inn_a 200k
-cmixp_a inp_a 0 1p
-cmixn_a inn_a 0 1p
-xrp_a vdd_a op_a 0 rppd w=1u l=38.65u
-xrn_a vdd_a on_a 0 rppd w=1u l=38.65u
-vop_a op_a outp_a 0
-von_a on_a outn_a 0
-xa vdd_a 0 iref_a range_a inp_a inn_a outp_a outn_a vddd_a pd_a ten_a tosc_a t5_a t4_a t3_a t2_a t1_a t0_a rebrin
-xlg_a vddd_a pd_a ten_a tosc_a t5_a t4_a t3_a t2_a t1_a t0_a logic_ties
 
 * filter b: iref 20 us after the supply is up, rising over 5 us: with a 0.1 us edge the schematic's
 * start-up stopped on a too small timestep at tt and ff_cold, with 1 us at ff_cold
@@ -33,7 +13,8 @@ riref_b iref_b 0 100meg
 ciref_b iref_b 0 0.2p
 vrng_b rng_b 0 0
 rrng_b rng_b range_b 1k
-iin_b inn_b inp_b pwl(0 0 60u 0 60.01u 1u 75u 1u 75.01u 0)
+iin_b inn_b sin_b pwl(0 0 60u 0 60.01u 1u 75u 1u 75.01u 0)
+vin_b sin_b inp_b 0
 rmix_b inp_b inn_b 200k
 cmixp_b inp_b 0 1p
 cmixn_b inn_b 0 1p
@@ -44,8 +25,7 @@ von_b on_b outn_b 0
 xb vdd_b 0 iref_b range_b inp_b inn_b outp_b outn_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b rebrin
 xlg_b vddd_b pd_b ten_b tosc_b t5_b t4_b t3_b t2_b t1_b t0_b logic_ties
 
-.save i(vsup_a) i(vin_a) i(vop_a) i(von_a) i(vop_b) i(von_b)
-.save v(inp_a) v(inn_a) v(xa.x2p) v(xa.x2n) v(xa.x3p) v(xa.x3n)
+.save i(vin_b) i(vop_b) i(von_b)
 .save v(inp_b) v(inn_b) v(xb.x2p) v(xb.x2n) v(xb.x3p) v(xb.x3n)
 
 .control
@@ -62,16 +42,11 @@ option rshunt=1e12
 * (ss_hot): idle from 50 us, the step at 60 us, back at 75 us. settle_us follows the largest
 * internal step: 2.336, 2.284, 2.255 and 2.250 us with 0.1, 0.05, 0.02 and 0.01 us at tt
 tran 20n 90u 0 0.05u
-let idd_a = -i(vsup_a)
-let in_a = i(vin_a)
-let out_a = i(vop_a) - i(von_a)
+let in_b = i(vin_b)
 let out_b = i(vop_b) - i(von_b)
-let v1_a = v(inp_a) - v(inn_a)
-let v2_a = v(xa.x2p) - v(xa.x2n)
-let v3_a = v(xa.x3p) - v(xa.x3n)
 let v1_b = v(inp_b) - v(inn_b)
 let v2_b = v(xb.x2p) - v(xb.x2n)
 let v3_b = v(xb.x3p) - v(xb.x3n)
-wrdata step_tran.txt idd_a in_a out_a out_b v1_a v2_a v3_a v1_b v2_b v3_b
+wrdata step_b.txt in_b out_b v1_b v2_b v3_b
 .endc
 .end

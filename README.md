@@ -244,10 +244,11 @@ with TEN and PD low, each through 1 kohm (benches/logic_ties.spice), TOSC into 1
 
 | bench | what it does |
 |---|---|
-| ac | one filter in both ranges: power-up in the low range, then RANGE high through its 1 kohm with a 10 ns edge at 40 us, to 55 us; each range's operating point by a transient from rest (kept from the AC analysis that solves it), checked against the power-up state before the edge and the state at the end; AC from 10 kHz to 6.3 MHz at 20 points a decade, the cutoff and the loss at 3 fc from a cubic in f^2 through the four nearest points; prints each range's supply current, VDD - V_C and the largest gate-source and gate-drain voltages. benches/ac_plain_op.sp takes both operating points by a plain op instead, with no transient (for the cells whose plain op converges) |
+| ac | one filter in both ranges at full supply: each range's operating point by a transient from rest (20 us at 50 ns steps, kept from the AC analysis that solves it), failed if an integrator sits off balance; AC from 10 kHz to 6.3 MHz at 20 points a decade, the cutoff and the loss at 3 fc from a cubic in f^2 through the four nearest points; prints each range's supply current, VDD - V_C and the largest gate-source and gate-drain voltages. benches/ac_plain_op.sp takes both operating points by a plain op instead (for cells whose plain op converges at every corner; not in CI) |
+| op | one filter, 1 pS on every node: a 120 us power-up in the low range, a plain op, RANGE raised through its 1 kohm and settled, a plain op in the high range, then the ac bench's transient operating point in both ranges; prints the largest node difference of each op from the settled state (rows op_agree, op_transient) and whether each op was plain (op_plain) |
 | intgain | one nrl_int with its bias in benches/gainrig.spice: fed by two unit pairs a node from real nrl_int drivers at the filter's node level, loaded by a real next stage; its offset current nulled first; the gain counts only if steps up and down return to idle and agree with AC at 1 Hz; NRL on and off, both ranges, and the share of the residual that the NRL cancels |
 | int2gain | the drawn int2 alone in the same rig, low range, levels of 1 ms (signoff/int2.toml) |
-| step | two filters, IREF present at once and 20 us after the supply is up; idle current from 50 us, a 1 uA Norton step with 10 ns edges at 60 us and its return at 75 us, to 90 us; settling interpolated at the 1% band's last crossing |
+| step | benches/step.py, a command bench: two decks run in turn, one filter each, IREF present at once (step_a.sp) and 20 us after the supply is up (step_b.sp); idle current from 50 us, a 1 uA Norton step with 10 ns edges at 60 us and its return at 75 us, to 90 us, steps of at most 50 ns; settling interpolated at the 1% band's last crossing |
 | thd | 1 uA peak at 200 kHz, three periods to settle, two analysed |
 | dr | .noise of I(OUTP) - I(OUTN) from 1 kHz to fc; THD at 3, 6 and 9 uA peak, three periods to settle, two analysed |
 | model | benches/model.py, a command bench: block runs for the model's parameters, the model in Icarus, and the transistor filter's low-range AC at the same corner |

@@ -516,7 +516,16 @@ Attempts that did not hold, each on the scratch decks of the top at the five cor
   current grows by up to 0.7 uA a tree; with the pull-up gated at GA every case failed;
 - lvl_up's inb held at VSS by ABS while VDDD is absent: while VDDD is present the homotopy's spurious
   ABS fought the input inverter and fewer cases converged; left out.
-The late-VDDD transient at ss_cold and ss_hot with 1 pS shunts was not rerun with these cells.
+- Newton from the settled state: every node of the top given a `.nodeset` at the value that the
+  power-up transient settles to (tt, high range, 1 pS shunts), and gmin and source stepping turned
+  off. The first iteration already put nan on the supply node ("node vdd is nan"), and KLU reported
+  the matrix singular at the rppd loads' internal node (the kit's rppd model carries a thermal node of
+  its own). With the two rppd loads replaced by ideal resistors the singular warning went,
+  the nan did not. A state that a transient reaches and holds is not a point that ngspice's DC
+  Newton can start from in this top; the cause was not found. The runs were scratch decks outside the
+  project, not kept.
+The late-VDDD transient at ss_cold and ss_hot with 1 pS shunts was not rerun with these cells; the
+off bench now runs its late VDDD at 1 pS at every corner (doc/off_state.md).
 
 ## RNG rose with VH in every low-range start
 
@@ -532,3 +541,18 @@ by RNG now holds it at VC (XMFK). The step bench's time points fell 5 to 7% and 
 17% over the five corners (`signoff sim signoff/rebrin.toml step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 --samples 0`, the runs' decks rerun with rusage), settle_us, idd_ua and step_out_ua the same to four
 digits.
+
+## The dac and master benches stopped at ff_cold after the start-up devices
+
+In .ci/run on a clean clone of efcf7be, the first run with the bias tree's XMLA and XCF, vc_gen's
+XMFK and the master's TEN holds together, two ff_cold runs stopped on a too small timestep: the dac
+bench at VL at 36.01 us, on a shifter's edge, and the master bench's oscillator deck at 59.19 us, on
+a flip in the code-63 window ("trouble with node vdd"); every other corner of both ran through, and
+the same decks had run at ff_cold on the cells before these devices. The dac deck now carries 1 pS
+from every node to ground, as the off and step benches do: it then runs through at ff_cold, and
+so does the same deck with 50 ns steps and no shunts, with s(63) 1.7851 against 1.7850 and the
+cutoff step 1.4100 against 1.4103% (the CI run's deck rerun both ways). The master's deck now
+takes steps of at most 1 ns: at 2 ns it stops at that flip, at 1 ns it runs through (381 s of
+analysis against about 300 s), with 149.75 uA at code 17, under the 150 uA budget. Both are
+settings of the benches; the flips that need such short steps are the design review's R32, for the
+master's repair.

@@ -156,10 +156,10 @@ be driven by a current source such as the passive mixer. The ladder is sized wit
 200 kohm as part of the input termination, so another source resistance changes the passband gain
 and the shape of the response.
 
-RANGE is meant to be static. The ac bench raises it once, with no input signal, from the low
+RANGE is meant to be static. The op bench raises it once, with no input signal, from the low
 range's operating point through 1 kohm with a 10 ns edge, and the filter settles to the high range's
-operating point (op_check_mv). A change of RANGE while a signal passes, or from high to low, has not
-been simulated.
+operating point (row op_transient, at the five corners). A change of RANGE while a signal passes,
+or from high to low, has not been simulated.
 
 The no_latch rows show that no integrator latches at power-up, with IREF present at once or 20 us
 after the supply, nor after a 1 uA step.

@@ -8,15 +8,19 @@ R11 to R16 on the NRL's share and the drawn int2. A third review, after the spec
 added R17 to R21 on the benches, rows and records of the built filter, and R22 to R26 on the tuning
 loop of the plan; the off state, the DAC, the master and the shifters of R21 to R25 are built, and
 where a case needs the controller, not built yet, the last column names the bench that is to cover
-it. The table gives each failing case, its severity, the fix now in the design or
-the reason for none, and the bench, row or run that covers it. Findings of the design runs that
+it. A fourth review, of the landed off state, DAC, master and shifters and of CI's time, added R27 to
+R35; R27, R31 and R33 are fixed or listed here, and R28 to R30, R32, R34 and R35 are the master's
+repair, listed in signoff/pending until then. The table gives each failing case, its severity, the
+fix now in the design or the reason for none, and the bench, row or run that covers it. Findings of the design runs that
 stand as records, with no row of their own, follow the table.
 
 Figures marked *extracted* are from ``make test`` (``signoff run signoff/rebrin.toml`` and
 ``signoff run signoff/int2.toml``) in .ci/run on a clean clone of commit 733192c, the filter before
 the tuning DAC, the master, the level shifters and the off state, unless a row names another run;
-R17 to R26 quote *CI-now*, ``make test`` in .ci/run on a clean clone of 860627e, the present
-cells, whose figure for every row stands beside the earlier one in the README's table. In 733192c nrl_int and
+R17 to R26 quote *CI-now*, ``make test`` in .ci/run on a clean clone of 860627e, the cells then,
+whose figure for every row stands beside the earlier one in the README's table. The failing cases of
+R27 to R35 quote the fourth review's own runs of 860627e; their fixes quote *CI-final*, ``make test``
+in .ci/run on a clean clone of 057f9e4, the present cells and benches. In 733192c nrl_int and
 int2 on their C-only extracted netlists and bias_tree, vc_gen and out_stage as schematics, at the
 five locked corners (tt 3.3 V 27 C; ss 3.0 V -20/85 C with slow passives; ff 3.6 V -20/85 C with fast
 passives). Figures marked *crossings* are from ``make crossings`` and *spread* from
@@ -275,8 +279,8 @@ stand.
      - medium
      - The off state (R22): the bias tree parks every line whether PD is high or IREF is absent, so
        the state that filter b passes through is the off bench's IREF-absent phase, judged at every
-       corner by the rows off_gate_source and off_gate_drain: 3.247 V gate-source and 3.248 V
-       gate-drain at most (CI-now, extracted). The pending row gate_drain_stress is withdrawn. Every
+       corner by the rows off_gate_source and off_gate_drain: 3.281 V gate-source and 3.285 V
+       gate-drain at most, at ff_cold (CI-final, extracted; 3.247 and 3.248 V in CI-now). The pending row gate_drain_stress is withdrawn. Every
        figure in this table, the README, doc/crossings.md and doc/failures.md names its run.
      - bench off at every corner (rows off_gate_source, off_gate_drain, off_restart);
        iref_off in make crossings (the earlier figures, filter before the off state).
@@ -289,9 +293,9 @@ stand.
        every sink at its drain, holds VBNC a threshold under VL, and lets VH collapse with VDDI; the
        enable has no latch (one reference unit against a weak pull-up), so a lost reference or PD
        turns the tree off by the same path, and it restarts when both allow. The master's tree takes
-       PD = not TEN, the filter's takes the PD pin. Off current 0.43 to 1.23 uA (PD high, VDD and VDDD,
+       PD = not TEN, the filter's takes the PD pin. Off current 0.30 to 0.92 uA (PD high, VDD and VDDD,
        every corner), the master at most 0.035 uA while TEN is low, restart without a latch at every corner
-       (CI-now, extracted).
+       (CI-final, extracted).
      - bench off at every corner (rows off_gate_source, off_gate_drain, off_current, off_restart);
        bench master (row master_off).
    * - R23
@@ -301,7 +305,7 @@ stand.
      - medium
      - The master is budgeted 150 uA at the reset code, and the tuned-current row is the average of
        filter and master over a 2 ms tracking interval, with the peak during acquisition printed.
-       The master runs at 141.7 to 150.5 uA, 0.5 uA over its 150 uA budget at ff_cold (listed in signoff/pending) at code 17 (CI-now, extracted nrl_int).
+       The master runs at 141.3 to 149.7 uA at code 17, within its 150 uA budget (CI-final, extracted nrl_int); the 150.5 uA at ff_cold of CI-now was a mean of points (R27).
      - bench master at every corner (row master_supply); the tuned-current row comes with bench tune.
    * - R24
      - A linear DAC with s(32) = 1 and s(63) = 1.75 steps the cutoff by 1.9% near the ff_cold lock
@@ -309,13 +313,13 @@ stand.
        filter; the accuracy budget, summed properly, comes to 6.1%.
      - medium
      - tune_dac: s(c) = (83 + 2 c) / 117 = 0.709 + 0.01709 c, reset code 17; the largest cutoff
-       step 1.402 to 1.419% (row dac_fc_step, at most 1.45%), monotonic at every corner. The reference
+       step 1.407 to 1.412% (row dac_fc_step, at most 1.45%, CI-final), monotonic at every corner. The reference
        diodes and the vbp sinks of both trees, the devices that set every integrator's current, at
        four times the first area in one common-centroid array; the trees' other sinks keep their
        first size, since their gates slow the reference node (doc/failures.md). The DAC's two
        outputs interleaved; each master node carries two incoming unit pairs' current. P fc stays
-       within 0.41 to 1.89% of its tt value over codes 0, 17 and 63 at every corner (row master_product,
-       at most 2%).
+       within 0.43 to 1.90% of its tt value over codes 0, 17 and 63 at every corner (row master_product,
+       at most 2%, CI-final).
      - bench dac and bench master at every corner; ``make tune-spread`` over 40 samples comes with
        the controller.
    * - R25
@@ -325,7 +329,7 @@ stand.
      - medium
      - The shifters reset to a default while vddd_det flags VDDD absent: code 17, TEN low and PD low
        (rows off_vddd_absent, off_shifter_follow, off_shifter_delay: every default held and every
-       bit followed at every corner, slowest shifter 14.0 ns (ss_hot); CI-now). HOLD or EN low before lock
+       bit followed at every corner, slowest shifter 14.0 ns (ss_hot); CI-final). HOLD or EN low before lock
        returning the code to 17 belongs to the controller, not built yet.
      - bench off with VDDD absent; bench logic with HOLD, EN and RST_N in every order comes with the
        controller.
@@ -337,8 +341,98 @@ stand.
        reset, acquisition, one update at a 10 us bench interval), timed on a 20 us slice at ss_cold
        before it is fixed; the loop's mismatch samples run outside CI. The top with the DAC, the
        master and the shifters has about twice the devices of the filter alone (four extracted
-       nrl_int of 124 devices each), and CI took 106.6 minutes on 8 cores (CI-now), over the 30 minutes asked (signoff/pending, ci_time).
+       nrl_int of 124 devices each), and CI took 106.6 minutes on 8 cores (CI-now) and 42.0 minutes (CI-final), over the 30 minutes asked (signoff/pending, ci_time; R31).
      - the CI time of the first passing run with bench tune.
+   * - R27
+     - The posts of the master, dac and off benches averaged each window as the plain mean of its
+       transient points. ngspice crowds points at the master's flips (at ff_cold, code 17, 10.6% of
+       the points cover 0.33% of the time), so IREFM read up to 1.6% under IREFT, s(63) 1.7360
+       against the dac bench's 1.7851, and the master's current 150.53 uA, over its budget.
+     - high
+     - One time-weighted window mean (benches/window.py: the trapezoid, the waveform interpolated at
+       the window's ends), imported by every post that averages, with tests on a square wave sampled
+       densely on one half and sparsely on the other, in both orders, and on empty and reversed
+       windows. IREFM against IREFT now reads within 0.0032% at every corner and the master's current
+       141.3 to 149.7 uA at code 17 (CI-final), under its 150 uA budget; the "cause not found" of the IREFM gap in doc/tuning.md was this.
+     - bench master and bench off at every corner (rows master_supply, off_current); tests/test_window.py.
+   * - R28
+     - The master's periods settle 9.7 to 12.5 us after TEN and 6.0 to 15.4 us after a code change,
+       so a controller that drops one period after a start or a code change decides its last bits on
+       counts up to 3.7% long; with waits long enough to settle, acquisition at ss_hot passes 150 us.
+     - high
+     - Not fixed here: the master's repair (IREFM kept flowing into the master's reference diode while
+       TEN is low, a faster reference line, start and settling rows). The master bench waits 16.5, 11
+       and 6 us before it measures. Listed in signoff/pending (master_start).
+     - bench master with start and settle rows, with the master's repair.
+   * - R29
+     - Row dac_fc_step turns the largest current step into a cutoff step with an assumed exponent of
+       0.6; the master bench's own cutoffs at codes 0 and 17 give 0.618 to 0.662, which puts the
+       cutoff step at 1.46 to 1.55%, over the 1.45% limit.
+     - medium
+     - Not fixed here: the step from cutoffs measured at codes 0 and 1 (and 62 and 63), and more units
+       if it is over. Listed in signoff/pending (dac_cutoff_step).
+     - bench master at every corner, with the master's repair.
+   * - R30
+     - P fc spreads from -1.66 to +1.89% of its tt value over codes and corners; with the loop's
+       target at the tt value the fixed part of the tuned error nears 2.9%, and the random part was
+       never measured.
+     - medium
+     - Not fixed here: the controller's target at the centre of the spread, and the master against the
+       filter on one chip over mismatch samples before the target and band are fixed. Listed in
+       signoff/pending (loop_target).
+     - master-spread at tt, with the master's repair and the controller.
+   * - R31
+     - .ci/run took 106.6 minutes on 8 cores (860627e), over the 30 asked and near the 120-minute
+       ceiling, before the loop's benches; ac and step, 45 runs each, took most of it.
+     - high
+     - The AC sweep to 6.3 MHz at 20 points a decade with the cutoff from a cubic in f^2; one transient
+       operating point a range kept by keepopinfo; the ac bench's power-up check moved to the op bench
+       at the corners (row op_transient); step on a 90 us timeline and as two one-filter decks; thd and
+       dr shortened; KLU in the dac bench. .ci/run now takes 42.0 minutes on 8 cores (CI-final),
+       over the 25 asked; the runs by bench are in the README. Listed in signoff/pending (ci_time),
+       with the attempts and where the time goes.
+     - the clean-clone CI time (README, "CI time").
+   * - R32
+     - The master stops on a too small timestep unless its steps are short (2 ns then, 1 ns since the
+       start-up devices, at ff_cold), and no bench runs it inside the whole filter; with 2 ns steps the
+       whole top took 7.6 CPU-minutes for 45 us.
+     - high
+     - Not fixed here: the flips made followable in the circuit, and the master inside the filter at
+       20 ns steps with its period and its disturbance at the output as rows. Listed in
+       signoff/pending (master_in_filter).
+     - bench spur at every corner, with the master's repair.
+   * - R33
+     - The top with the tuning blocks converged only through a power-up transient: a plain op failed
+       in gmin stepping, source stepping and ngspice's own transient fallback, and a late VDDD stopped
+       transients at 1 pS shunts. A receiving team's first .op or .ac fails.
+     - medium
+     - A DC path for every node in every supply state (bias_tree XMLA, XMOP and XCF, tune_dac XPMG,
+       the master's TEN holds, vc_gen XMFK); the off bench at 1 pS with VDDD arriving 25 us late
+       (rows met at every corner); bench op, whose plain op now converges in both ranges at tt,
+       ss_cold and ff_hot and falls back at ff_cold (low range) and ss_hot (row op_plain, listed in
+       signoff/pending with three recorded attempts; op_agree with it). The ac bench's transient
+       operating point agrees with the settled state within 0.162 mV on the filter's nodes at every
+       corner (row op_transient, CI-final). The datasheet gives the simulator settings.
+     - bench op at every corner (rows op_plain, op_agree, op_transient); bench off.
+   * - R34
+     - At the crossing tt_3v6 the off bench's largest gate-source voltage was 3.319 V, over the kit's
+       3.3 V, on int1's range switch and vc_gen's XMW1 as the reference returns; at ss_cold_3v6 it
+       stopped on a too small timestep. The off bench runs only at the locked corners.
+     - medium
+     - Not fixed here: the range switches and vc_gen's stack held within the rating with margin at
+       every crossing, and the off and master benches in make crossings. At the locked corners the
+       largest is 3.281 V gate-source and 3.285 V gate-drain, at ff_cold (CI-final), within the rating but over the 3.2 V that the fix asks. Listed in signoff/pending (off_crossings).
+     - off at tt_3v6, ss_cold_3v6 and ff_hot_wcs, with the master's repair.
+   * - R35
+     - Over 16 mismatch samples at tt (master and filter on one chip each) the master's half-periods
+       came out unequal and P fc ran -1.9 to +18.0% off nominal: an offset current on the master's
+       nodes against its 1 uA ramp lengthens the period as its square. The sum of the half-periods'
+       frequencies cancels a constant offset, leaving 4.4% at three sigma.
+     - high
+     - Not fixed here: the controller counting the half-periods apart, or a ramp large against the
+       offsets, and the master's devices sized for 2.5% at three sigma against the filter. Listed in
+       signoff/pending (master_mismatch).
+     - master-spread over 20 samples, with the master's repair.
 
 Findings recorded without a row
 -------------------------------

@@ -82,7 +82,7 @@ typical (step_out_ua, tt, `make test` of 733192c, extracted).
 Two runs give the figures, both with the extracted integrators. *Before* is `make test` in .ci/run
 on a clean clone of commit 733192c: the filter before the tuning DAC, the master, the level shifters
 and the off state, whose top had eight pins. *Now* is `make test` in .ci/run on a clean clone of
-commit 860627e (2026-12-24), with every block of the present top at the reset code 17, TEN and PD
+commit 057f9e4 (2026-12-25), with every block of the present top at the reset code 17, TEN and PD
 low; its tables are left in build/signoff/rebrin/spec/ and build/signoff/int2/spec/ of that clone.
 Where a row has several corners the range over the five locked corners (tt 3.3 V 27 C; ss 3.0 V
 -20/85 C; ff 3.6 V -20/85 C) is given, with the corner of each end; mismatch rows are over 40
@@ -104,58 +104,61 @@ run folder (build/signoff/rebrin/spec/BENCH/CORNER/) holds cells.spice, the same
 deck included them, and its run.sp or, for a command bench, its own decks. The rows of
 signoff/int2.toml run int2 alone, extracted (build/signoff/int2/netlists/).
 
-| row | limit | before (733192c, extracted) | now (860627e, extracted) | bench |
+| row | limit | before (733192c, extracted) | now (057f9e4, extracted) | bench |
 |---|---|---|---|---|
-| low-range cutoff, typical | 490 to 910 kHz | 670.0 kHz | 669.6 kHz | ac |
-| low-range cutoff, every corner | 490 to 910 kHz | 532.9 (ss_hot) to 829.8 kHz (ff_cold) | 532.6 (ss_hot) to 829.3 kHz (ff_cold) | ac |
-| high-range cutoff | (printed) | 1076.7 (ss_hot) to 1676.2 kHz (ff_cold) | 1075.7 (ss_hot) to 1674.3 kHz (ff_cold) | ac |
-| cutoff ratio, every corner | 1.90 to 2.10 | 2.019 (ss_cold) to 2.021 (ff_hot) | 2.017 (ss_cold) to 2.020 (ss_hot) | ac |
-| cutoff ratio, 40 samples | 1.90 to 2.10 | 1.991 to 2.046, two filters a sample | 2.0070 to 2.0318, 40 samples, one filter in both ranges | ac |
-| attenuation at 3 fc, low range | >= 24 dB | 28.40 (ss_hot) to 28.83 dB (ff_cold) | 28.40 (ss_hot) to 28.81 dB (ff_cold) | ac |
-| attenuation at 3 fc, high range | >= 24 dB | 29.04 (ss_hot) to 29.39 dB (ff_cold) | 29.04 (ss_hot) to 29.37 dB (ff_cold) | ac |
-| integrator DC gain, low range, without mismatch | >= 40 dB | 49.15 (ff_hot) to 53.99 dB (ss_cold) | 48.96 (ff_hot) to 53.54 dB (ss_cold) | intgain |
+| low-range cutoff, typical | 490 to 910 kHz | 670.0 kHz | 669.9 kHz | ac |
+| low-range cutoff, every corner | 490 to 910 kHz | 532.9 (ss_hot) to 829.8 kHz (ff_cold) | 532.7 (ss_hot) to 829.9 kHz (ff_cold) | ac |
+| high-range cutoff | (printed) | 1076.7 (ss_hot) to 1676.2 kHz (ff_cold) | 1075.9 (ss_hot) to 1675.5 kHz (ff_cold) | ac |
+| cutoff ratio, every corner | 1.90 to 2.10 | 2.019 (ss_cold) to 2.021 (ff_hot) | 2.018 (ss_cold) to 2.020 (ff_hot) | ac |
+| cutoff ratio, 40 samples | 1.90 to 2.10 | 1.991 to 2.046, two filters a sample | 2.0118 to 2.0289, 40 samples, one filter in both ranges | ac |
+| attenuation at 3 fc, low range | >= 24 dB | 28.40 (ss_hot) to 28.83 dB (ff_cold) | 28.40 (ss_hot) to 28.83 dB (ff_cold) | ac |
+| attenuation at 3 fc, high range | >= 24 dB | 29.04 (ss_hot) to 29.39 dB (ff_cold) | 29.04 (ss_hot) to 29.39 dB (ff_cold) | ac |
+| integrator DC gain, low range, without mismatch | >= 40 dB | 49.15 (ff_hot) to 53.99 dB (ss_cold) | 48.96 (ff_hot) to 53.52 dB (ss_cold) | intgain |
 | integrator DC gain, high range, without mismatch | >= 40 dB | 49.17 (ff_hot) to 54.12 dB (ss_cold) | 48.94 (ff_hot) to 53.62 dB (ss_cold) | intgain |
 | lone integrator, 40 mismatch samples at typical | (no limit) | low range: 21 unbalanced, 3 tipped, the other 16 from 37.7 to 54.0 dB; high range: 21 unbalanced, 1 tipped, the other 18 from 43.6 to 58.7 dB (`make intgain-spread` at c4168c9) | not run on the present cells | intgain-spread |
 | integrator gain with the NRL off, low range | (printed) | 42.17 (ff_hot) to 43.62 dB (ss_cold) | 42.16 (ff_hot) to 43.59 dB (ss_cold) | intgain |
-| residual cancelled by the NRL, low range | 50 to 75% (design row) | 53.6 (ff_cold) to 69.7% (ss_cold) | 52.8 (ff_cold) to 68.2% (ss_cold) | intgain |
+| residual cancelled by the NRL, low range | 50 to 75% (design row) | 53.6 (ff_cold) to 69.7% (ss_cold) | 52.8 (ff_cold) to 68.1% (ss_cold) | intgain |
 | residual cancelled by the NRL, high range | 50 to 75% (design row) | 53.5 (ff_cold) to 70.1% (ss_cold) | 52.7 (ff_cold) to 68.5% (ss_cold) | intgain |
 | int2 alone, DC gain, low range, without mismatch | >= 40 dB | 49.15 (ff_hot) to 53.98 dB (ss_cold) | 48.96 (ff_hot) to 53.49 dB (ss_cold) | int2gain |
 | VDD - V_C, low range | 0.6 to 0.95 V (design row) | 0.682 (ss_cold) to 0.927 V (ff_hot), both ranges | 0.672 (ss_cold) to 0.915 V (ff_hot) | ac |
 | VDD - V_C, high range | 0.6 to 0.95 V (design row) | | 0.678 (ss_cold) to 0.919 V (ff_hot) | ac |
 | 1% settling of a 1 uA step | <= 5 us | 1.84 (ff_cold) to 2.79 us (ss_hot) | 1.87 (ff_cold) to 2.83 us (ss_hot) | step |
-| 1% settling, 40 samples | <= 5 us | 2.25 to 2.31 us | 2.22 to 2.36 us, 40 samples | step |
+| 1% settling, 40 samples | <= 5 us | 2.25 to 2.31 us | 2.25 to 2.31 us, 40 samples | step |
 | latch at power-up or after the step | 0 | 0 at every corner | 0 at every corner | step |
-| latch, 40 samples | 0 | 0 | 0 to 0, 40 samples | step |
+| latch, 40 samples | 0 | 0 | 0 in every one of 40 samples | step |
 | THD, 1 uA peak at 200 kHz | <= -40 dB | -76.4 (ff_cold) to -73.5 dB (ss_hot) | -76.4 (ff_cold) to -73.4 dB (ss_hot) | thd |
 | supply current, 3.3 V, 27 C, low range | <= 700 uA | 317.0 uA | 319.7 uA | step |
 | supply current, high range | (printed) | 602.7 (ss_hot) to 618.9 uA (ff_cold) | 600.9 (ss_cold) to 622.8 uA (ff_cold) | ac |
 | dynamic range, typical (stretch) | >= 50 dB | 63.0 dB | 62.9 dB | dr |
 | output noise to fc, typical | (printed) | 6.55 nA rms | 6.54 nA rms | dr |
-| model cutoff against the transistors | <= 5% | 0.68 (ss_hot) to 0.95% (ff_cold) | 0.36 (ss_cold) to 0.70% (ff_hot) | model |
+| model cutoff against the transistors | <= 5% | 0.68 (ss_hot) to 0.95% (ff_cold) | 0.27 (ss_cold) to 0.67% (ff_hot) | model |
 | largest gate-source voltage in operation, both ranges | 3.3 V (design row) | 2.66 (ss_hot) to 2.83 V (ss_cold) | 2.57 (ss_hot) to 3.04 V (ff_hot) | ac |
 | largest gate-drain voltage in operation, both ranges | 3.3 V (design row) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.57 (ss_hot) to 3.04 V (ff_hot) | ac |
-| largest gate-source voltage, PD, VDDD absent, IREF absent, power-up | 3.3 V (design row) | 3.43 V at ff_cold with IREF absent (iref_off, crossings, c4168c9) | 2.940 (ss_hot) to 3.247 V (ff_hot) | off |
-| largest gate-drain voltage, the same | 3.3 V (design row) | 3.45 V at ff_hot with IREF absent (same run) | 2.938 (ss_hot) to 3.248 V (ff_hot) | off |
-| supply current, PD high | <= 2 uA (design row) | no power-down | 0.43 (ss_hot) to 1.23 uA (ff_hot) | off |
-| supply current, IREF absent | (printed) | 5.8 uA (tt) to 9.8 uA (ff_cold) (iref_off, c4168c9) | 0.44 (ss_hot) to 1.32 uA (ff_hot) | off |
+| largest gate-source voltage, PD, VDDD absent and late, IREF absent, power-up | 3.3 V (design row) | 3.43 V at ff_cold with IREF absent (iref_off, crossings, c4168c9) | 2.921 (ss_hot) to 3.281 V (ff_cold) | off |
+| largest gate-drain voltage, the same | 3.3 V (design row) | 3.45 V at ff_hot with IREF absent (same run) | 2.920 (ss_hot) to 3.285 V (ff_cold) | off |
+| supply current, PD high | <= 2 uA (design row) | no power-down | 0.30 (ss_hot) to 0.92 uA (ff_cold) | off |
+| supply current, IREF absent | (printed) | 5.8 uA (tt) to 9.8 uA (ff_cold) (iref_off, c4168c9) | 0.31 (ss_hot) to 0.94 uA (ff_cold) | off |
 | latch after PD falls or IREF returns | 0 (design row) | | 0 at every corner | off |
 | shifters: code 17 to 46 followed; slowest delay | 0; <= 200 ns (design rows) | | 0 at every corner; 5.9 (ff_cold) to 14.0 ns (ss_hot) | off |
 | shifters with VDDD absent: code 17, TEN and PD low | 0 errors (design row) | | 0 at every corner | off |
-| DAC monotonic; largest cutoff step | 1; <= 1.45% (design rows) | | 1 at every corner; 1.402 (ff_hot) to 1.419% (tt) | dac |
-| DAC at the reset code against s = 1 | <= 0.3% (design row) | | 0.021 (ff_hot) to 0.090% (ss_hot) | dac |
-| P fc over codes 0, 17, 63 against its tt value | <= 2% (design row) | | 0.41 (ss_cold) to 1.89% (ff_cold) | master |
-| 4 t_d / P at code 17; its move from tt | <= 1%; <= 0.5% (design rows) | | 0.643 (ss_hot) to 0.904% (ff_cold); 0.001 (tt) to 0.167% (ff_cold) | master |
-| master current at code 17; off | <= 150 uA; <= 1 uA (design rows) | | 141.7 (ss_cold) to 150.5 uA (ff_cold); 0.016 (ss_hot) to 0.035 uA (ff_cold) | master |
+| DAC monotonic; largest cutoff step (current step as s^0.6) | 1; <= 1.45% (design rows) | | 1 at every corner; 1.407 (ff_hot) to 1.412% (ss_hot) | dac |
+| DAC at the reset code against s = 1 | <= 0.3% (design row) | | 0.013 (ff_hot) to 0.093% (ss_hot) | dac |
+| P fc over codes 0, 17, 63 against its tt value | <= 2% (design row) | | 0.43 (tt) to 1.90% (ss_hot) | master |
+| 4 t_d / P at code 17; its move from tt | <= 1%; <= 0.5% (design rows) | | 0.630 (ss_hot) to 0.892% (ff_cold); 0.000 (tt) to 0.179% (ff_cold) | master |
+| master current at code 17; off | <= 150 uA; <= 1 uA (design rows) | | 141.3 (ss_cold) to 149.7 uA (ff_cold); 0.016 (ss_hot) to 0.035 uA (ff_cold) | master |
+| plain op found without the transient fallback, both ranges | 1 (design row) | | 1 at tt, ss_cold and ff_hot; 0 at ff_cold (low range) and ss_hot (both ranges); listed | op |
+| plain op against the settled state | <= 2 mV (design row) | | 0.06 (tt) to 1.59 mV (ff_hot) where plain; 3.61 (ff_cold) and 5.44 mV (ss_hot) where it fell back; listed | op |
+| the ac bench's transient op against the settled state, filter's nodes | <= 2 mV (design row) | | 0.043 (ss_cold) to 0.162 mV (ff_cold); 2.28 mV at most over every saved node (VL, ff_cold, high range) | op |
 
-In .ci/run on the clean clone of 860627e, signoff/int2.toml ended SIGNOFF PASS and
-signoff/rebrin.toml SIGNOFF FAIL: every row in the table above was met except master_supply, 150.53
-uA at ff_cold against the 150 uA budget, which was not on the pending list at that commit and is now
-(signoff/pending, with its cause in doc/failures.md); the failures of the loop's rows not built yet
-were on it. With that row listed the same figures give SIGNOFF OPEN; the run has not been repeated.
-The whole of .ci/run took 106.6 minutes on 8 cores, over the 30 minutes asked (signoff/pending,
-ci_time). doc/datasheet.md is still the one generated from the earlier run: `make datasheet` on
-this run stops at the dac bench, whose netlist holds no integrator, which the generator requires of
-every run folder (signoff/pending, datasheet).
+In .ci/run on the clean clone of 057f9e4 (2026-12-25), signoff/int2.toml ended SIGNOFF PASS and
+signoff/rebrin.toml SIGNOFF OPEN: every row in the table above was met except op_plain and op_agree,
+which are on the pending list with three recorded attempts (doc/failures.md), and the loop's rows,
+which are not built yet. Both faults were caught (out_stage_on_int2 by model_cutoff, 18.4 to 18.8%;
+int3_termination_crossed by no_latch at every corner). The whole of .ci/run took 42.0 minutes on 8
+cores, over the 25 minutes asked (below, "CI time"; signoff/pending, ci_time). The run before it,
+of efcf7be, failed: the dac and master benches stopped at ff_cold (doc/failures.md), and the two
+benches now run at 1 pS and at 1 ns steps. doc/datasheet.md is generated from the run of 057f9e4,
+without the schematic column (`make schematic` was not run on the present cells).
 
 The integrator gain rows are figures without mismatch, as the specification gives them. A lone
 integrator on a chip has its DC gain set by mismatch, not by the NRL: the gm mismatch of its diode
@@ -166,12 +169,54 @@ lone integrators hold no balanced state at all and a few more tip. In the filter
 held by their terminations and int2 by the ladder, and every sample settles and none latches (rows
 settle_mc and no_latch_mc above).
 
-The ac bench runs one filter in both ranges: power-up in the low range, then RANGE raised through
-its 1 kohm with a 10 ns edge at 40 us in the same transient; each range's operating point from a
-transient from rest, checked against the state that the power-up reaches before the edge or that
-the edge settles to, and each range's AC. So the 40-sample ratio divides the two cutoffs of one chip,
-where the before column's bench took them from two filters. Rows marked "design row" are the
-design's own limits in signoff/rebrin.toml beside the specification's.
+The ac bench runs one filter in both ranges at full supply: each range's operating point by a
+transient from rest, which must leave every integrator balanced, and each range's AC. So the
+40-sample ratio divides the two cutoffs of one chip, where the before column's bench took them from
+two filters. That this operating point is the state the filter reaches by itself, at power-up and
+after the RANGE edge, is the op bench's row op_transient at the five corners; before 057f9e4 the ac
+bench checked it at every sample with a power-up transient of its own, 37% of a run at tt.
+Rows marked "design row" are the design's own limits in signoff/rebrin.toml beside the
+specification's.
+
+## CI time
+
+.ci/run on a clean clone of 057f9e4 took 2517 s, 42.0 minutes, on 8 cores: the unit tests 42 s,
+signoff/rebrin.toml's spec check 2050 s and its two faults 347 s, signoff/int2.toml 84 s. signoff
+runs every run of a configuration through one pool of 8 workers, so the spec check costs about the
+sum of its run-minutes over the cores. The runs, read from the run folders of that clone (each
+folder's first file to its last), each on one thread:
+
+| bench | runs | median | run-minutes |
+|---|---|---|---|
+| step | 45 | 93 s | 71 |
+| ac | 45 | 64 s | 52 |
+| master | 5 | 508 s | 42 |
+| intgain | 5 | 394 s | 33 |
+| model | 5 | 217 s | 18 |
+| op | 5 | 169 s | 15 |
+| off | 5 | 159 s | 13 |
+| dac | 5 | 93 s | 8 |
+| thd | 5 | 74 s | 6 |
+| dr | 1 | 243 s | 4 |
+| all | 126 | | 261 |
+
+The faults run step and model again at the five corners (10 runs), and int2gain runs 5 times. The
+specification asks for 25 minutes on 8 cores, about 200 core-minutes; the spec check alone holds
+261, so the target is missed, and a 2-core machine would need about 150 minutes, past the 120-minute
+ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
+were cut; 45.2 at efcf7be (2714 s; that run failed at ff_cold, above), after the AC to 6.3 MHz at 20
+points a decade with one transient operating point a range, the step bench on a 90 us timeline, thd
+and dr shortened to three periods and KLU in the dac bench, on the cells with the start-up and
+plain-op devices; and 42.0 at 057f9e4, after step in two one-filter decks (its run-minutes 105 to 71)
+and the ac bench without its own power-up transient (67 to 52), with the master's steps halved to
+1 ns (26 to 42) and the op bench's two transient operating points (9 to 15) added. The transient
+operating point, 20 us from rest at 50 ns steps, is most of what is left: about 26 s of each of the
+ac bench's two ranges at tt, where the AC sweep itself takes under a second, and about 135 s of each
+of intgain's three analyses, where its transient takes about 18 s (runs of the decks alone at tt). A
+plain op in its place does not converge at every corner (row op_plain). Where the rest goes: the 45
+runs of step and ac hold 47% of the run-minutes, a start-up transient or two transient operating
+points at every mismatch sample; the master's 1 ns steps over 60 us hold 16%, which its repair
+(design review R32) is to lift; intgain holds 13%. signoff/pending keeps ci_time with these figures.
 
 ## Model
 
@@ -218,6 +263,9 @@ The project needs `signoff`, the installed sign-off command (`signoff help`), as
 Icarus Verilog, ImageMagick (for the datasheet's plots), KLayout's Python module (in $PYTHON_EXE, default python3), Magic, netgen and the IHP SG13G2 kit under
 $PDK_ROOT. signoff judges what the project builds; only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
+The settings that a receiving team's own ngspice decks of the filter need (gear, reltol 1e-4,
+trtol 1, KLU, 1 pS shunts in power-up transients, the transient operating point where a plain op
+falls back, 1 ns steps while the master runs) are in the datasheet, section "Simulating the IP".
 
 ## Layout
 

@@ -556,3 +556,16 @@ takes steps of at most 1 ns: at 2 ns it stops at that flip, at 1 ns it runs thro
 analysis against about 300 s), with 149.75 uA at code 17, under the 150 uA budget. Both are
 settings of the benches; the flips that need such short steps are the design review's R32, for the
 master's repair.
+
+## Figures that moved with the faster benches of 057f9e4
+
+The step bench now runs its two filters in two decks, one filter each, and the ac bench takes its
+operating points without its own power-up transient (the op bench's row op_transient checks them at
+the corners). Against the two-filter step deck on the same cells (`signoff sim signoff/rebrin.toml
+step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at bf4cd4b) the settling time moved by
+at most 0.0001 us and the output step not at all at the five corners (.ci/run of 057f9e4); the idle
+supply current read 0.16 uA (0.05%) higher at ff_hot and 0.01 uA at ff_cold, and the same to
+0.001 uA elsewhere. Each filter has its own supply source in both decks, so the move comes from
+the time grid, which the other filter no longer shares; it was not traced further. The ac bench's cutoffs, attenuations, voltages and
+currents read the same to the sixth digit at tt with and without the power-up transient, and its
+operating points within 0.5 nV (the CI run's deck of efcf7be rerun without the transient).

@@ -26,44 +26,49 @@ current in either state; vddd_det's pull-up draws 50 to 150 nA from VL while VDD
 ## Off bench
 
 `signoff sim signoff/rebrin.toml off --corner CORNER --samples 0` runs one filter (benches/off.py):
-power-up with RANGE at VDD, PD high from 60 to 160 us, RANGE low from 240 us, the code changed from
-17 to 46 at 245 us (every bit toggles), VDDD ramped to 0 over 10 us at 260 us and back at 320 us,
-IREF removed at 350 us and back over 5 us at 450 us, to 530 us. Every MOS of the top, the master's
+power-up with RANGE at VDD and VDDD arriving 25 us after VDD (the 1.2 V pins with it), PD high from
+60 to 160 us, RANGE low from 240 us, the code changed from 17 to 46 at 245 us (every bit toggles),
+VDDD ramped to 0 over 10 us at 260 us and back at 320 us, IREF removed at 350 us and back over 5 us
+at 450 us, to 530 us, with 1 pS from every node to ground. Every MOS of the top, the master's
 included, is found by flattening the netlist, and its gate-source and gate-drain voltages are read
 from node voltages over the whole transient, power-up included. The rows (signoff/rebrin.toml) are
 the largest of each, the current into VDD and VDDD with PD high, the latch flag after PD falls and
-after IREF returns, the shifters' outputs with VDDD absent, and the shifters following the code
-change with their slowest delay.
+after IREF returns, the shifters' outputs with VDDD absent (at power-up before VDDD arrives too),
+and the shifters following the code change with their slowest delay.
 
 The step bench's filter b, whose reference arrives 20 us after the supply, passes through the
 IREF-absent state that the off bench holds for 100 us; its gate stress is judged by the off rows.
 
 ## Figures
 
-Off bench in `make test` in .ci/run on a clean clone of 860627e, nrl_int and int2 extracted, the other blocks as schematics; currents into
-the VDD and VDDD pins, the reference still flowing into IREF while PD is high:
+Off bench in `make test` in .ci/run on a clean clone of 057f9e4, nrl_int and int2 extracted, the
+other blocks as schematics; currents into the VDD and VDDD pins, the reference still flowing into
+IREF while PD is high:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest gate-source voltage (V) | 3.143 | 2.946 | 2.940 | 3.225 | 3.247 |
-| largest gate-drain voltage (V) | 3.145 | 2.944 | 2.938 | 3.225 | 3.248 |
-| VDD and VDDD current, PD high (uA) | 0.681 | 0.454 | 0.428 | 1.176 | 1.227 |
-| the same, IREF absent, PD low (uA) | 0.693 | 0.458 | 0.440 | 1.226 | 1.318 |
-| outputs' current, PD high (uA) | 0.0015 | 0.0011 | 0.0014 | 0.0017 | 0.0129 |
-| VDD current, on, high range (uA) | 528.7 | 520.3 | 520.7 | 539.5 | 536.0 |
+| largest gate-source voltage (V) | 3.137 | 2.922 | 2.921 | 3.281 | 3.262 |
+| largest gate-drain voltage (V) | 3.137 | 2.922 | 2.920 | 3.285 | 3.262 |
+| VDD and VDDD current, PD high (uA) | 0.527 | 0.332 | 0.298 | 0.925 | 0.846 |
+| the same, IREF absent, PD low (uA) | 0.536 | 0.337 | 0.308 | 0.944 | 0.887 |
+| outputs' current, PD high (uA) | 0.0003 | 0.0001 | 0.0006 | 0.0003 | 0.0035 |
+| VDD current, on, high range (uA) | 528.3 | 520.3 | 520.5 | 539.0 | 535.6 |
 | latch after PD falls or IREF returns | 0 | 0 | 0 | 0 | 0 |
 | code with VDDD absent | 17 | 17 | 17 | 17 | 17 |
 | shifter outputs off their default, VDDD absent | 0 | 0 | 0 | 0 | 0 |
 | code after 17 to 46 | 46 | 46 | 46 | 46 | 46 |
-| slowest shifter (ns) | 9.1 | 13.0 | 14.0 | 5.9 | 6.7 |
-| VL (V) | 2.217 | 1.903 | 1.962 | 2.492 | 2.543 |
-| VDDI, PD high (V) | 0.474 | 0.331 | 0.264 | 0.751 | 0.784 |
+| slowest shifter (ns) | 9.0 | 13.0 | 14.0 | 5.9 | 6.7 |
+| VL (V) | 2.223 | 1.909 | 1.971 | 2.496 | 2.550 |
+| VDDI, PD high (V) | 0.640 | 0.718 | 0.556 | 0.690 | 0.699 |
 | header drop, on (mV) | 10.9 | 13.4 | 15.7 | 7.8 | 9.3 |
 
-Where and when the largest gate voltages come, from the bench's own log in the same run:
-at every corner the largest gate-source voltage is on nrl_int's X22 in int1 and the largest
-gate-drain voltage on vc_gen's XMW1, both range switches, 7.5 to 8.4 us after IREF begins to return
-(457.5 to 458.4 us). The off current was not broken down by block in this run. The bench puts 100 pS from
-every node to ground (with 1 pS the transient stopped on a too small timestep as PD fell); about
-1,000 nodes under 1 V add at most about 0.1 uA to the off current, which is read as it is. The
-master, in power-down here (TEN low), is counted in it.
+Where and when the largest gate voltages come, from the bench's own log in the same run: at ff_cold
+the largest gate-source voltage is on the bias tree's XML4 as RANGE falls (240.2 us) and the largest
+gate-drain voltage on vc_gen's follower XMF at power-up (10.2 us); at the other four corners both
+come 7.4 to 8.4 us after IREF begins to return (457.4 to 458.4 us), gate-source on vc_gen's keeper
+XMFK and gate-drain on its range switch XMW1. The off current was not broken down by block in this
+run. The bench puts 1 pS from every node to ground; about 1,000 nodes under 1 V add at most about
+1 nA to the off current, which is read as it is. The master, in power-down here (TEN low), is
+counted in it. Before 6c8f8a4 the bench carried 100 pS, since with 1 pS the transient stopped on a
+too small timestep as PD fell; the DC paths of the plain-op devices (doc/failures.md) let it run at
+1 pS at every corner.

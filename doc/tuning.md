@@ -25,13 +25,11 @@ ground while TEN is low, so the mirror never leaves saturation and IREFT does no
 master starts or stops. The DAC draws 1.5 s(c) uA of its own (2.67 uA at code 63) and 0.1 uA in
 power-down.
 
-Figures of the dac bench (benches/dac.sp) in `signoff sim signoff/rebrin.toml master off dac --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at 9f4f8f8, the cells of 860627e with every window
-averaged over time (benches/window.py): the DAC with the eight shifters from VDDD and VL from
-vl_gen, its outputs loaded by two bias trees, the 64 codes in turn (2 us each, the mean of the last
-0.8 us), then TEN low and PD high; the DAC and the trees as schematics. The means of points of
-`make test` of 860627e read within 0.01% of these in s, 1.402 to 1.419% for the cutoff step and
-0.104 to 0.203 uA with PD high.
+Figures of the dac bench (benches/dac.sp) in `make test` in .ci/run on a clean clone of 057f9e4,
+every window averaged over time (benches/window.py): the DAC with the eight shifters from VDDD and
+VL from vl_gen, its outputs loaded by two bias trees, the 64 codes in turn (2 us each, the mean of
+the last 0.8 us), then TEN low and PD high; the DAC and the trees as schematics, 1 pS from every
+node to ground.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -42,12 +40,12 @@ vl_gen, its outputs loaded by two bias trees, the 64 codes in turn (2 us each, t
 | largest step, cutoff as s^0.6 (%) | 1.411 | 1.410 | 1.412 | 1.410 | 1.407 |
 | worst DNL (LSB) | 0.054 | 0.052 | 0.090 | 0.047 | 0.097 |
 | monotonic | 1 | 1 | 1 | 1 | 1 |
-| IREFM against IREFT (%) | 0.0014 | 0.0010 | 0.0026 | 0.0016 | 0.0022 |
+| IREFM against IREFT (%) | 0.0019 | 0.0012 | 0.0023 | 0.0021 | 0.0029 |
 | own supply current, largest (uA) | 2.67 | 2.67 | 2.66 | 2.68 | 2.67 |
-| supply current, PD high (uA) | 0.114 | 0.098 | 0.137 | 0.098 | 0.138 |
-| largest gate-source voltage (V) | 2.78 | 2.77 | 2.57 | 2.93 | 3.01 |
+| supply current, PD high (uA) | 0.115 | 0.098 | 0.137 | 0.098 | 0.138 |
+| largest gate-source voltage (V) | 2.78 | 2.77 | 2.57 | 2.94 | 2.96 |
 
-Every gate of the DAC, the shifters and the two trees stays within 3.01 V (ff_hot) over the run. The two
+Every gate of the DAC, the shifters and the two trees stays within 2.96 V (ff_hot) over the run. The two
 outputs' devices are interleaved about the reference diode; their 1-sigma mismatch is about 0.3%
 (200 um2 each), an estimate from the kit's mismatch coefficients, not a run.
 
@@ -74,50 +72,49 @@ The delay t_d is taken from the waveforms: the comparator's input currents balan
 the ramp's slope is fitted mid-ramp, and P0 = 4 v_th / slope is the period with no delay;
 t_d = (P - P0) / 4. It holds the comparator's delay, the ramp's turn and the steering's charge.
 
-Figures of the master bench (benches/master.py) in the same run at 9f4f8f8, nrl_int extracted, every
-window averaged over time: the master with its DAC after TEN rises at 0.5 us, codes 17, 0 and 63 from
-0.5, 26 and 48 us, periods read after waits of 16.5, 11 and 6 us; then the filter's low-range AC at
-the same codes with TEN low. Periods, cutoffs, P fc and t_d come from crossings and read as in
-`make test` of 860627e; the currents, s and IREFM, which average windows, moved (below).
+Figures of the master bench (benches/master.py) in the same run of 057f9e4, nrl_int extracted,
+every window averaged over time, steps of at most 1 ns: the master with its DAC after TEN rises at
+0.5 us, codes 17, 0 and 63 from 0.5, 26 and 48 us, periods read after waits of 16.5, 11 and 6 us;
+then the filter's low-range AC at the same codes with TEN low.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| P, code 17 (us) | 3.4981 | 3.6225 | 4.3355 | 2.8610 | 3.4585 |
-| P, code 0 (us) | 4.3230 | 4.4727 | 5.3678 | 3.5253 | 4.3233 |
-| P, code 63 (us) | 2.4766 | 2.5993 | 3.1599 | 2.0254 | 2.4550 |
-| fc, code 17 (kHz) | 669.39 | 645.41 | 532.39 | 829.42 | 678.12 |
-| fc, code 0 (kHz) | 540.28 | 520.46 | 428.23 | 671.17 | 541.13 |
-| fc, code 63 (kHz) | 949.81 | 897.36 | 729.98 | 1175.83 | 959.56 |
-| P fc, code 17 | 2.3416 | 2.3380 | 2.3082 | 2.3729 | 2.3453 |
-| P fc, code 0 | 2.3356 | 2.3279 | 2.2987 | 2.3661 | 2.3395 |
-| P fc, code 63 | 2.3523 | 2.3325 | 2.3067 | 2.3815 | 2.3557 |
-| largest deviation from PRODUCT_TT (limit 2%) | 0.64 | 0.41 | 1.66 | 1.89 | 0.78 |
-| t_d, code 17 (ns) | 6.44 | 6.10 | 6.97 | 6.47 | 6.96 |
-| 4 t_d / P, code 17 (limit 1%) | 0.737 | 0.674 | 0.643 | 0.904 | 0.805 |
-| its departure from tt (limit 0.5%) | 0.001 | 0.064 | 0.095 | 0.167 | 0.067 |
-| master current, code 17 (limit 150 uA) | 145.7 | 141.3 | 142.0 | 149.7 | 148.6 |
+| P, code 17 (us) | 3.4987 | 3.6229 | 4.3363 | 2.8615 | 3.4592 |
+| P, code 0 (us) | 4.3239 | 4.4733 | 5.3689 | 3.5259 | 4.3242 |
+| P, code 63 (us) | 2.4769 | 2.5995 | 3.1604 | 2.0256 | 2.4559 |
+| fc, code 17 (kHz) | 669.89 | 645.66 | 532.75 | 829.94 | 678.28 |
+| fc, code 0 (kHz) | 540.32 | 520.75 | 428.24 | 671.63 | 541.22 |
+| fc, code 63 (kHz) | 950.28 | 897.47 | 730.57 | 1176.47 | 960.32 |
+| P fc, code 17 | 2.3437 | 2.3392 | 2.3102 | 2.3748 | 2.3463 |
+| P fc, code 0 | 2.3363 | 2.3294 | 2.2992 | 2.3681 | 2.3404 |
+| P fc, code 63 | 2.3538 | 2.3330 | 2.3089 | 2.3830 | 2.3584 |
+| largest deviation from PRODUCT_TT (limit 2%) | 0.43 | 0.61 | 1.90 | 1.68 | 0.63 |
+| t_d, code 17 (ns) | 6.23 | 5.78 | 6.83 | 6.38 | 6.94 |
+| 4 t_d / P, code 17 (limit 1%) | 0.712 | 0.638 | 0.630 | 0.892 | 0.802 |
+| its departure from tt (limit 0.5%) | 0.000 | 0.074 | 0.082 | 0.179 | 0.090 |
+| master current, code 17 (limit 150 uA) | 145.7 | 141.3 | 142.0 | 149.7 | 148.8 |
 | master current, TEN low (limit 1 uA) | 0.023 | 0.019 | 0.016 | 0.035 | 0.031 |
-| s at code 63 in this bench | 1.7852 | 1.7853 | 1.7854 | 1.7855 | 1.7855 |
-| IREFM against IREFT, largest (%) | 0.0035 | 0.0022 | 0.0042 | 0.0061 | 0.0056 |
+| s at code 63 in this bench | 1.7853 | 1.7853 | 1.7855 | 1.7853 | 1.7848 |
+| IREFM against IREFT, largest (%) | 0.0012 | 0.0023 | 0.0008 | 0.0001 | 0.0032 |
 
 PRODUCT_TT, the reference of the product row, is P fc at code 17 and tt in the run that set it
-(benches/master.py; 2.3374, `signoff sim signoff/rebrin.toml master --corner tt --samples 0` on
-these cells); TD_SHARE_TT likewise (0.73771%).
+(benches/master.py; 2.3437, `signoff sim signoff/rebrin.toml master --corner tt --samples 0` on the
+present cells with 1 ns steps); TD_SHARE_TT likewise (0.71208%).
 
 `make test` of 860627e printed IREFM up to 1.61% (ff_cold) under IREFT while the master ran, s(63)
 1.7360 at ff_cold against the dac bench's 1.7851, and the master's current 150.53 uA at ff_cold,
 over its 150 uA row. Cause: the bench, not the circuit. Each window was averaged as the plain mean
 of its transient points, and ngspice crowds its points at the master's flips, where the currents
 jump: in the code-17 window at ff_cold, 10.6% of the 5194 points are steps under 0.2 ns and cover
-0.33% of the time (master_osc.txt of the run above). Averaged over time, the same run gives IREFM
+0.33% of the time (master_osc.txt of a rerun of that bench at 9f4f8f8, the same cells). Averaged over time, that run gives IREFM
 against IREFT of -0.005, 0.000 and +0.006% at codes 17, 0 and 63 (-1.59, -1.61 and -1.14% as means
 of points), s(63) 1.7855 and the master's current 149.73 uA at ff_cold. The master's IREFM follows
 IREFT as closely as in the dac bench.
 
 Start and code changes. The master's bias tree starts from its off state when TEN rises, and its
 reference node, which carries the gates of the reference diode and the vbp sinks at four times the
-first area, settles with a time constant of about 1.3 us (doc/failures.md). In the tt run of the
-master bench the first OSC edge comes 4.44 us after TEN (4.37 to 7.07 us over the corners), and the
+first area, settles with a time constant of about 1.3 us (doc/failures.md). In the master bench's
+runs at 9f4f8f8 (the cells of 860627e, 2 ns steps; not re-read on the present cells) the first OSC edge comes 4.44 us after TEN (4.37 to 7.07 us over the corners), and the
 periods settle within 0.1% of their final value 10.9 us after TEN (9.7 to 12.5 us). After the
 code changes 17 to 0 and 0 to 63 the first whole period is off by -1.2% and +3.7% at tt, the second
 by -0.05% and +0.2%; over the corners the periods are within 0.1% 6.0 to 15.4 us after a change,

@@ -164,6 +164,20 @@ or from high to low, has not been simulated.
 The no_latch rows show that no integrator latches at power-up, with IREF present at once or 20 us
 after the supply, nor after a 1 uA step.
 
+## Simulating the IP
+
+Settings for a receiving team's own ngspice 45 decks of the whole filter, with the kit's models
+as the benches here load them. They are the benches' own settings, not limits of the circuit.
+
+| setting | why |
+|---|---|
+| `option method=gear reltol=1e-4 trtol=1 klu` | with the default trtol = 7 the power-up ramp and the transient from rest stopped on a too small timestep at ff_cold; KLU gives the same figures, faster |
+| `option rshunt=1e12` in transients from power-up | 1 pS from every node to ground: while the supply is low, nodes with no current path make the matrix nearly singular; the step, dac, off and op benches carry it |
+| operating point | a plain `op` (code 17, TEN and PD low, 1 uA into IREF) converges in both ranges at tt, ss_cold and ff_hot, and falls back on ngspice's own transient op at ff_cold (low range) and ss_hot (row op_plain); that fallback stops a few mV short of the settled state (row op_agree) |
+| `optran 0 0 0 0.05u 20u 0` | a transient from rest at full supply over 20 us at 50 ns, which the ac, intgain, thd, dr and model benches use for every operating point; it agrees with the settled state on the filter's nodes (row op_transient); `option keepopinfo` keeps the point that an `ac` analysis solves |
+| steps of at most 1 ns while TEN is high | the master's flips stop the transient on a too small timestep with longer steps (2 ns stopped at ff_cold) |
+| steps of at most 50 ns for settling | the step bench's settling figure follows the largest internal step (2.336 us at 0.1 us, 2.284 us at 0.05 us at tt) |
+
 ## Gaps
 
 Everything that a column above lacks is listed here with the reason.

@@ -64,6 +64,16 @@ intgain-spread: layout
 	signoff sim crossings/rebrin.toml intgain --corner tt --samples 40 -j 3 --out build/intgain_spread
 	python3 benches/post.py intgain_spread build/intgain_spread/spec/intgain
 
+# outside CI: the master bench at tt over 20 fixed-seed mismatch samples, the product from the whole
+# period and from the half-periods for each (doc/master_spread.md, failed samples listed)
+MASTER_SPREAD_JOBS ?= 4
+.PHONY: master-spread
+master-spread: layout
+	@status=0; \
+	signoff sim signoff/rebrin.toml master --corner tt --samples 20 -j $(MASTER_SPREAD_JOBS) --out build/master_spread || status=1; \
+	python3 tools/master_spread.py --runs build/master_spread/spec/master --doc doc/master_spread.md || exit 1; \
+	exit $$status
+
 # outside CI: the model over a dense grid in both ranges at every corner, with the parameters that
 # the model bench of the last make test measured (doc/model_records.md)
 model-records:

@@ -12,9 +12,12 @@ is the run folder. Two decks run in turn, both on these blocks:
 2. benches/master_ac.sp: the whole top, TEN low, the filter's low-range response at the same codes,
    each from a new operating point by a transient from rest.
 
-The loop counts clock cycles over P, so P fc must not move with code or corner. The figure judged is
-product_dev_pct, the largest deviation of P fc over the three codes from PRODUCT_TT, the value at tt
-and code 17. td_share_pct is 4 t_d / P at code 17, td_shift_pct its departure from TD_SHARE_TT.
+The loop counts clock cycles over the master's half-periods H and L, so P_hl fc must not move with
+code or corner, where P_hl = 4 / (1 / H + 1 / L) is the period that their frequencies' sum gives (it
+cancels a constant offset current on the master's nodes, which lengthens the whole period P). The
+figure judged is product_dev_pct, the largest deviation of P_hl fc over the three codes from
+PRODUCT_TT, the value at tt and code 17; product_p_dev_pct is the same for the whole period.
+td_share_pct is 4 t_d / P at code 17, td_shift_pct its departure from TD_SHARE_TT.
 Exits non-zero when a simulation fails or a figure cannot be read.
 """
 import os
@@ -28,7 +31,7 @@ from decks import command  # noqa: E402
 
 DECKS = ("master_osc", "master_ac")
 
-# P fc and 4 t_d / P (in %) at tt and code 17: `signoff sim signoff/rebrin.toml master --corner tt
+# P_hl fc and 4 t_d / P (in %) at tt and code 17: `signoff sim signoff/rebrin.toml master --corner tt
 # --samples 0`, extracted nrl_int, on the cells of the commit that set these values, the cutoff read
 # by post.cutoff, 1 ns steps; a change of the master, the dac, the filter or the deck calls for that run again
 PRODUCT_TT = 2.3437
@@ -78,10 +81,16 @@ def cutoffs(folder):
 def figures(osc, fc, product_tt, td_share_tt):
     out = []
     products = {}
+    periods = {}
     for code in (17, 0, 63):
-        products[code] = osc[code]["p"] * fc[code]
+        # the product judged is the half-periods' (p_hl): the whole period grows with any offset
+        # current on the master's nodes, as its square, where p_hl does not (master_figures)
+        products[code] = osc[code]["p_hl"] * fc[code]
+        periods[code] = osc[code]["p"] * fc[code]
         out += [(f"p{code}_us", osc[code]["p"] * 1e6), (f"fc{code}_khz", fc[code] / 1e3),
-                (f"product{code}", products[code]), (f"s{code}", osc[code]["s"])]
+                (f"high{code}_us", osc[code]["high"] * 1e6), (f"low{code}_us", osc[code]["low"] * 1e6),
+                (f"p_hl{code}_us", osc[code]["p_hl"] * 1e6),
+                (f"product{code}", products[code]), (f"product_p{code}", periods[code]), (f"s{code}", osc[code]["s"])]
     td = (osc[17]["p"] - osc[17]["p0"]) / 4
     share = 100 * 4 * td / osc[17]["p"]
     out += [
@@ -97,6 +106,7 @@ def figures(osc, fc, product_tt, td_share_tt):
     ]
     if product_tt is not None:
         out.append(("product_dev_pct", mf.worst_deviation(list(products.values()), product_tt)[0]))
+        out.append(("product_p_dev_pct", mf.worst_deviation(list(periods.values()), product_tt)[0]))
     if td_share_tt is not None:
         out.append(("td_shift_pct", abs(share - td_share_tt)))
     return out

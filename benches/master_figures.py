@@ -125,6 +125,23 @@ def settled_periods(rising, start, stop, settle):
     return periods
 
 
+def half_periods(edges, periods):
+    """Mean time high and mean time low of OSC over the periods (rising edge to rising edge), each
+    split at the one falling edge inside it. With a constant offset current I_os on the master's
+    nodes the two halves go as 1 / (I_R + I_os) and 1 / (I_R - I_os): their frequencies' sum,
+    P_hl = 4 / (1 / high + 1 / low), cancels the offset, where their sum, the period, grows with its
+    square."""
+    falling = [t for t, d in edges if d < 0]
+    highs, lows = [], []
+    for a, b in periods:
+        inside = [t for t in falling if a < t < b]
+        if len(inside) != 1:
+            raise BenchError(f"{len(inside)} falling edges of OSC between {a * 1e6:.4g} and {b * 1e6:.4g} us, not one")
+        highs.append(inside[0] - a)
+        lows.append(b - inside[0])
+    return sum(highs) / len(highs), sum(lows) / len(lows)
+
+
 def ramp_slope(time, v, start, stop):
     """Least-squares slope of v over the middle half of (start, stop)."""
     a = start + 0.25 * (stop - start)
@@ -149,18 +166,22 @@ def value_at(time, values, when):
 
 
 def period_and_delay(time, osc, v, sensed, start, stop, settle):
-    """The master's period P and its delay-free period P0 over the periods in [start + settle, stop].
+    """The master's period P, its half-periods and its delay-free period P0 over the periods in
+    [start + settle, stop].
 
-    P is the mean of the periods between rising edges of OSC at half its swing. The comparator's
+    P is the mean of the periods between rising edges of OSC at half its swing; high and low are
+    the mean times OSC spends above and below that level, and p_hl their frequency sum's period. The comparator's
     input currents balance where sensed crosses zero: up at the upper threshold +v_th, down at the
     lower one -v_th. With the ramp's slopes s_up and s_down taken mid-ramp, a comparator with no delay
     would give P0 = (v_up - v_down) (1 / s_up + 1 / |s_down|), and P = P0 + 4 t_d."""
     swing = max(osc)
     if swing <= 0.5:
         raise BenchError(f"OSC swings to {swing:.3g} V only")
-    rising = [t for t, d in crossings(time, osc, swing / 2) if d > 0]
+    edges = crossings(time, osc, swing / 2)
+    rising = [t for t, d in edges if d > 0]
     periods = settled_periods(rising, start, stop, settle)
     period = sum(b - a for a, b in periods) / len(periods)
+    high, low = half_periods(edges, periods)
     # the balance before the first edge belongs to these periods too: OSC follows it by the delay
     first, last = periods[0][0] - period / 2, periods[-1][1]
     balance = [(t, d) for t, d in crossings(time, sensed, 0.0) if first <= t <= last]
@@ -181,7 +202,8 @@ def period_and_delay(time, osc, v, sensed, start, stop, settle):
     s_up = sum(rises) / len(rises)
     s_down = sum(falls) / len(falls)
     period_0 = (v_up - v_down) * (1 / s_up + 1 / abs(s_down))
-    return {"p": period, "p0": period_0, "vth": (v_up - v_down) / 2, "slope": (s_up - s_down) / 2}
+    return {"p": period, "p0": period_0, "vth": (v_up - v_down) / 2, "slope": (s_up - s_down) / 2,
+            "high": high, "low": low, "p_hl": 4 / (1 / high + 1 / low)}
 
 
 def worst_deviation(values, reference):

@@ -95,6 +95,57 @@ class Period(unittest.TestCase):
             mf.period_and_delay(time, osc, [-x for x in v], sensed, 2e-6, 20e-6, 1e-6)
 
 
+def square(high, low, stop, step=1e-9, swing=2.2):
+    """OSC high for `high`, then low for `low`, from t = 0."""
+    time, osc = [], []
+    t = 0.0
+    while t <= stop:
+        time.append(t)
+        osc.append(swing if t % (high + low) < high else 0.0)
+        t += step
+    return time, osc
+
+
+class HalfPeriods(unittest.TestCase):
+    def halves(self, high, low):
+        time, osc = square(high, low, 20e-6)
+        edges = mf.crossings(time, osc, 1.1)
+        periods = mf.settled_periods([t for t, d in edges if d > 0], 2e-6, 20e-6, 1e-6)
+        return mf.half_periods(edges, periods)
+
+    def test_unequal_halves_in_both_orders(self):
+        for high, low in ((1.15e-6, 3.64e-6), (3.64e-6, 1.15e-6)):
+            with self.subTest(high=high):
+                found_high, found_low = self.halves(high, low)
+                self.assertAlmostEqual(found_high / high, 1.0, delta=2e-3)
+                self.assertAlmostEqual(found_low / low, 1.0, delta=2e-3)
+
+    def test_frequency_sum_cancels_an_offset(self):
+        # half-periods as 1 / (I_R + I_os) and 1 / (I_R - I_os): the period grows, P_hl does not
+        ramp, offset, charge = 1e-6, 0.4e-6, 1.75e-12
+        high, low = charge / (ramp + offset), charge / (ramp - offset)
+        period = high + low
+        p_hl = 4 / (1 / high + 1 / low)
+        self.assertAlmostEqual(period / (2 * charge / ramp), 1 / (1 - 0.16), places=9)
+        self.assertAlmostEqual(p_hl / (2 * charge / ramp), 1.0, places=9)
+        found_high, found_low = self.halves(high, low)
+        self.assertAlmostEqual(4 / (1 / found_high + 1 / found_low) / p_hl, 1.0, delta=2e-3)
+
+    def test_relaxation_gives_equal_halves(self):
+        time, osc, v, sensed, period, _ = relaxation(20e-6)
+        found = mf.period_and_delay(time, osc, v, sensed, 2e-6, 20e-6, 1e-6)
+        self.assertAlmostEqual(found["high"] / (period / 2), 1.0, delta=1e-3)
+        self.assertAlmostEqual(found["p_hl"] / found["p"], 1.0, delta=1e-4)
+
+    def test_period_without_a_falling_edge_fails(self):
+        with self.assertRaises(BenchError):
+            mf.half_periods([(1e-6, 1), (4e-6, 1)], [(1e-6, 4e-6)])
+
+    def test_period_with_two_falling_edges_fails(self):
+        with self.assertRaises(BenchError):
+            mf.half_periods([(1e-6, 1), (2e-6, -1), (2.5e-6, 1), (3e-6, -1), (4e-6, 1)], [(1e-6, 4e-6)])
+
+
 class Product(unittest.TestCase):
     def test_worst_deviation_in_both_orders(self):
         self.assertAlmostEqual(mf.worst_deviation([1.01, 0.97], 1.0)[0], 3.0, places=9)
@@ -103,7 +154,7 @@ class Product(unittest.TestCase):
 
     def test_figures_known_answer(self):
         found = {code: {"p": p, "p0": p * 0.99, "vth": 0.05, "s": mf.dac_law(code), "track": 0.0, "idd": 140e-6,
-                        "m": 4.0, "cm": 15e-12, "g": 70e-6, "slope": 1.0}
+                        "m": 4.0, "cm": 15e-12, "g": 70e-6, "slope": 1.0, "high": p / 2, "low": p / 2, "p_hl": p}
                  for code, p in ((17, 3.5e-6), (0, 4.3e-6), (63, 2.5e-6))}
         found[17]["idd_off"] = 0.02e-6
         fc = {17: 667e3, 0: 540e3, 63: 950e3}
@@ -111,10 +162,25 @@ class Product(unittest.TestCase):
         self.assertAlmostEqual(figures["product17"], 3.5e-6 * 667e3, places=9)
         worst = max(abs(found[c]["p"] * fc[c] / (3.5e-6 * 667e3) - 1) for c in fc) * 100
         self.assertAlmostEqual(figures["product_dev_pct"], worst, places=9)
+        self.assertAlmostEqual(figures["product_p_dev_pct"], worst, places=9)
         self.assertAlmostEqual(figures["td_share_pct"], 1.0, places=9)
         self.assertAlmostEqual(figures["td_shift_pct"], 0.0, places=9)
         self.assertAlmostEqual(figures["td_ns"], 3.5e-6 * 0.01 / 4 * 1e9, places=6)
         self.assertAlmostEqual(figures["idd_master_off_ua"], 0.02, places=9)
+
+    def test_product_judged_from_the_half_periods(self):
+        # code 0 with halves 1.5 and 2.8 us (an offset): P 4.3 us, P_hl 4 x 1.5 x 2.8 / 4.3 = 3.907 us
+        found = {code: {"p": p, "p0": p * 0.99, "vth": 0.05, "s": mf.dac_law(code), "track": 0.0, "idd": 140e-6,
+                        "m": 4.0, "cm": 15e-12, "g": 70e-6, "slope": 1.0, "high": p / 2, "low": p / 2, "p_hl": p}
+                 for code, p in ((17, 3.5e-6), (0, 4.3e-6), (63, 2.5e-6))}
+        found[0].update({"high": 1.5e-6, "low": 2.8e-6, "p_hl": 4 / (1 / 1.5e-6 + 1 / 2.8e-6)})
+        found[17]["idd_off"] = 0.02e-6
+        fc = {17: 1 / 3.5e-6, 0: 1 / 4.3e-6, 63: 1 / 2.5e-6}
+        figures = dict(master.figures(found, fc, 1.0, 1.0))
+        self.assertAlmostEqual(figures["product_p_dev_pct"], 0.0, places=6)
+        self.assertAlmostEqual(figures["product_dev_pct"], 100 * (1 - 4 * 1.5 * 2.8 / 4.3 ** 2), places=6)
+        self.assertAlmostEqual(figures["high0_us"], 1.5, places=9)
+        self.assertAlmostEqual(figures["low0_us"], 2.8, places=9)
 
 
 class Dac(Folder):

@@ -72,6 +72,16 @@ The delay t_d is taken from the waveforms: the comparator's input currents balan
 the ramp's slope is fitted mid-ramp, and P0 = 4 v_th / slope is the period with no delay;
 t_d = (P - P0) / 4. It holds the comparator's delay, the ramp's turn and the steering's charge.
 
+Half-periods. An offset current I_os on the master's nodes, which carry tens of microamperes against
+a ramp of 1 uA at code 17, makes the two half-periods H (OSC high) and L (OSC low) go as
+1 / (I_R + I_os) and 1 / (I_R - I_os): their sum, the period, grows as the square of I_os / I_R and
+never averages out. The sum of their frequencies cancels a constant offset, so the bench also
+prints H, L and P_hl = 4 / (1 / H + 1 / L) at each code, and the
+product row judges P_hl fc; the controller is to count H and L apart and compare N_T (H + L) with
+2 H L. Without mismatch the two agree: at tt P_hl fc is 2.3437 at code 17, as P fc, with H and L
+1.7530 and 1.7457 us (`signoff sim signoff/rebrin.toml master --corner tt --samples 0`, the present
+cells). `make master-spread` runs the bench over 20 mismatch samples at tt (doc/master_spread.md).
+
 Figures of the master bench (benches/master.py) in the same run of 057f9e4, nrl_int extracted,
 every window averaged over time, steps of at most 1 ns: the master with its DAC after TEN rises at
 0.5 us, codes 17, 0 and 63 from 0.5, 26 and 48 us, periods read after waits of 16.5, 11 and 6 us;
@@ -97,9 +107,10 @@ then the filter's low-range AC at the same codes with TEN low.
 | s at code 63 in this bench | 1.7853 | 1.7853 | 1.7855 | 1.7853 | 1.7848 |
 | IREFM against IREFT, largest (%) | 0.0012 | 0.0023 | 0.0008 | 0.0001 | 0.0032 |
 
-PRODUCT_TT, the reference of the product row, is P fc at code 17 and tt in the run that set it
+PRODUCT_TT, the reference of the product row, is P_hl fc at code 17 and tt in the run that set it
 (benches/master.py; 2.3437, `signoff sim signoff/rebrin.toml master --corner tt --samples 0` on the
-present cells with 1 ns steps); TD_SHARE_TT likewise (0.71208%).
+present cells with 1 ns steps, the same to five digits as P fc); TD_SHARE_TT likewise (0.71208%).
+The table above gives P fc from the whole period, as the run of 057f9e4 judged it.
 
 `make test` of 860627e printed IREFM up to 1.61% (ff_cold) under IREFT while the master ran, s(63)
 1.7360 at ff_cold against the dac bench's 1.7851, and the master's current 150.53 uA at ff_cold,

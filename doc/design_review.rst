@@ -9,8 +9,8 @@ added R17 to R21 on the benches, rows and records of the built filter, and R22 t
 loop of the plan; the off state, the DAC, the master and the shifters of R21 to R25 are built, and
 where a case needs the controller, not built yet, the last column names the bench that is to cover
 it. A fourth review, of the landed off state, DAC, master and shifters and of CI's time, added R27 to
-R35; R27, R31 and R33 are fixed or listed here, and R28 to R30, R32, R34 and R35 are the master's
-repair, listed in signoff/pending until then. The table gives each failing case, its severity, the
+R35; R27, R31 and R33 are fixed or listed here, R35 in part, and R28 to R30, R32, R34 and the rest
+of R35 are the master's repair, listed in signoff/pending until then. The table gives each failing case, its severity, the
 fix now in the design or the reason for none, and the bench, row or run that covers it. Findings of the design runs that
 stand as records, with no row of their own, follow the table.
 
@@ -429,10 +429,13 @@ stand.
        nodes against its 1 uA ramp lengthens the period as its square. The sum of the half-periods'
        frequencies cancels a constant offset, leaving 4.4% at three sigma.
      - high
-     - Not fixed here: the controller counting the half-periods apart, or a ramp large against the
-       offsets, and the master's devices sized for 2.5% at three sigma against the filter. Listed in
-       signoff/pending (master_mismatch).
-     - master-spread over 20 samples, with the master's repair.
+     - In part: the master bench prints both half-periods and P_hl fc = 4 fc / (1 / H + 1 / L), and
+       row master_product judges P_hl fc; the controller is to count the halves apart. ``make
+       master-spread`` over 20 samples at tt (doc/master_spread.md, at 2244910): P fc from the whole
+       period -0.84 to +48.4%, P_hl fc -3.19 to +2.61% (standard deviation 1.31%, 3.9% at three),
+       one sample failed with no whole period at code 0. Not fixed: the master's devices sized for
+       2.5% at three sigma against the filter. Listed in signoff/pending (master_mismatch).
+     - ``make master-spread`` (doc/master_spread.md); bench master at every corner (row master_product).
 
 Findings recorded without a row
 -------------------------------

@@ -143,7 +143,7 @@ signoff/int2.toml run int2 alone, extracted (build/signoff/int2/netlists/).
 | shifters with VDDD absent: code 17, TEN and PD low | 0 errors (design row) | | 0 at every corner | off |
 | DAC monotonic; largest cutoff step (current step as s^0.6) | 1; <= 1.45% (design rows) | | 1 at every corner; 1.407 (ff_hot) to 1.412% (ss_hot) | dac |
 | DAC at the reset code against s = 1 | <= 0.3% (design row) | | 0.013 (ff_hot) to 0.093% (ss_hot) | dac |
-| P fc over codes 0, 17, 63 against its tt value | <= 2% (design row) | | 0.43 (tt) to 1.90% (ss_hot) | master |
+| P fc over codes 0, 17, 63 against its tt value | <= 2% (design row) | | 0.43 (tt) to 1.90% (ss_hot), whole period as that run judged it; the row now judges P_hl fc from the half-periods (doc/tuning.md) | master |
 | 4 t_d / P at code 17; its move from tt | <= 1%; <= 0.5% (design rows) | | 0.630 (ss_hot) to 0.892% (ff_cold); 0.000 (tt) to 0.179% (ff_cold) | master |
 | master current at code 17; off | <= 150 uA; <= 1 uA (design rows) | | 141.3 (ss_cold) to 149.7 uA (ff_cold); 0.016 (ss_hot) to 0.035 uA (ff_cold) | master |
 | plain op found without the transient fallback, both ranges | 1 (design row) | | 1 at tt, ss_cold and ff_hot; 0 at ff_cold (low range) and ss_hot (both ranges); listed | op |
@@ -257,6 +257,7 @@ int2_gain_lo). Other targets:
 | `make crossings` | the shortest benches at the crossings of crossings/rebrin.toml (doc/crossings.md) |
 | `make intgain-spread` | one integrator alone over 40 mismatch samples (doc/crossings.md, and the datasheet's line under each integrator gain row) |
 | `make model-records` | the model over dense grids in both ranges at every corner (doc/model_records.md) |
+| `make master-spread` | the master bench at tt over 20 mismatch samples: the product from the whole period and from the half-periods (doc/master_spread.md) |
 | `make datasheet` | doc/datasheet.md and its plots from the runs above |
 
 The project needs `signoff`, the installed sign-off command (`signoff help`), as well as ngspice 45,
@@ -302,7 +303,7 @@ with TEN and PD low, each through 1 kohm (benches/logic_ties.spice), TOSC into 1
 | model | benches/model.py, a command bench: block runs for the model's parameters, the model in Icarus, and the transistor filter's low-range AC at the same corner |
 | off | benches/off.py, a command bench: one filter through PD high, a code change, VDDD absent and IREF absent; the largest gate-source and gate-drain voltage of every MOS over the whole transient, the off current, the latch flag after PD falls and IREF returns, the shifters' defaults and delay (doc/off_state.md) |
 | dac | tune_dac with the level shifters, loaded by two bias trees: the 64 codes in turn, TEN low, PD high; s(c), the largest step, DNL, IREFM against IREFT (doc/tuning.md) |
-| master | benches/master.py, a command bench: the master with its DAC at codes 17, 0 and 63, then the filter's low-range AC at the same codes; P, fc, P fc against its tt value, the comparator's delay share, the master's current running and off (doc/tuning.md) |
+| master | benches/master.py, a command bench: the master with its DAC at codes 17, 0 and 63, then the filter's low-range AC at the same codes; P, the half-periods H and L, fc, P_hl fc = 4 fc / (1 / H + 1 / L) against its tt value (P fc printed beside it), the comparator's delay share, the master's current running and off (doc/tuning.md) |
 
 Outside CI, crossings/rebrin.toml adds the nrl bench (the NRL loads' overdrive and current share,
 schematic) and iref_off (the filter powered without its reference).

@@ -80,7 +80,18 @@ prints H, L and P_hl = 4 / (1 / H + 1 / L) at each code, and the
 product row judges P_hl fc; the controller is to count H and L apart and compare N_T (H + L) with
 2 H L. Without mismatch the two agree: at tt P_hl fc is 2.3437 at code 17, as P fc, with H and L
 1.7530 and 1.7457 us (`signoff sim signoff/rebrin.toml master --corner tt --samples 0`, the present
-cells). `make master-spread` runs the bench over 20 mismatch samples at tt (doc/master_spread.md).
+cells). `make master-spread` runs the bench over 20 mismatch samples at tt (doc/master_spread.md,
+generated; at 2244910). In 19 samples that ran, P fc from the whole period lies between -0.84 and
++48.4% of PRODUCT_TT over the three codes (standard deviation 9.8%), and P_hl fc between -3.19 and
++2.61% (mean -0.09%, standard deviation 1.31%, 3.9% at three standard deviations): the frequency
+sum removes the offset's square, and what is left, the mismatch of the master's and the filter's
+devices, is over the 2.5% at three standard deviations that the loop's budget allows
+(signoff/pending, master_mismatch). Sample 18 ran so slow at code 0 that no whole period fell in its
+window, and the run failed. Both decks of a sample take the same seed, but each draws in the order
+of its own devices, so the master of master_osc.sp and the filter of master_ac.sp need not be the
+same chip, and the spread may count their draws as independent (not checked further). Devices written with m= (the DAC's unit arrays, the master's XTU and
+XTUC) take one draw for the whole instance, so such an array moves as one device; whether the kit
+scales that draw with m was not checked.
 
 Figures of the master bench (benches/master.py) in the same run of 057f9e4, nrl_int extracted,
 every window averaged over time, steps of at most 1 ns: the master with its DAC after TEN rises at

@@ -370,7 +370,10 @@ stand.
        cutoff step at 1.46 to 1.55%, over the 1.45% limit.
      - medium
      - Not fixed here: the step from cutoffs measured at codes 0 and 1 (and 62 and 63), and more units
-       if it is over. Listed in signoff/pending (dac_cutoff_step).
+       if it is over. The master bench's AC deck of the run of 057f9e4, rerun outside CI at those
+       codes, gives 1.54 (tt), 1.24 (ss_hot), 1.52 (ff_cold) and 1.69% (ff_hot) from 0 to 1, and
+       at ss_hot a cutoff that no longer rises from 62 to 63 (0.007%). Listed in signoff/pending
+       (dac_cutoff_step).
      - bench master at every corner, with the master's repair.
    * - R30
      - P fc spreads from -1.66 to +1.89% of its tt value over codes and corners; with the loop's
@@ -388,7 +391,7 @@ stand.
      - The AC sweep to 6.3 MHz at 20 points a decade with the cutoff from a cubic in f^2; one transient
        operating point a range kept by keepopinfo; the ac bench's power-up check moved to the op bench
        at the corners (row op_transient); step on a 90 us timeline and as two one-filter decks; thd and
-       dr shortened; KLU in the dac bench. .ci/run now takes 42.0 minutes on 8 cores (CI-final),
+       dr shortened; KLU in the dac bench. .ci/run took 42.0 minutes on 8 cores (CI-final; 38.8 at 648f9e3),
        over the 25 asked; the runs by bench are in the README. Listed in signoff/pending (ci_time),
        with the attempts and where the time goes.
      - the clean-clone CI time (README, "CI time").

@@ -155,7 +155,8 @@ signoff/rebrin.toml SIGNOFF OPEN: every row in the table above was met except op
 which are on the pending list with three recorded attempts (doc/failures.md), and the loop's rows,
 which are not built yet. Both faults were caught (out_stage_on_int2 by model_cutoff, 18.4 to 18.8%;
 int3_termination_crossed by no_latch at every corner). The whole of .ci/run took 42.0 minutes on 8
-cores, over the 25 minutes asked (below, "CI time"; signoff/pending, ci_time). The run before it,
+cores, over the 25 minutes asked, and a later run of the same benches (648f9e3) 38.8 minutes (below,
+"CI time"; signoff/pending, ci_time). The run before it,
 of efcf7be, failed: the dac and master benches stopped at ff_cold (doc/failures.md), and the two
 benches now run at 1 pS and at 1 ns steps. doc/datasheet.md is generated from the run of 057f9e4,
 without the schematic column (`make schematic` was not run on the present cells).
@@ -180,43 +181,47 @@ specification's.
 
 ## CI time
 
-.ci/run on a clean clone of 057f9e4 took 2517 s, 42.0 minutes, on 8 cores: the unit tests 42 s,
-signoff/rebrin.toml's spec check 2050 s and its two faults 347 s, signoff/int2.toml 84 s. signoff
-runs every run of a configuration through one pool of 8 workers, so the spec check costs about the
-sum of its run-minutes over the cores. The runs, read from the run folders of that clone (each
-folder's first file to its last), each on one thread:
+.ci/run on a clean clone of 648f9e3 took 2328 s, 38.8 minutes, on 8 cores: the unit tests 53 s,
+signoff/rebrin.toml's spec check 1834 s and its two faults 352 s, signoff/int2.toml about 90 s. The
+same benches took 42.0 minutes at 057f9e4 (spec check 2050 s, 261 run-minutes; the master bench's
+post-processing is all that changed between the two), so the run-minutes vary by about 11% from one
+run to the next on this machine. signoff runs every run of a configuration through one pool of 8
+workers, so the spec check costs about the sum of its run-minutes over the cores. The runs of
+648f9e3, read from the run folders of that clone (each folder's first file to its last), each on
+one thread:
 
 | bench | runs | median | run-minutes |
 |---|---|---|---|
-| step | 45 | 93 s | 71 |
-| ac | 45 | 64 s | 52 |
-| master | 5 | 508 s | 42 |
-| intgain | 5 | 394 s | 33 |
-| model | 5 | 217 s | 18 |
-| op | 5 | 169 s | 15 |
-| off | 5 | 159 s | 13 |
-| dac | 5 | 93 s | 8 |
-| thd | 5 | 74 s | 6 |
-| dr | 1 | 243 s | 4 |
-| all | 126 | | 261 |
+| step | 45 | 80 s | 60 |
+| ac | 45 | 65 s | 52 |
+| master | 5 | 455 s | 38 |
+| intgain | 5 | 360 s | 30 |
+| op | 5 | 151 s | 14 |
+| model | 5 | 163 s | 14 |
+| off | 5 | 117 s | 10 |
+| dac | 5 | 73 s | 6 |
+| thd | 5 | 51 s | 4 |
+| dr | 1 | 198 s | 3 |
+| all | 126 | | 232 |
 
 The faults run step and model again at the five corners (10 runs), and int2gain runs 5 times. The
 specification asks for 25 minutes on 8 cores, about 200 core-minutes; the spec check alone holds
-261, so the target is missed, and a 2-core machine would need about 150 minutes, past the 120-minute
-ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
+232 to 261, so the target is missed, and a 2-core machine would need about 135 to 150 minutes, past
+the 120-minute ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
 were cut; 45.2 at efcf7be (2714 s; that run failed at ff_cold, above), after the AC to 6.3 MHz at 20
 points a decade with one transient operating point a range, the step bench on a 90 us timeline, thd
 and dr shortened to three periods and KLU in the dac bench, on the cells with the start-up and
-plain-op devices; and 42.0 at 057f9e4, after step in two one-filter decks (its run-minutes 105 to 71)
+plain-op devices; and 42.0 at 057f9e4 and 38.8 at 648f9e3, after step in two one-filter decks (its
+run-minutes 105 to 71 at 057f9e4)
 and the ac bench without its own power-up transient (67 to 52), with the master's steps halved to
 1 ns (26 to 42) and the op bench's two transient operating points (9 to 15) added. The transient
 operating point, 20 us from rest at 50 ns steps, is most of what is left: about 26 s of each of the
 ac bench's two ranges at tt, where the AC sweep itself takes under a second, and about 135 s of each
 of intgain's three analyses, where its transient takes about 18 s (runs of the decks alone at tt). A
 plain op in its place does not converge at every corner (row op_plain). Where the rest goes: the 45
-runs of step and ac hold 47% of the run-minutes, a start-up transient or two transient operating
+runs of step and ac hold 48% of the run-minutes, a start-up transient or two transient operating
 points at every mismatch sample; the master's 1 ns steps over 60 us hold 16%, which its repair
-(design review R32) is to lift; intgain holds 13%. signoff/pending keeps ci_time with these figures.
+(design review R32) is to lift; intgain holds 13% (shares of 648f9e3's run-minutes). signoff/pending keeps ci_time with these figures.
 
 ## Model
 

@@ -74,6 +74,13 @@ class Values(Folder):
             "row,where,value,unit,netlist\ncutoff_ratio_mc,tt sample 12,2.0173,,schematic\n"))
         self.assertEqual(entries[("cutoff_ratio_mc", "tt_sample_12")], (2.0173, ""))
 
+    def test_failed_step_command_is_a_reason(self):
+        # the step bench is a command bench: its failure is a line of benches/step.py
+        path = os.path.join(self.folder, "command.log")
+        write(path, "step.py: step_b: ngspice: timestep too small; see step_b.log\n")
+        figures, reasons = datasheet.read_figures(path)
+        self.assertEqual((figures, len(reasons)), ({}, 1))
+
     def test_missing_file_fails(self):
         with self.assertRaises(DatasheetError):
             datasheet.read_values(os.path.join(self.folder, "values.csv"))

@@ -84,7 +84,7 @@ def read_values(path):
 
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$")
-REASON_PREFIXES = ("post.py ", "model.py: ", "off.py: ", "master.py: ")
+REASON_PREFIXES = ("post.py ", "model.py: ", "off.py: ", "master.py: ", "step.py: ")
 # the off bench's summary of what it read, beside its figures, is no reason
 NOTE_LINE = re.compile(r"^off\.py: \d+ devices; ")
 

@@ -23,35 +23,26 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from master import PRODUCT_TT  # noqa: E402
 from window import BenchError  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet import DatasheetError, read_figures  # noqa: E402
 
 CODES = (17, 0, 63)
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read_sample(path):
-    """(figures, None) from a run's command.log, or (None, reason) for a run that failed."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing")
-    with open(path, errors="replace") as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    figures = {}
-    notes = []
-    for line in lines:
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{path}: '{line}' is not a number")
-        else:
-            notes.append(line)
+    """(figures, None) from a run's command.log, or (None, reason) for a run that failed; the log is
+    read as the datasheet reads it (tools/datasheet.py), so a line that is neither fails."""
+    try:
+        figures, reasons = read_figures(path)
+    except DatasheetError as error:
+        raise BenchError(str(error))
     needed = [f"product{c}" for c in CODES] + [f"product_p{c}" for c in CODES] + ["high17_us", "low17_us"]
     if figures:
         missing = [key for key in needed if key not in figures]
         if missing:
             raise BenchError(f"{path}: no {missing[0]}")
         return figures, None
-    failed = [line for line in notes if line.startswith("master.py:")]
+    failed = [line for line in reasons if line.startswith("master.py:")]
     if not failed:
         raise BenchError(f"{path}: neither figures nor a failure of master.py")
     return None, failed[0]

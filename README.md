@@ -181,37 +181,37 @@ specification's.
 
 ## CI time
 
-.ci/run on a clean clone of 648f9e3 took 2328 s, 38.8 minutes, on 8 cores: the unit tests 53 s,
-signoff/rebrin.toml's spec check 1834 s and its two faults 352 s, signoff/int2.toml about 90 s. The
-same benches took 42.0 minutes at 057f9e4 (spec check 2050 s, 261 run-minutes; the master bench's
-post-processing is all that changed between the two), so the run-minutes vary by about 11% from one
-run to the next on this machine. signoff runs every run of a configuration through one pool of 8
-workers, so the spec check costs about the sum of its run-minutes over the cores. The runs of
-648f9e3, read from the run folders of that clone (each folder's first file to its last), each on
-one thread:
+.ci/run on a clean clone of 41ec72b (with ../shared beside it, as CI has it) took 2358 s, 39.3
+minutes, on 8 cores: the unit tests 32 s, signoff/rebrin.toml's spec check 1839 s and its two
+faults 387 s, then signoff/int2.toml. The same benches took 42.0 minutes at 057f9e4 (spec check
+2050 s, 261 run-minutes) and 38.8 at 648f9e3 (1834 s, 232 run-minutes): the run-minutes vary by
+about 11% from one run to the next on this machine. signoff runs every run of a configuration
+through one pool of 8 workers, so the spec check costs about the sum of its run-minutes over the
+cores. The runs of 41ec72b, read from the run folders of that clone (each folder's first file to
+its last), each on one thread:
 
 | bench | runs | median | run-minutes |
 |---|---|---|---|
-| step | 45 | 80 s | 60 |
-| ac | 45 | 65 s | 52 |
-| master | 5 | 455 s | 38 |
-| intgain | 5 | 360 s | 30 |
-| op | 5 | 151 s | 14 |
-| model | 5 | 163 s | 14 |
-| off | 5 | 117 s | 10 |
-| dac | 5 | 73 s | 6 |
-| thd | 5 | 51 s | 4 |
-| dr | 1 | 198 s | 3 |
-| all | 126 | | 232 |
+| step | 45 | 80 s | 61 |
+| ac | 45 | 60 s | 46 |
+| master | 5 | 497 s | 42 |
+| intgain | 5 | 361 s | 30 |
+| op | 5 | 163 s | 15 |
+| model | 5 | 161 s | 13 |
+| off | 5 | 120 s | 10 |
+| dac | 5 | 74 s | 6 |
+| thd | 5 | 54 s | 5 |
+| dr | 1 | 175 s | 3 |
+| all | 126 | | 230 |
 
 The faults run step and model again at the five corners (10 runs), and int2gain runs 5 times. The
 specification asks for 25 minutes on 8 cores, about 200 core-minutes; the spec check alone holds
-232 to 261, so the target is missed, and a 2-core machine would need about 135 to 150 minutes, past
+230 to 261, so the target is missed, and a 2-core machine would need about 135 to 150 minutes, past
 the 120-minute ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
 were cut; 45.2 at efcf7be (2714 s; that run failed at ff_cold, above), after the AC to 6.3 MHz at 20
 points a decade with one transient operating point a range, the step bench on a 90 us timeline, thd
 and dr shortened to three periods and KLU in the dac bench, on the cells with the start-up and
-plain-op devices; and 42.0 at 057f9e4 and 38.8 at 648f9e3, after step in two one-filter decks (its
+plain-op devices; and 42.0 at 057f9e4, 38.8 at 648f9e3 and 39.3 at 41ec72b, after step in two one-filter decks (its
 run-minutes 105 to 71 at 057f9e4)
 and the ac bench without its own power-up transient (67 to 52), with the master's steps halved to
 1 ns (26 to 42) and the op bench's two transient operating points (9 to 15) added. The transient

@@ -439,6 +439,12 @@ stand.
        one sample failed with no whole period at code 0. Not fixed: the master's devices sized for
        2.5% at three sigma against the filter. Listed in signoff/pending (master_mismatch).
      - ``make master-spread`` (doc/master_spread.md); bench master at every corner (row master_product).
+   * - R36
+     - PD raised, or lowered after milliseconds, in the low range takes a gate over 3.3 V at ff_hot;
+       so does a 1 us supply ramp at ff_cold.
+     - low
+     - Documents narrowed to the high range; circuit unchanged.
+     - not run (doc/off_state.md).
 
 Findings recorded without a row
 -------------------------------

@@ -564,7 +564,7 @@ BLOCK_TABLES = {
         "off_current",
         ("Supply current with IREF absent, PD low (VDD and VDDD pins)", "off.idd_iref_off_ua", "uA"),
         ("Output current with PD high (OUTP and OUTN together)", "off.out_off_ua", "uA"),
-        ("Supply current running, before PD, low range (VDD and VDDD pins)", "off.idd_on_ua", "uA"),
+        ("Supply current running, before PD, high range (VDD and VDDD pins)", "off.idd_on_ua", "uA"),
         "off_gate_source",
         "off_gate_drain",
         "off_restart",

@@ -8,7 +8,8 @@ baseband current at its input pins and sinks the filtered current from the ADC's
 it the cutoff, from 0.81 to 1.42 times its untrimmed value, and a master relaxation oscillator whose
 period tracks the cutoff gives the measure against the crystal clock; the controller that closes
 this loop is not built yet, so the filter runs untrimmed at the reset code 17. With PD high it
-draws at most 2 uA and holds every gate within the kit's 3.3 V.
+draws at most 2 uA and holds every gate within the kit's 3.3 V when PD is entered and left in the
+high range; in the low range a gate exceeds 3.3 V at ff_hot.
 
 The datasheet, with every row of the specification over the corners, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -60,7 +61,7 @@ against the fixed cap_cmim ladder capacitors.
 | INP, INN | about 0.85 V, no DC current | mixer current in; they are int1's integrating nodes |
 | OUTP, OUTN | about 0.2 V (0.4 V high range) under VDD at the reset code, up to about 0.75 V at code 63 in the high range | 20 uA per side (40 uA high range) times s(c) sunk from the ADC's 10 kohm loads, plus the signal |
 | VDDD | 1.08 to 1.32 V, ground VSS | logic supply of the 1.2 V pins; may be absent |
-| PD | 1.2 V CMOS | 1: power-down, at most 2 uA from VDD and VDDD, every gate within 3.3 V |
+| PD | 1.2 V CMOS | 1: power-down, at most 2 uA from VDD and VDDD, every gate within 3.3 V when PD is entered and left in the high range; in the low range a gate exceeds 3.3 V at ff_hot |
 | TEN | 1.2 V CMOS | 1: the master oscillator runs (the tuning loop's measurement) |
 | T5..T0 | 1.2 V CMOS | the tuning code c, s(c) = (83 + 2 c) / 117: 0.709 at 0, 1 at the reset code 17 (010001), 1.786 at 63 |
 | TOSC | 1.2 V CMOS out | the master's square wave, period P = 4 M C_m / g + 4 t_d, for the controller's count |
@@ -134,8 +135,8 @@ signoff/int2.toml run int2 alone, extracted (build/signoff/int2/netlists/).
 | model cutoff against the transistors | <= 5% | 0.68 (ss_hot) to 0.95% (ff_cold) | 0.27 (ss_cold) to 0.67% (ff_hot) | model |
 | largest gate-source voltage in operation, both ranges | 3.3 V (design row) | 2.66 (ss_hot) to 2.83 V (ss_cold) | 2.57 (ss_hot) to 3.04 V (ff_hot) | ac |
 | largest gate-drain voltage in operation, both ranges | 3.3 V (design row) | 2.66 (ss_hot) to 2.84 V (ff_cold) | 2.57 (ss_hot) to 3.04 V (ff_hot) | ac |
-| largest gate-source voltage, PD, VDDD absent and late, IREF absent, power-up | 3.3 V (design row) | 3.43 V at ff_cold with IREF absent (iref_off, crossings, c4168c9) | 2.921 (ss_hot) to 3.281 V (ff_cold) | off |
-| largest gate-drain voltage, the same | 3.3 V (design row) | 3.45 V at ff_hot with IREF absent (same run) | 2.920 (ss_hot) to 3.285 V (ff_cold) | off |
+| largest gate-source voltage, PD, VDDD absent and late, IREF absent, power-up; PD entered and left in the high range, supply ramped in 10 us | 3.3 V (design row) | 3.43 V at ff_cold with IREF absent (iref_off, crossings, c4168c9) | 2.921 (ss_hot) to 3.281 V (ff_cold) | off |
+| largest gate-drain voltage, the same; PD entered and left in the high range, supply ramped in 10 us | 3.3 V (design row) | 3.45 V at ff_hot with IREF absent (same run) | 2.920 (ss_hot) to 3.285 V (ff_cold) | off |
 | supply current, PD high | <= 2 uA (design row) | no power-down | 0.30 (ss_hot) to 0.92 uA (ff_cold) | off |
 | supply current, IREF absent | (printed) | 5.8 uA (tt) to 9.8 uA (ff_cold) (iref_off, c4168c9) | 0.31 (ss_hot) to 0.94 uA (ff_cold) | off |
 | latch after PD falls or IREF returns | 0 (design row) | | 0 at every corner | off |

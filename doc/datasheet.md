@@ -55,7 +55,7 @@ capacitors, so the cutoff doubles and the response keeps its shape.
 | INP, INN | about 0.85 V, no DC current | mixer current in; they are int1's integrating nodes |
 | OUTP, OUTN | about 0.2 V (0.4 V high range) under VDD at the reset code, up to about 0.75 V at code 63 in the high range | 20 uA per side (40 uA high range) times s(c) sunk from the ADC's 10 kohm loads, plus the signal |
 | VDDD | 1.08 to 1.32 V, ground VSS | logic supply of the 1.2 V pins; may be absent |
-| PD | 1.2 V CMOS | 1: power-down, at most 2 uA from VDD and VDDD, every gate within 3.3 V |
+| PD | 1.2 V CMOS | 1: power-down, at most 2 uA from VDD and VDDD, every gate within 3.3 V when PD is entered and left in the high range; in the low range a gate exceeds 3.3 V at ff_hot |
 | TEN | 1.2 V CMOS | 1: the master oscillator runs (the tuning loop's measurement) |
 | T5..T0 | 1.2 V CMOS | the tuning code c, s(c) = (83 + 2 c) / 117: 0.709 at 0, 1 at the reset code 17 (010001), 1.786 at 63 |
 | TOSC | 1.2 V CMOS out | the master's square wave, period P = 4 M C_m / g + 4 t_d, for the controller's count |
@@ -227,11 +227,11 @@ state.
 |  | – | extracted | 0.3075 (ss_hot) | 0.5357 | 0.9444 (ff_cold) | uA | E1 |  |
 | Output current with PD high (OUTP and OUTN together) | – | schematic | not run | not run | not run | uA | S1 | not run |
 |  | – | extracted | 0.0001229 (ss_cold) | 0.0003365 | 0.003516 (ff_hot) | uA | E1 |  |
-| Supply current running, before PD, low range (VDD and VDDD pins) | – | schematic | not run | not run | not run | uA | S1 | not run |
+| Supply current running, before PD, high range (VDD and VDDD pins) | – | schematic | not run | not run | not run | uA | S1 | not run |
 |  | – | extracted | 520.3 (ss_cold) | 528.3 | 539 (ff_cold) | uA | E1 |  |
-| `rebrin:off_gate_source` every MOS of the filter, over power-up, PD, VDDD absent and IREF absent: largest gate-source voltage (the kit's rating) | ≤ 3.3 | schematic | not run | not run | not run | V | S1 | not run |
+| `rebrin:off_gate_source` every MOS of the filter, over power-up, PD, VDDD absent and IREF absent (PD entered and left in the high range, supply ramped in 10 us): largest gate-source voltage (the kit's rating) | ≤ 3.3 | schematic | not run | not run | not run | V | S1 | not run |
 |  | ≤ 3.3 | extracted | 2.921 (ss_hot) | 3.137 | 3.281 (ff_cold) | V | E1 | met |
-| `rebrin:off_gate_drain` every MOS of the filter, over the same transient: largest gate-drain voltage, held to the gate-source rating | ≤ 3.3 | schematic | not run | not run | not run | V | S1 | not run |
+| `rebrin:off_gate_drain` every MOS of the filter, over the same transient (PD entered and left in the high range, supply ramped in 10 us): largest gate-drain voltage, held to the gate-source rating | ≤ 3.3 | schematic | not run | not run | not run | V | S1 | not run |
 |  | ≤ 3.3 | extracted | 2.92 (ss_hot) | 3.137 | 3.285 (ff_cold) | V | E1 | met |
 | `rebrin:off_restart` 1 if an integrator is off balance or the output away from idle after PD falls or IREF returns, else 0 | ≤ 0 | schematic | not run | not run | not run |  | S1 | not run |
 |  | ≤ 0 | extracted | 0 (tt) | 0 | 0 (tt) |  | E1 | met |

@@ -36,6 +36,14 @@ the largest of each, the current into VDD and VDDD with PD high, the latch flag 
 after IREF returns, the shifters' outputs with VDDD absent (at power-up before VDDD arrives too),
 and the shifters following the code change with their slowest delay.
 
+The bench enters and leaves PD in the high range and ramps the supply in 10 us, and its gate rows
+hold for that sequence alone; no bench runs the following cases, in which a gate exceeds 3.3 V with
+the filter fed and loaded as the datasheet says. At ff_hot, PD raised in the low range takes every
+integrator's range switch xmtp over it gate to source, as PD cuts VBNC's only sink (bias_tree's
+XMVS) while XMV0 and XMV1 still feed VBNC from VDDI, and PD lowered in the low range after a hold
+of milliseconds takes vc_gen's XMW1 over it gate to drain as V_C rises on the restart; at ff_cold
+a supply ramped in 1 us takes vc_gen's keeper XMFK over it during power-up.
+
 The step bench's filter b, whose reference arrives 20 us after the supply, passes through the
 IREF-absent state that the off bench holds for 100 us; its gate stress is judged by the off rows.
 

@@ -156,8 +156,8 @@ signoff/rebrin.toml SIGNOFF OPEN: every row in the table above was met except op
 which are on the pending list with three recorded attempts (doc/failures.md), and the loop's rows,
 which are not built yet. Both faults were caught (out_stage_on_int2 by model_cutoff, 18.4 to 18.8%;
 int3_termination_crossed by no_latch at every corner). The whole of .ci/run took 42.0 minutes on 8
-cores, over the 25 minutes asked, and a later run of the same benches (648f9e3) 38.8 minutes (below,
-"CI time"; signoff/pending, ci_time). The run before it,
+cores, over the 25 minutes asked, and later runs of the same benches 38.8 (648f9e3) to 33.7 minutes
+(b46c87a) (below, "CI time"; signoff/pending, ci_time). The run before it,
 of efcf7be, failed: the dac and master benches stopped at ff_cold (doc/failures.md), and the two
 benches now run at 1 pS and at 1 ns steps. doc/datasheet.md is generated from the run of 057f9e4,
 without the schematic column (`make schematic` was not run on the present cells).
@@ -182,37 +182,39 @@ specification's.
 
 ## CI time
 
-.ci/run on a clean clone of 41ec72b (with ../shared beside it, as CI has it) took 2358 s, 39.3
-minutes, on 8 cores: the unit tests 32 s, signoff/rebrin.toml's spec check 1839 s and its two
-faults 387 s, then signoff/int2.toml. The same benches took 42.0 minutes at 057f9e4 (spec check
-2050 s, 261 run-minutes) and 38.8 at 648f9e3 (1834 s, 232 run-minutes): the run-minutes vary by
-about 11% from one run to the next on this machine. signoff runs every run of a configuration
-through one pool of 8 workers, so the spec check costs about the sum of its run-minutes over the
-cores. The runs of 41ec72b, read from the run folders of that clone (each folder's first file to
-its last), each on one thread:
+.ci/run on a clean clone of b46c87a (with ../shared beside it, as CI has it) took 2019 s, 33.7
+minutes, on 8 cores: the unit tests 40 s, signoff/rebrin.toml's spec check 1620 s and its two
+faults 286 s, then signoff/int2.toml (its spec check 69 s). The same benches took 42.0 minutes at
+057f9e4 (spec check 2050 s, 261 run-minutes), 38.8 at 648f9e3 (1834 s, 232 run-minutes) and 39.3
+at 41ec72b (1839 s, 230 run-minutes): the run-minutes vary by up to about 25% from one run to the
+next on this machine (the master's median run 365 s here, 497 s at 41ec72b). signoff runs every run
+of a configuration through one pool of 8 workers, so the spec check costs about the sum of its
+run-minutes over the cores. The runs of b46c87a, read from the run folders of that clone (each
+folder's first file to its last), each on one thread:
 
 | bench | runs | median | run-minutes |
 |---|---|---|---|
-| step | 45 | 80 s | 61 |
-| ac | 45 | 60 s | 46 |
-| master | 5 | 497 s | 42 |
-| intgain | 5 | 361 s | 30 |
-| op | 5 | 163 s | 15 |
-| model | 5 | 161 s | 13 |
-| off | 5 | 120 s | 10 |
-| dac | 5 | 74 s | 6 |
-| thd | 5 | 54 s | 5 |
-| dr | 1 | 175 s | 3 |
-| all | 126 | | 230 |
+| step | 45 | 74 s | 56 |
+| ac | 45 | 61 s | 46 |
+| master | 5 | 365 s | 30 |
+| intgain | 5 | 343 s | 28 |
+| model | 5 | 163 s | 14 |
+| op | 5 | 120 s | 11 |
+| off | 5 | 116 s | 10 |
+| dac | 5 | 72 s | 6 |
+| thd | 5 | 47 s | 4 |
+| dr | 1 | 192 s | 3 |
+| all | 126 | | 208 |
 
-The faults run step and model again at the five corners (10 runs), and int2gain runs 5 times. The
-specification asks for 25 minutes on 8 cores, about 200 core-minutes; the spec check alone holds
-230 to 261, so the target is missed, and a 2-core machine would need about 135 to 150 minutes, past
-the 120-minute ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
+The faults run step and model again at the five corners (10 runs: out_stage_on_int2's model 13
+run-minutes, int3_termination_crossed's step 9), and int2gain runs 5 times. The specification asks for 25 minutes on 8
+cores, about 200 core-minutes; the spec check alone holds 208 to 261, so the target is missed, and
+a 2-core machine would need about 115 to 150 minutes (the run-minutes of the spec check and the
+faults over two cores; estimated, not run on 2 cores), at or past the 120-minute ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
 were cut; 45.2 at efcf7be (2714 s; that run failed at ff_cold, above), after the AC to 6.3 MHz at 20
 points a decade with one transient operating point a range, the step bench on a 90 us timeline, thd
 and dr shortened to three periods and KLU in the dac bench, on the cells with the start-up and
-plain-op devices; and 42.0 at 057f9e4, 38.8 at 648f9e3 and 39.3 at 41ec72b, after step in two one-filter decks (its
+plain-op devices; and 42.0 at 057f9e4, 38.8 at 648f9e3, 39.3 at 41ec72b and 33.7 at b46c87a, after step in two one-filter decks (its
 run-minutes 105 to 71 at 057f9e4)
 and the ac bench without its own power-up transient (67 to 52), with the master's steps halved to
 1 ns (26 to 42) and the op bench's two transient operating points (9 to 15) added. The transient
@@ -222,7 +224,8 @@ of intgain's three analyses, where its transient takes about 18 s (runs of the d
 plain op in its place does not converge at every corner (row op_plain). Where the rest goes: the 45
 runs of step and ac hold 48% of the run-minutes, a start-up transient or two transient operating
 points at every mismatch sample; the master's 1 ns steps over 60 us hold 16%, which its repair
-(design review R32) is to lift; intgain holds 13% (shares of 648f9e3's run-minutes). signoff/pending keeps ci_time with these figures.
+(design review R32) is to lift; intgain holds 13% (shares of 648f9e3's run-minutes; at b46c87a
+49%, 15% and 14%). signoff/pending keeps ci_time with these figures.
 
 ## Model
 

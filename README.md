@@ -156,8 +156,8 @@ signoff/rebrin.toml SIGNOFF OPEN: every row in the table above was met except op
 which are on the pending list with three recorded attempts (doc/failures.md), and the loop's rows,
 which are not built yet. Both faults were caught (out_stage_on_int2 by model_cutoff, 18.4 to 18.8%;
 int3_termination_crossed by no_latch at every corner). The whole of .ci/run took 42.0 minutes on 8
-cores, over the 25 minutes asked, and later runs of the same benches 38.8 (648f9e3) to 33.7 minutes
-(b46c87a) (below, "CI time"; signoff/pending, ci_time). The run before it,
+cores, over the 25 minutes asked, and later runs of the same benches 33.7 to 39.3 minutes (648f9e3,
+41ec72b, b46c87a; below, "CI time"; signoff/pending, ci_time). The run before it,
 of efcf7be, failed: the dac and master benches stopped at ff_cold (doc/failures.md), and the two
 benches now run at 1 pS and at 1 ns steps. doc/datasheet.md is generated from the run of 057f9e4,
 without the schematic column (`make schematic` was not run on the present cells).
@@ -207,16 +207,16 @@ folder's first file to its last), each on one thread:
 | all | 126 | | 208 |
 
 The faults run step and model again at the five corners (10 runs: out_stage_on_int2's model 13
-run-minutes, int3_termination_crossed's step 9), and int2gain runs 5 times. The specification asks for 25 minutes on 8
-cores, about 200 core-minutes; the spec check alone holds 208 to 261, so the target is missed, and
-a 2-core machine would need about 115 to 150 minutes (the run-minutes of the spec check and the
-faults over two cores; estimated, not run on 2 cores), at or past the 120-minute ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before the benches
-were cut; 45.2 at efcf7be (2714 s; that run failed at ff_cold, above), after the AC to 6.3 MHz at 20
+run-minutes, int3_termination_crossed's step 9), and int2gain runs 5 times. The specification asks
+for 25 minutes on 8 cores, about 200 core-minutes; the spec check alone holds 208 to 261, so the
+target is missed, and a 2-core machine would need about 115 to 150 minutes (the run-minutes of the
+spec check and the faults over two cores; estimated, not run on 2 cores), at or past the
+120-minute ceiling. The runs of CI so far: 106.6 minutes at 860627e and 73.9 at 852fab8, before
+the benches were cut; 45.2 at efcf7be (2714 s; that run failed at ff_cold, above), after the AC to 6.3 MHz at 20
 points a decade with one transient operating point a range, the step bench on a 90 us timeline, thd
 and dr shortened to three periods and KLU in the dac bench, on the cells with the start-up and
-plain-op devices; and 42.0 at 057f9e4, 38.8 at 648f9e3, 39.3 at 41ec72b and 33.7 at b46c87a, after step in two one-filter decks (its
-run-minutes 105 to 71 at 057f9e4)
-and the ac bench without its own power-up transient (67 to 52), with the master's steps halved to
+plain-op devices; and 42.0 at 057f9e4, 38.8 at 648f9e3, 39.3 at 41ec72b and 33.7 at b46c87a,
+after step in two one-filter decks (its run-minutes 105 to 71 at 057f9e4) and the ac bench without its own power-up transient (67 to 52), with the master's steps halved to
 1 ns (26 to 42) and the op bench's two transient operating points (9 to 15) added. The transient
 operating point, 20 us from rest at 50 ns steps, is most of what is left: about 26 s of each of the
 ac bench's two ranges at tt, where the AC sweep itself takes under a second, and about 135 s of each
